@@ -1,0 +1,253 @@
+// seq_tb: self-checking Icarus bench of tcam_seq alone, with a reset test.
+//
+// Run:  iverilog -g2012 -o build/vvp/seq_tb.vvp tests/seq_tb.sv rtl/tcam_seq.sv && vvp build/vvp/seq_tb.vvp
+// Prints one line "failures: N" at the end and exits non-zero ($fatal) when N > 0 or when the
+// bench did not reach its end.
+//
+// Checks:
+//  1. Reset: with every command input unknown, asserting rst_n (no clock edge yet) puts every
+//     output at a known standby value; any x or z on an output, at any sampled moment after
+//     reset, is a failure.
+//  2. Search: the outputs at each step against the step table of the specification's search
+//     sequence (BYP, then PRE_N/SEN/STB, STB down, SEN down, PRE_N/BYP down), and S = key.
+//  3. Write: the outputs at each step against the write table; and, as rules read from the
+//     outputs alone, on every step: WE = 1 and W unchanged one step before, during and one step
+//     after each word-line pulse, each pulse 2 steps long, >= 10 steps (20 ns) from the fall of
+//     MWL to the rise of DWL, one word line at most.
+//  4. Rules on every step: no search control during a write and no WE during a search; STB only
+//     with PRE_N and SEN; SEN only with BYP; outputs change only at a rising clock edge.
+//  5. Back pressure: a command held valid while busy starts nothing; a random command stream
+//     keeps every rule above.
+
+`timescale 1ns/1ps
+
+module seq_tb;
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic        cmd_valid, cmd_write;
+    logic [1:0]  cmd_entry;
+    logic [31:0] cmd_key, cmd_mask;
+    logic        mode_en_in;
+    logic        ready, search_busy, write_busy;
+    logic        pre_n, byp, sen, stb, we, mode_en;
+    logic [3:0]  dwl, mwl;
+    logic [31:0] s, w;
+
+    tcam_seq dut (.*);
+
+    always #1 clk = ~clk;   // 2 ns period
+
+    int failures = 0;
+    bit finished = 0;
+
+    // All tile-facing outputs in one vector, for the x/z check and the edge check.
+    wire [108:0] outs = {pre_n, byp, sen, stb, we, dwl, mwl, mode_en, s, w, ready, search_busy, write_busy};
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL at %0t ps: %s", $time, what);
+    endtask
+
+    // ---------------------------------------------------------------- rule checks on every step
+    // Sampled at the falling edge, the middle of a step.
+    logic        p_we;
+    logic [31:0] p_w;
+    logic [3:0]  p_dwl, p_mwl;
+    int          mwl_len, dwl_len, since_mwl;
+    bit          checking = 0;
+    bit          rules_on = 0;
+
+    always @(negedge clk) if (checking) begin
+        if ($isunknown(outs)) fail($sformatf("unknown output %b", outs));
+        if (rules_on) begin
+            // WE and W one step before and one step after each word-line pulse.
+            if ((dwl | mwl) != 4'd0) begin
+                if (!we)   fail("word line high without WE");
+                if (!p_we) fail("WE not up one step before the word line");
+                if ((p_dwl | p_mwl) != 4'd0 && w != p_w) fail("W changed during a word-line pulse");
+                if ((p_dwl | p_mwl) == 4'd0 && w != p_w) fail("W not settled one step before the word line");
+            end
+            if ((p_dwl | p_mwl) != 4'd0 && (dwl | mwl) == 4'd0) begin
+                if (!we)      fail("WE not held one step after the word line");
+                if (w != p_w) fail("W not held one step after the word line");
+            end
+            if ($countones({dwl, mwl}) > 1) fail("more than one word line high");
+            // Pulse lengths and the rail-wake wait.
+            if (mwl != 4'd0) mwl_len++;
+            else begin
+                if (mwl_len != 0 && mwl_len != 2) fail($sformatf("MWL pulse of %0d steps", mwl_len));
+                if (mwl_len != 0) since_mwl = 0;
+                mwl_len = 0;
+            end
+            if (dwl != 4'd0) begin
+                if (dwl_len == 0 && since_mwl < 10)
+                    fail($sformatf("DWL %0d steps after MWL fell (>= 10 needed)", since_mwl));
+                dwl_len++;
+            end else begin
+                if (dwl_len != 0 && dwl_len != 2) fail($sformatf("DWL pulse of %0d steps", dwl_len));
+                dwl_len = 0;
+            end
+            if (mwl == 4'd0) since_mwl++;
+            // Search and write exclusive; search-control nesting.
+            if (we && (byp || sen || stb || pre_n)) fail("search control during a write");
+            if (stb && !(pre_n && sen)) fail("STB without PRE_N and SEN");
+            if (sen && !byp) fail("SEN without BYP");
+            if (search_busy && write_busy) fail("search and write busy together");
+        end
+        p_we = we; p_w = w; p_dwl = dwl; p_mwl = mwl;
+    end
+
+    // Outputs change only at a rising clock edge (2 ns period, edges at odd ns: 1, 3, 5, ...).
+    always @(outs) if (checking && rst_n && ($time % 2000) != 1000)
+        fail($sformatf("output changed away from a rising clock edge (%b)", outs));
+
+    // ---------------------------------------------------------------- helpers
+    // Issue one command: present it before a rising edge, keep it until it is taken.
+    task automatic issue(input bit wr, input logic [1:0] e, input logic [31:0] key, input logic [31:0] mask);
+        @(negedge clk);
+        cmd_valid = 1'b1; cmd_write = wr; cmd_entry = e; cmd_key = key; cmd_mask = mask;
+        do @(posedge clk); while (!ready);   // taken at this edge (ready sampled before it)
+        #0.1;
+        cmd_valid = 1'b0; cmd_write = 1'bx; cmd_entry = 2'bx; cmd_key = 32'bx; cmd_mask = 32'bx;
+    endtask
+
+    // Expected {pre_n, byp, sen, stb, we} at each search step; index 7 = first idle step.
+    // Packed: entry k at bits [5k+4:5k].
+    localparam logic [39:0] SRCH_TAB = {
+        5'b00000,   // 7: idle
+        5'b00000,   // 6: PRE_N, BYP down
+        5'b11000,   // 5: SEN down
+        5'b11100,   // 4: STB down
+        5'b11110,   // 3: evaluate
+        5'b11110,   // 2: evaluate
+        5'b11110,   // 1: PRE_N, SEN, STB up
+        5'b01000};  // 0: BYP up
+
+    task automatic check_search(input logic [31:0] key);
+        // Called right after the command was taken (step 0 running).
+        for (int k = 0; k <= 7; k++) begin
+            @(negedge clk);
+            if ({pre_n, byp, sen, stb, we} !== SRCH_TAB[5*k +: 5])
+                fail($sformatf("search step %0d: {pre_n,byp,sen,stb,we} = %b, expected %b",
+                               k, {pre_n, byp, sen, stb, we}, SRCH_TAB[5*k +: 5]));
+            if (s !== key) fail($sformatf("search step %0d: S = %h, expected %h", k, s, key));
+            if (dwl !== 4'd0 || mwl !== 4'd0) fail($sformatf("search step %0d: word line high", k));
+            if (search_busy !== (k <= 6)) fail($sformatf("search step %0d: search_busy = %b", k, search_busy));
+            if (ready !== (k == 7)) fail($sformatf("search step %0d: ready = %b", k, ready));
+        end
+    endtask
+
+    task automatic check_write(input logic [1:0] e, input logic [31:0] data, input logic [31:0] mask);
+        logic [3:0] onehot;
+        onehot = 4'b0001 << e;
+        for (int k = 0; k <= 18; k++) begin
+            logic        exp_we;
+            logic [3:0]  exp_mwl, exp_dwl;
+            logic [31:0] exp_w;
+            @(negedge clk);
+            exp_we  = (k <= 3) || (k >= 13 && k <= 16);
+            exp_mwl = (k == 1 || k == 2) ? onehot : 4'd0;
+            exp_dwl = (k == 14 || k == 15) ? onehot : 4'd0;
+            exp_w   = (k <= 12) ? mask : data;
+            if (we !== exp_we)   fail($sformatf("write step %0d: WE = %b", k, we));
+            if (mwl !== exp_mwl) fail($sformatf("write step %0d: MWL = %b, expected %b", k, mwl, exp_mwl));
+            if (dwl !== exp_dwl) fail($sformatf("write step %0d: DWL = %b, expected %b", k, dwl, exp_dwl));
+            if (w !== exp_w)     fail($sformatf("write step %0d: W = %h, expected %h", k, w, exp_w));
+            if ({pre_n, byp, sen, stb} !== 4'b0000) fail($sformatf("write step %0d: search control up", k));
+            if (write_busy !== (k <= 17)) fail($sformatf("write step %0d: write_busy = %b", k, write_busy));
+            if (ready !== (k >= 17)) fail($sformatf("write step %0d: ready = %b", k, ready));
+        end
+    endtask
+
+    task automatic check_standby(input string when);
+        if ({pre_n, byp, sen, stb, we, dwl, mwl, mode_en} !== {5'b00000, 4'd0, 4'd0, 1'b1})
+            fail($sformatf("%s: controls %b not at standby", when, {pre_n, byp, sen, stb, we, dwl, mwl, mode_en}));
+        if (s !== 32'd0 || w !== 32'd0) fail($sformatf("%s: S or W not zero", when));
+        if ({ready, search_busy, write_busy} !== 3'b100) fail($sformatf("%s: status %b", when, {ready, search_busy, write_busy}));
+    endtask
+
+    // ---------------------------------------------------------------- the test
+    initial begin
+        // 1. Reset test: every input unknown except the reset itself.
+        cmd_valid = 1'bx; cmd_write = 1'bx; cmd_entry = 2'bx; cmd_key = 32'bx; cmd_mask = 32'bx;
+        mode_en_in = 1'bx;
+        rst_n = 1'b1;
+        #0.3 rst_n = 1'b0;                       // asynchronous assert, before any clock edge
+        #0.2;
+        if ($isunknown(outs)) fail($sformatf("unknown output right after reset assert: %b", outs));
+        check_standby("reset, before any clock edge");
+        @(posedge clk); @(posedge clk);           // clock edges during reset change nothing
+        #0.5 check_standby("reset, after two clock edges");
+        cmd_valid = 1'b0; mode_en_in = 1'b1;
+        @(negedge clk) rst_n = 1'b1;              // release between edges
+        checking = 1;
+        repeat (3) @(negedge clk);
+        check_standby("after reset release");
+        rules_on = 1;
+
+        // 2. One search, steps checked.
+        issue(1'b0, 2'd0, 32'hC633_6405, 32'h0);
+        check_search(32'hC633_6405);
+
+        // 3. One write of entry 2, steps checked; then entry 0 and 3.
+        issue(1'b1, 2'd2, 32'hC633_6400, 32'hFFFF_FF00);
+        check_write(2'd2, 32'hC633_6400, 32'hFFFF_FF00);
+        issue(1'b1, 2'd0, 32'hC633_0000, 32'hFFFF_0000);
+        check_write(2'd0, 32'hC633_0000, 32'hFFFF_0000);
+        issue(1'b1, 2'd3, 32'h0A01_0000, 32'hFFFF_0000);
+        check_write(2'd3, 32'h0A01_0000, 32'hFFFF_0000);
+
+        // 5. Back pressure: valid held during a search; the second search follows at once.
+        @(negedge clk);
+        cmd_valid = 1'b1; cmd_write = 1'b0; cmd_key = 32'hAC10_1000; cmd_mask = 32'h0;
+        @(posedge clk); #0.1;                    // taken here (idle)
+        cmd_key = 32'h0A01_C805;                 // next key, valid stays up while busy
+        repeat (6) begin
+            @(posedge clk); #0.1;
+            if (s !== 32'hAC10_1000) fail("key register changed while a search ran");
+        end
+        @(posedge clk); #0.1;                    // step 7, idle: ready
+        if (!ready) fail("not ready at step 7");
+        @(posedge clk); #0.1;                    // second search taken: step 0
+        cmd_valid = 1'b0;
+        if (!(byp && s === 32'h0A01_C805)) fail("back-to-back search not started at step 8");
+
+        // mode_en follows its input through one flop.
+        repeat (8) @(negedge clk);
+        mode_en_in = 1'b0;
+        @(posedge clk); #0.1 if (mode_en !== 1'b0) fail("mode_en did not follow its input");
+        mode_en_in = 1'b1;
+        @(posedge clk); #0.1 if (mode_en !== 1'b1) fail("mode_en did not return to 1");
+
+        // Random command stream: the rules of the always blocks above keep running.
+        for (int i = 0; i < 200; i++) begin
+            issue($urandom_range(0, 1), $urandom_range(0, 3), $urandom, $urandom);
+        end
+        repeat (20) @(negedge clk);
+
+        // Reset in the middle of a write returns every output to standby at once.
+        issue(1'b1, 2'd1, 32'hFFFF_FFFF, 32'hFFFF_FFFF);
+        repeat (2) @(negedge clk);               // MWL[1] is up now
+        if (mwl !== 4'b0010) fail("MWL[1] not up at write step 1");
+        checking = 0;
+        #0.3 rst_n = 1'b0;
+        #0.1 check_standby("reset during a write");
+        @(negedge clk) rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+        check_standby("after the second reset release");
+
+        finished = 1;
+        $display("failures: %0d", failures);
+        if (failures != 0) $fatal(1, "tcam_seq bench failed");
+        $finish;
+    end
+
+    // A bench that hangs is a failure.
+    initial begin
+        #100000;
+        if (!finished) begin
+            $display("failures: %0d (time-out: the bench did not reach its end)", failures + 1);
+            $fatal(1, "time-out");
+        end
+    end
+endmodule
