@@ -71,7 +71,8 @@ module seq_tb;
                 if (!we)      fail("WE not held one step after the word line");
                 if (w != p_w) fail("W not held one step after the word line");
             end
-            if ($countones({dwl, mwl}) > 1) fail("more than one word line high");
+            // (Icarus 13 miscounts $countones of a concatenation: count each vector apart.)
+            if ($countones(dwl) + $countones(mwl) > 1) fail("more than one word line high");
             // Pulse lengths and the rail-wake wait.
             if (mwl != 4'd0) mwl_len++;
             else begin
@@ -98,7 +99,8 @@ module seq_tb;
     end
 
     // Outputs change only at a rising clock edge (2 ns period, edges at odd ns: 1, 3, 5, ...).
-    always @(outs) if (checking && rst_n && ($time % 2000) != 1000)
+    // $realtime is in ns (the timescale's unit).
+    always @(outs) if (checking && rst_n && (longint'($realtime * 1000.0) % 2000) != 1000)
         fail($sformatf("output changed away from a rising clock edge (%b)", outs));
 
     // ---------------------------------------------------------------- helpers
