@@ -23,12 +23,12 @@ table names the stage, and signoff/pending carries the item.
      - Single miss in the /20 entry's boundary segment at ss_cold misses 4 ns with the plan's floors (90 fF, 30 uA, 7.5 uA).
      - serious
      - Budget (I_pd - I_REF) >= C_ML dV_trip / 2 ns at 105 fF; I_pd >= 50 uA.
-     - benches/stack.sp at ss_cold and fs_cold (run: +65.6 and +41.9 uA of margin); search bench: not written yet
+     - benches/stack.sp at ss_cold and fs_cold (run: +65.4 and +41.8 uA of margin); search bench: not written yet
    * - R3
      - X level through nMOS pass devices at ss_cold leaves N7 little overdrive.
      - serious
      - Low-Vt pass devices and a wide low-Vt N7; measure before the tile.
-     - benches/stack.sp: X = 0.90 V (ss_cold), 0.87 V (fs_cold); the XOR cell is kept
+     - benches/stack.sp: X = 0.90 V (ss_cold), 0.86 V (fs_cold); the XOR cell is kept
    * - R4
      - The kit's sf and fs are the reverse of its header comment.
      - serious

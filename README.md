@@ -56,9 +56,9 @@ Stack bench figures (schematic, `signoff sim signoff/onalt.toml stack --corner C
 
 | corner | X level | I_pd | I_REF | ML fall to 0.65 VDD | (I_pd - I_REF) - C_ML dV / 2 ns |
 |---|---|---|---|---|---|
-| tt | 1.16 V | 278 uA | 10.3 uA | 0.31 ns | not recorded |
-| ss_cold | 0.90 V | 101 uA | 5.9 uA | 0.92 ns | +65.6 uA |
-| fs_cold | 0.87 V | 79.7 uA | 8.1 uA | 1.24 ns | +41.9 uA |
+| tt | 1.16 V | 278 uA | 10.3 uA | 0.31 ns | +234.6 uA |
+| ss_cold | 0.90 V | 101.1 uA | 5.9 uA | 0.92 ns | +65.4 uA |
+| fs_cold | 0.86 V | 79.6 uA | 8.1 uA | 1.24 ns | +41.8 uA |
 
 CI wall time: recorded in the CI log (`.ci/run` prints it).
 

@@ -5,14 +5,14 @@ their run and are from the schematic unless stated otherwise.
 
 ## Cell choice: 8T XOR comparison kept (design review R2, R3)
 
-Bench: benches/stack.sp, one cell's search stack with its segment's mode switch (BYP on), a
+Bench: benches/stack.sp as committed, one cell's search stack with its segment's mode switch (BYP on), a
 105 fF match line and a 0.42/1.0 um pfet I_REF; `signoff sim signoff/onalt.toml stack --corner C`.
 
 | corner | X level | I_pd at ML = 0.65 VDD | I_REF | C_ML dV_trip / 2 ns | margin |
 |---|---|---|---|---|---|
-| ss_cold | 0.900 V | 101.2 uA | 5.9 uA | 29.8 uA | +65.6 uA |
-| fs_cold | 0.865 V | 79.7 uA | 8.1 uA | 29.8 uA | +41.9 uA |
-| tt | 1.160 V | 278 uA | 10.3 uA | - | - |
+| ss_cold | 0.899 V | 101.1 uA | 5.9 uA | 29.8 uA | +65.4 uA |
+| fs_cold | 0.865 V | 79.6 uA | 8.1 uA | 29.8 uA | +41.8 uA |
+| tt | 1.160 V | 278 uA | 10.3 uA | 33.1 uA | +234.6 uA |
 
 I_pd >= 50 uA, I_pd >= 4 x I_REF and (I_pd - I_REF) >= C_ML dV_trip / 2 ns hold at both cold
 corners with low-Vt pass devices (0.42 um) and a 2 um low-Vt N7, so the 8T XOR cell stays. The
@@ -31,3 +31,6 @@ NOR-type fallback is not needed.
 ## Not yet run
 
 The tile has not been simulated whole. Open items are listed in signoff/pending.
+
+The figures above come from the stack bench with the committed cells, run in a clean clone at
+ss_cold, fs_cold and tt (schematic).
