@@ -1,12 +1,3 @@
-* seg_mode: the mode switch of one 8-bit segment of an entry.
-* Ports: MB_MSB (in, MB of the segment's MSB mask cell), M_LSB (in, M of its LSB mask cell),
-* BYP (in, bypass pulse of a search), MODE_EN (in, 1 = mode control on), MODE_EN_N (in, its
-* inverse), VDDD (out, the segment's data supply), VGND (out, the segment's search ground), VDD VSS.
-* Modes (contiguous prefix masks only): LSB care -> all-care, VGND held at VSS by the M_LSB bypass;
-* MSB care, LSB X -> boundary, VGND raised by the diode while idle, pulled to VSS by BYP in a search;
-* MSB X -> all-X, header off, VDDD collapses (the segment's data is lost).
-* MODE_EN = 0 forces every header and every bypass on: the conventional tile.
-* No bias current: every device is a switch or the diode.
 .subckt seg_mode MB_MSB M_LSB BYP MODE_EN MODE_EN_N VDDD VGND VDD VSS
 XHDR VDDD MB_MSB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ header: hvt, L = 0.5, off-leakage a few % of 8 data cells; still ~40 uA, wakes 40 fF in ~2 ns
 XFRC VDDD MODE_EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ force device: same as the header, on while MODE_EN = 0

@@ -1,26 +1,18 @@
-* tcam_cell: one ternary CAM bit of ONALT (8T XOR data cell, 6T mask cell, 2T search stack).
-* Ports: BL BLB (inout, write bit lines), DWL MWL (in, data and mask word lines), SL SLB (in,
-* search lines), ML (inout, match line), VGND (segment search ground), VDDD (segment data supply),
-* VDD VSS, M MB (out, mask cell nodes, read by the segment's mode switch).
-* D = stored bit, M = 1 care, M = 0 don't care. X high on a mismatch (D = 1 and S = 0, or D = 0
-* and S = 1). Standby: SL = SLB = 0, so X = 0 through the on pass device and N7 is off.
-* In an all-X segment VDDD collapses, D = DB = 0 and X floats; N8 is off (M = 0) in every cell.
-* Junctions: one finger, ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29) um.
 .subckt tcam_cell BL BLB DWL MWL SL SLB ML VGND VDDD VDD VSS M MB
-* --- data cell: the conventional 6T on standard devices, on the gated supply VDDD (wells on VDD)
+* DATA CELL: the conventional 6T on standard devices, on the gated supply VDDD (wells on VDD)
 XDPU1 D DB VDDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pull-up: weakest against the access device, easy write
 XDPU2 DB D VDDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XDPU1
 XDPD1 D DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ beta 1.55 over the access device: no flip on a word-line pulse
 XDPD2 DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ matched to XDPD1
 XDAX1 BL DWL D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ access: overpowers the 0.42 um pull-up on a write
 XDAX2 BLB DWL DB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XDAX1
-* --- XOR: X = D ? SLB : SL. Low-Vt pass devices raise the X level (design review R3)
+* XOR: X = D ? SLB : SL. Low-Vt pass devices raise the X level (design review R3)
 XN5 X D SLB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt: X reaches VDD - Vt(lvt); minimum lvt width, it only charges N7's gate
 XN6 X DB SL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XN5
-* --- search stack: ML - N8 (mask) - MID - N7 (compare) - VGND
+* SEARCH STACK: ML - N8 (mask) - MID - N7 (compare) - VGND
 XN8 ML M MID VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on the ML side: ~1 fF of drain on the ML; full VDD gate, carries the miss current
 XN7 MID X VGND VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide lvt: its gate sees only the X level; off the ML, so width costs no ML load
-* --- mask cell: 6T on VDD, always on; long-channel high-Vt pull-ups (standby leakage, hold margin)
+* MASK CELL: 6T on VDD, always on; long-channel high-Vt pull-ups (standby leakage, hold margin)
 XMPU1 M MB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt, L = 0.5: always-on pull-up leaks little; weak, so the access device writes it
 XMPU2 MB M VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMPU1
 XMPD1 M MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ pull-down stronger than the access device: hold and read-free margin

@@ -1,9 +1,3 @@
-* tcam_segment: 8 bits of one ONALT entry with their mode switch; the drawn unit of stage 2.
-* Ports: BL0..7 BLB0..7 (inout, bit lines), SL0..7 SLB0..7 (in, search lines), DWL MWL (in, word
-* lines), ML (inout, the entry's match line), BYP MODE_EN MODE_EN_N (in), VDD VSS.
-* Index 0 is the segment's LSB (bit 8k), 7 its MSB (bit 8k+7). The mode switch reads MB of the MSB
-* cell (header) and M of the LSB cell (all-care bypass). Inner nets: VDDD (data supply), VGND
-* (search ground), MLI DWLI MWLI (far ends of the segment's wires).
 .include tcam_cell.spice
 .include seg_mode.spice
 .subckt tcam_segment BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 DWL MWL ML BYP MODE_EN MODE_EN_N VDD VSS
@@ -16,8 +10,8 @@ XC5 BL5 BLB5 DWLI MWLI SL5 SLB5 MLI VGND VDDD VDD VSS M5 MB5 tcam_cell
 XC6 BL6 BLB6 DWLI MWLI SL6 SLB6 MLI VGND VDDD VDD VSS M6 MB6 tcam_cell
 XC7 BL7 BLB7 DWLI MWLI SL7 SLB7 MLI VGND VDDD VDD VSS M7 MB7 tcam_cell
 XMODE MB7 M0 BYP MODE_EN MODE_EN_N VDDD VGND VDD VSS seg_mode
-* --- estimated wires (removed when drawn) ---
-* 8 cells at a 5 um pitch: 40 um of met1 (~0.9 ohm/um, ~0.2 fF/um), lumped at the far end.
+* ESTIMATED WIRES (REMOVED WHEN DRAWN)
+* 8 CELLS AT A 5 UM PITCH: 40 um of met1 (~0.9 ohm/um, ~0.2 fF/um), lumped at the far end.
 RWML ML MLI 36 $ match line across the segment
 CWML MLI VSS 8f
 RWDWL DWL DWLI 36 $ data word line across the segment
@@ -26,5 +20,5 @@ RWMWL MWL MWLI 36 $ mask word line across the segment
 CWMWL MWLI VSS 8f
 CWVGND VGND VSS 8f $ search ground rail across the segment
 CWVDDD VDDD VSS 8f $ data supply rail across the segment
-* --- end estimated wires ---
+* END ESTIMATED WIRES
 .ends tcam_segment

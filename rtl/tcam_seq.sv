@@ -1,34 +1,4 @@
-// tcam_seq: control sequencer of the ONALT ternary CAM tile (4 entries x 32 bits).
-//
-// One command at a time, one 2 ns clock a step. Every control output to the tile comes straight
-// from a flip-flop, set from the step counter's next value, so no decoding glitch reaches a
-// word line, a search line or the sense latch.
-//
-// Command interface (valid/ready): a command is taken on a rising clock edge where
-// cmd_valid = 1 and ready = 1; ready is 1 only while idle.
-//   cmd_write = 0: search. cmd_key is the search key (loaded into the key register S).
-//   cmd_write = 1: write of entry cmd_entry: cmd_mask is the mask word (1 = care, 0 = X),
-//                  cmd_key the data word; both are held in registers for the whole write.
-//
-// Search, steps counted from the edge that takes the command (step k starts at edge k):
-//   (0) BYP up, S = key        (S is gated by SEN in the search-line drivers)
-//   (1) PRE_N up, SEN up, STB up
-//   (2), (3) evaluate
-//   (4) STB down               (the sense latch closes a full step before the search lines fall)
-//   (5) SEN down
-//   (6) PRE_N down, BYP down
-//   idle at step 7: the next command is taken at edge 8 at the earliest (search every 16 ns).
-// Write:
-//   (0) W = mask, WE up        (1) MWL[e] up   (3) MWL[e] down   (4) WE down
-//   (13) W = data, WE up       (14) DWL[e] up  (16) DWL[e] down  (17) WE down, idle
-//   MWL falls 11 steps (22 ns) before DWL rises: the data rail of a segment that the mask write
-//   turned from all-X to care wakes in <= 10 ns at ss_cold (architecture, budgets), and the
-//   sequencer waits >= 20 ns. The next command is taken at edge 18 at the earliest.
-//
-// Reset (rst_n low, asynchronous assert; release it away from a clock edge, or from a flop
-// clocked on the falling edge) puts every output in the standby state: PRE_N = 0 (precharge
-// on), BYP = SEN = STB = WE = 0, DWL = MWL = 0, MODE_EN = 1, S = W = 0.
-// S and W keep their last word between commands; the drivers gate them with SEN and WE.
+// tcam_seq: the control sequencer of the ONALT tile (steps and ports: doc/blocks.md).
 
 `timescale 1ns/1ps
 

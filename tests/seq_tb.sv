@@ -1,24 +1,3 @@
-// seq_tb: self-checking Icarus bench of tcam_seq alone, with a reset test.
-//
-// Run:  iverilog -g2012 -o build/vvp/seq_tb.vvp tests/seq_tb.sv rtl/tcam_seq.sv && vvp build/vvp/seq_tb.vvp
-// Prints one line "failures: N" at the end and exits non-zero ($fatal) when N > 0 or when the
-// bench did not reach its end.
-//
-// Checks:
-//  1. Reset: with every command input unknown, asserting rst_n (no clock edge yet) puts every
-//     output at a known standby value; any x or z on an output, at any sampled moment after
-//     reset, is a failure.
-//  2. Search: the outputs at each step against the step table of the specification's search
-//     sequence (BYP, then PRE_N/SEN/STB, STB down, SEN down, PRE_N/BYP down), and S = key.
-//  3. Write: the outputs at each step against the write table; and, as rules read from the
-//     outputs alone, on every step: WE = 1 and W unchanged one step before, during and one step
-//     after each word-line pulse, each pulse 2 steps long, >= 10 steps (20 ns) from the fall of
-//     MWL to the rise of DWL, one word line at most.
-//  4. Rules on every step: no search control during a write and no WE during a search; STB only
-//     with PRE_N and SEN; SEN only with BYP; outputs change only at a rising clock edge.
-//  5. Back pressure: a command held valid while busy starts nothing; a random command stream
-//     keeps every rule above.
-
 `timescale 1ns/1ps
 
 module seq_tb;
