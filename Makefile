@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 VVP_DIR := build/vvp
 RTL := rtl/tcam_seq.sv
 
-.PHONY: all vvp tile sim test pytest signoff clean
+.PHONY: all vvp tile ic sim test pytest signoff clean
 
 all: vvp
 
@@ -22,6 +22,13 @@ $(VVP_DIR)/%.vvp: benches/%.sv $(RTL)
 # The tile netlist is generated (and committed); this target rewrites it.
 tile:
 	$(PYTHON) tools/gen_tile.py
+
+# The table's .ic files are generated (and committed); this target rewrites them.
+IC_CASE := tests/cases/lpm4.case
+ic:
+	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state final --mode on -o benches/ic/lpm4_final_on_xt.spice
+	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xr --state final --mode off -o benches/ic/lpm4_final_off_xr.spice
+	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state initial --mode on -o benches/ic/lpm4_initial_on_xt.spice
 
 # The main job. benches/pattern.sp is not written yet, so this target fails until it is.
 sim: vvp
