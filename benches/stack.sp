@@ -1,57 +1,85 @@
-ONALT stack bench: one cell's search stack, segment bypass on, 105 fF match line (design review R2, R3)
-* Two copies of the same cell, each with its segment's mode switch (BYP on) and its own sl_driver:
-*  A: the race. ML starts precharged (105 fF), I_REF pfet on; a single miss (D = 1, S = 0: SLB rises) pulls it down.
-*  B: the same miss with the ML held at the sense trip (0.65 VDD) by a source: I_pd from its current.
-* Prints x_level_v (X of B 1 ns after the search-line edge), ipd_ua, iref_ua (I_REF into a ML at 0.65
-* VDD), ml_fall_ns (A: SLB 50 % to ML at 0.65 VDD) need_ua (C_ML dV_trip / 2 ns) and race_margin_ua
-* (I_pd - I_REF - need_ua: must be >= 0).
+ONALT stack bench: one cell's search stack against ml_sa's reference, 105 fF match line (design review R2, R3, R10, R13)
+* Four copies, each cell with its own segment's mode switch and its own sl_driver; ml_sa as committed.
+*  A: the race. A boundary segment (LSB X, so only BYP grounds VGND), the ML precharged by ml_sa with
+*     105 fF added; PRE_N rises (I_REF on), then a single miss (D = 1, S = 0: SLB rises) pulls the ML
+*     through the sense trip against I_REF.
+*  B: the same miss with the ML held at the sense trip (0.65 VDD) by a source: I_pd.
+*  C: ml_sa in evaluation with its ML held at 0.65 VDD by a source: I_REF, the only current into it.
+*  D: a care cell at rest in an all-care segment (VGND on true ground), ML held at VDD: the idle
+*     leakage of one care stack (gmin and abstol 1e-15, read at its operating point's level).
+* Prints compare_gate_v (SLB at B's cell 1 ns after its edge: the gate level of the compare device
+* that conducts), ipd_ua, iref_ua, ml_fall_ns (A: SLB at 50 % to ML at 0.65 VDD), need_ua
+* (C_ML dV_trip / 2 ns), race_margin_ua (I_pd - I_REF - need_ua, >= 0), ipd_over_iref (>= 4 at
+* fs_cold), stack_leak_pa (D) and iref_over_leak32 (I_REF over the leakage of 32 stacks, >= 20).
+.option gmin=1e-15 abstol=1e-15
 .control
 set num_threads=1
-tran 5p 4n uic
+tran 5p 5n
 meas tran t_sl when v(slba)='vdd/2' rise=1 td=1n
-meas tran t_ml when v(mla)='0.65*vdd' fall=1
-meas tran x_level_v find v(xb.x) at=2.5n
-meas tran ipd_a find i(vmlb) at=3.9n
-meas tran iref_a find i(vref) at=3.9n
+meas tran t_ml when v(mla)='0.65*vdd' fall=1 td=1n
+meas tran compare_gate_v find v(slbb) at=2.6n
+meas tran ipd_a find i(vmlb) at=4.9n
+meas tran iref_a find i(vmlc) at=4.9n
+meas tran leak_a find i(vmld) at=4.9n
 let ipd_ua = -ipd_a*1e6
-let iref_ua = -iref_a*1e6
+let iref_ua = iref_a*1e6
 let ml_fall_ns = (t_ml - t_sl)*1e9
 let need_ua = 105e-15*0.35*v(vdd)[0]/2e-9*1e6
 let race_margin_ua = ipd_ua - iref_ua - need_ua
+let ipd_over_iref = ipd_ua/iref_ua
+let stack_leak_pa = -leak_a*1e12
+let iref_over_leak32 = iref_ua*1e6/(32*stack_leak_pa)
 echo "ipd_ua = $&ipd_ua"
 echo "iref_ua = $&iref_ua"
 echo "ml_fall_ns = $&ml_fall_ns"
 echo "need_ua = $&need_ua"
 echo "race_margin_ua = $&race_margin_ua"
+echo "ipd_over_iref = $&ipd_over_iref"
+echo "stack_leak_pa = $&stack_leak_pa"
+echo "iref_over_leak32 = $&iref_over_leak32"
 .endc
 .param vdd=1.8
 VDD vdd 0 {vdd}
 VB vb 0 {vdd}
-* search enable through a kit buffer on the bench supply, 100 ps edge
-VSEN sen_in 0 PWL(0 0 1.4n 0 1.5n {vdd})
+* CONTROL: kit buffers on the bench supply, 100 ps edges. Precharge ends at 1.0 ns (I_REF on);
+* search enable and strobe at 1.5 ns. Copy D's search enable stays low.
+VPRE pre_in 0 PWL(0 0 0.95n 0 1.05n {vdd})
+XBP pre_in 0 0 vb vb pre_n sky130_fd_sc_hd__buf_2
+VSEN sen_in 0 PWL(0 0 1.45n 0 1.55n {vdd})
 XBS sen_in 0 0 vb vb sen sky130_fd_sc_hd__buf_2
-* copy A: race against I_REF
+XBT sen_in 0 0 vb vb stb sky130_fd_sc_hd__buf_2
+VIDLE idle_in 0 0
+XBI idle_in 0 0 vb vb sen_idle sky130_fd_sc_hd__buf_2
+* A: THE RACE (boundary segment: M_LSB = 0, BYP = 1)
 XDA s0 sen sla slba vdd 0 sl_driver
 XA bla blba 0 0 sla slba mla vgnda vddda vdd 0 ma mba tcam_cell
-XMA mba ma vdd vdd 0 vddda vgnda vdd 0 seg_mode
-XREFA mla 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMA mba 0 vdd vdd 0 vddda vgnda vdd 0 seg_mode
+XSAA mla pre_n stb matcha vdd 0 ml_sa
+XLA matcha 0 0 vb vb matcha_l sky130_fd_sc_hd__buf_1
 CMLA mla 0 105f
-* copy B: ML held at 0.65 VDD
+* B: ML HELD AT THE TRIP
 XDB s0 sen slb slbb vdd 0 sl_driver
 XB blb blbb 0 0 slb slbb mlb vgndb vdddb vdd 0 mb mbb tcam_cell
-XMB mbb mb vdd vdd 0 vdddb vgndb vdd 0 seg_mode
+XMB mbb 0 vdd vdd 0 vdddb vgndb vdd 0 seg_mode
 VMLB mlb 0 {0.65*vdd}
-* I_REF alone into a line held at 0.65 VDD
-XREFC mlc 0 vref_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-VREF vref_top vdd 0
+* C: I_REF INTO A LINE HELD AT THE TRIP
+XSAC mlc pre_n stb matchc vdd 0 ml_sa
 VMLC mlc 0 {0.65*vdd}
-* key bit 0, write lines idle
+* D: ONE CARE STACK AT REST (all-care segment: M_LSB = M = 1, BYP = 0)
+XDD s0 sen_idle sld slbd vdd 0 sl_driver
+XD bld blbd 0 0 sld slbd mld vgndd vdddd vdd 0 md mbd tcam_cell
+XMD mbd md 0 vdd 0 vdddd vgndd vdd 0 seg_mode
+VMLD mld 0 {vdd}
+* KEY BIT 0, WRITE LINES IDLE
 VS0 s0 0 0
-VBL bla 0 0
-VBLB blba 0 0
-VBL2 blb 0 0
-VBLB2 blbb 0 0
-* stored D = 1, mask care
-.ic v(xa.d)={vdd} v(xa.db)=0 v(ma)={vdd} v(mba)=0 v(mla)={vdd} v(vddda)={vdd}
-.ic v(xb.d)={vdd} v(xb.db)=0 v(mb)={vdd} v(mbb)=0 v(vdddb)={vdd}
+VBLA bla 0 0
+VBLBA blba 0 0
+VBLB blb 0 0
+VBLBB blbb 0 0
+VBLD bld 0 0
+VBLBD blbd 0 0
+* STORED D = 1, MASK CARE; A's ML precharged
+.ic v(xa.d)={vdd} v(xa.db)=0 v(ma)={vdd} v(mba)=0 v(mla)={vdd}
+.ic v(xb.d)={vdd} v(xb.db)=0 v(mb)={vdd} v(mbb)=0
+.ic v(xd.d)={vdd} v(xd.db)=0 v(md)={vdd} v(mbd)=0
 .end
