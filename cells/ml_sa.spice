@@ -3,7 +3,7 @@
 XPRE ML PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ on at rest (standard Vt, no idle leakage); 3 um lifts a discharged 105 fF line to 0.9 VDD in ~1.1 ns at ss_cold
 * PRE_N INVERTER: PNB low during evaluation turns I_REF on
 XPNP PNB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rests on (PNB high)
-XPNN PNB PRE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; pulls the reference gate low
+XPNN PNB PRE_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rests off with VDD across: 1.0/0.25 leaks 2 pA at sf_hot against 7.8 for 0.42/0.15; pulls the reference and header gates low
 * REFERENCE: one sized device, gate switched, no mirror and no bias branch
 XREF ML PNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1.5 sets I_REF (~5 uA at fs_cold), far above 32 stacks' leakage and < I_pd / 4; off with ML = VDD in standby
 * SENSE: skewed inverter, output SO rests low (ML high)
@@ -15,21 +15,21 @@ XEP1 ENB STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XEP2 ENB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND2, rests on
 XEN1 ENB STB EM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair: twice the unit
 XEN2 EM PRE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
-XEIP EN ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ EN rests low: hvt
+XEIP EN ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN rests low, so this rests off: hvt 1.0/0.35 leaks 0.1 pA at tt (0.84/0.15: 1.5, 26 at ff_hot); EN rises a step before the miss
 XEIN EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 * CLOCKED INVERTER SO -> L (L = ML HIGH), ON WHILE EN = 1
 XTP1 TP SO VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L may rest low: hvt; drives one inverter
-XTP2 L ENB TP VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable
+XTP2 L ENB TP VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable; rests off with VDD across after a miss (L = 0): hvt 1.0/0.35; pulls L up only on the match edge
 XTN2 L EN TN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable; the miss edge (L falls) is the delay path
 XTN1 TN SO VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data
 * LB = !L, AND THE KEEPER LB -> L, ON WHILE EN = 0
 XLIP LB L VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ LB may rest low: hvt
-XLIN LB L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives keeper and output stage
+XLIN LB L VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rests off after a miss (L = 0): 1.0/0.25 for sf_hot leakage; drives keeper and output stage
 XKP1 KP LB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: minimum, only holds
 XKP2 L EN KP VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper enable
 XKN2 L ENB KN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper enable
-XKN1 KN LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: minimum
+XKN1 KN LB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper: rests off after a match (LB = 0) with L = VDD across its stack: 1.0/0.25 for sf_hot leakage
 * OUTPUT: MATCH = !LB, one buf_1 input and ~10 fF of wire
-XOP MATCH LB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ MATCH may rest low: hvt; ~15 fF in ~0.1 ns
-XON MATCH LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the miss edge: ~15 fF in ~0.1 ns
+XOP MATCH LB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rests off after a miss (MATCH = 0): hvt 1.0/0.35 leaks 0.1 pA at tt (1.68/0.15: 1.3); the match edge only, ~15 fF in ~0.5 ns; small gate keeps LB fast
+XON MATCH LB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the miss edge, ~15 fF in ~0.15 ns; rests off after a match: 1.0/0.25 leaks 2 pA at sf_hot (0.84/0.15: 11 pA)
 .ends ml_sa
