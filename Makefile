@@ -1,5 +1,6 @@
 # ONALT: the tile's main job and its tests.
-#   make sim    the 16-search pattern on the whole tile at typical; prints the keys and match vectors
+#   make sim    the 16-search pattern on the whole tile at typical; prints the keys and match vectors,
+#               then the figures (make sim CASE=tests/cases/other.case runs another table)
 #   make test   pytest, then the project's sign-off (signoff run signoff/onalt.toml)
 # signoff is a tool the project needs (installed on the machine); only SIGNOFF PASS is signed off.
 
@@ -8,16 +9,28 @@ IVERILOG ?= iverilog
 VVP_DIR := build/vvp
 RTL := rtl/tcam_seq.sv
 
-.PHONY: all vvp tile ic sim test pytest signoff clean
+# The pattern's case, and what make writes from it for the bench: the program memory that the
+# stimulus reads (its whole path is compiled into the stimulus) and the tile's .ic start state.
+CASE ?= tests/cases/lpm4.case
+PATTERN_DIR := build/pattern
+PROGRAM_MEM := $(abspath $(PATTERN_DIR)/program.mem)
+PATTERN_LOG := build/signoff/onalt.sim.pattern/spec/pattern/tt/run.log
 
-all: vvp
+.PHONY: all vvp program tile ic sim test pytest signoff clean
 
-# The d_cosim benches (not written yet) will load compiled Icarus images from build/vvp.
-vvp: $(VVP_DIR)/pattern_tb.vvp $(VVP_DIR)/search_tb.vvp
+all: vvp program
 
-$(VVP_DIR)/%.vvp: benches/%.sv $(RTL)
+# The d_cosim stimulus of benches/pattern.sp, compiled for Icarus.
+vvp: $(VVP_DIR)/pattern_tb.vvp
+
+$(VVP_DIR)/pattern_tb.vvp: benches/pattern_tb.sv $(RTL)
 	@mkdir -p $(VVP_DIR)
-	$(IVERILOG) -g2012 -o $@ $< $(RTL)
+	$(IVERILOG) -g2012 -DPROGRAM_MEM='"$(PROGRAM_MEM)"' -o $@ benches/pattern_tb.sv $(RTL)
+
+# Written on every call, so that CASE always takes effect.
+program:
+	$(PYTHON) tools/tcam_table.py mem --case $(CASE) -o $(PATTERN_DIR)/program.mem
+	$(PYTHON) tools/tcam_table.py ic --case $(CASE) --inst xt --state initial --mode on -o $(PATTERN_DIR)/initial_ic.spice
 
 # The tile netlist is generated (and committed); this target rewrites it.
 tile:
@@ -30,17 +43,23 @@ ic:
 	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xr --state final --mode off -o benches/ic/lpm4_final_off_xr.spice
 	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state initial --mode on -o benches/ic/lpm4_initial_on_xt.spice
 
-# The main job. benches/pattern.sp is not written yet, so this target fails until it is.
-sim: vvp
-	signoff sim signoff/onalt.toml pattern --corner tt
+# The main job: the pattern at typical, then each search's key, expected and sampled match vector
+# (from the stimulus, in the run's log), then the figures.
+sim: vvp program
+	@mkdir -p $(PATTERN_DIR)
+	signoff sim signoff/onalt.toml pattern --corner tt > $(PATTERN_DIR)/sim_tt.log 2>&1 || { cat $(PATTERN_DIR)/sim_tt.log; exit 1; }
+	@grep -E '^(pattern|search|write) ' $(PATTERN_LOG) || { echo "make sim: no search lines in $(PATTERN_LOG)"; exit 1; }
+	@cat $(PATTERN_DIR)/sim_tt.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: vvp program
 	signoff run signoff/onalt.toml
 
-test: pytest signoff
+test: vvp program
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/onalt.toml
 
 clean:
 	rm -rf build
