@@ -1,21 +1,20 @@
 .subckt sl_driver S SEN SL SLB VDD VSS
-* S INVERTER: small, only loads one NAND; hvt pull-up since SB may rest low (S = 1 at idle)
-XSI_P SB S VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSI_N SB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NAND(S, SEN) -> NA; RESTS HIGH (SEN = 0): pull-ups on at idle, off stack is nfet (small leak)
-XNA_PS NA S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNA_PE NA SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNA_NS NA S NA1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNA_NE NA1 SEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* S INVERTER: only loads one NAND; either device may rest off with VDD across (S holds the last key)
+XSI_P SB S VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rests off when S = 1: hvt 1.0/0.35, the lowest off-current of the hvt sizes measured
+XSI_N SB S VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rests off when S = 0: 1.0/0.2 leaks 1.5 pA at sf_hot against 7.8 at 0.42/0.15
+* NAND(S, SEN) -> NA; RESTS HIGH (SEN = 0): its pull-ups rest on; the SEN device rests off with VDD across when S = 1
+XNA_PS NA S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rests on (or off beside an on XNA_PE): never off with voltage across at idle
+XNA_PE NA SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rests on
+XNA_NS NA S NA1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ at idle on, or off in series with the off SEN device: short for the SL edge
+XNA_NE NA1 SEN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rests off with VDD across when S = 1: 1.0/0.2, 1.5 pA at sf_hot
 * NAND(SB, SEN) -> NB
-XNB_PS NB SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNB_PE NB SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNB_NS NB SB NB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNB_NE NB1 SEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* OUTPUT INVERTERS: hvt pull-up (rests off) 2 um gives a ~0.1 ns rise into 15 fF at ss_cold;
-* nfet 1 um for the fall (SL low ends the search; not on the delay path)
-XSL_P SL NA VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSL_N SL NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSLB_P SLB NB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSLB_N SLB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB_PS NB SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XNA_PS
+XNB_PE NB SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XNA_PE
+XNB_NS NB SB NB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XNA_NS
+XNB_NE NB1 SEN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rests off with VDD across when S = 0
+* OUTPUT INVERTERS: both outputs rest low, so the pull-ups rest off
+XSL_P SL NA VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hvt 4/0.25: 0.05 pA off at ss_cold against 0.30 at 2/0.15; SEN to SL at 50 % in 0.21 ns into ~15 fF at ss_cold
+XSL_N SL NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rests on; the fall ends the search, off the delay path
+XSLB_P SLB NB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSL_P
+XSLB_N SLB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSL_N
 .ends sl_driver
