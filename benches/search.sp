@@ -10,8 +10,9 @@ ONALT search bench: the whole tile, test table from .ic, one search with a singl
 * bits sampled 100 ps before STB falls at the sense amplifiers, plus every MATCH crossing of VDD/2
 * after that fall), compare_gate_v (SLB12 at entry 2, 1 ns after its edge: the gate of the compare
 * device that conducts), data_gate_v (D of the missing cell at the edge: the gate of the data
-* device in series with it), vgnd_b_mv (entry 2's boundary VGND at the edge) and vgnd_b_idle_mv
-* (the same node just before BYP rises).
+* device in series with it), vgnd_b_mv (entry 2's boundary VGND at the edge), vgnd_b_pre_mv (the
+* same node 100 ps before SLB12 reaches 10 % of VDD: what BYP left before the miss current) and
+* vgnd_b_idle_mv (the same node just before BYP rises).
 .option klu
 .param vddd_x=0.2 vgnd_x=0.2 vgnd_b=0.2
 .control
@@ -20,6 +21,7 @@ save v(vdd) v(xt.slb12_2) v(match0) v(match1) v(match2) v(match3) v(xt.stb_g) v(
 tran 100p 18n
 set fail = 0
 let vhalf = v(vdd)[0]/2
+let v10 = v(vdd)[0]/10
 set vhs = "$&vhalf"
 let t_sl = -1
 let t_m2 = -1
@@ -41,6 +43,13 @@ if t_m2 < t_sl
 end
 let delay_ns = (t_m2 - t_sl)*1e9
 * LEVELS AT THE SEARCH-LINE EDGE
+let t_sl10 = -1
+meas tran t_sl10 when v(xt.slb12_2)=$&v10 rise=1
+if t_sl10 < 0
+  set fail = 1
+end
+let t_pre = t_sl10 - 100p
+set tpres = "$&t_pre"
 let t_sl1 = t_sl + 1n
 set tsls = "$&t_sl"
 set tsl1s = "$&t_sl1"
@@ -48,10 +57,12 @@ let compare_gate_v = -1
 let data_gate_v = -1
 let vgnd_b = -1
 let vgnd_i = -1
+let vgnd_p = -1
 meas tran compare_gate_v find v(xt.slb12_2) at=$tsl1s
 meas tran data_gate_v find v(xt.xe2s1.xc4.d) at=$tsls
 meas tran vgnd_b find v(xt.xe2s1.vgnd) at=$tsls
 meas tran vgnd_i find v(xt.xe2s1.vgnd) at=1.9n
+meas tran vgnd_p find v(xt.xe2s1.vgnd) at=$tpres
 if compare_gate_v < -0.5
   set fail = 1
 end
@@ -64,8 +75,12 @@ end
 if vgnd_i < -0.5
   set fail = 1
 end
+if vgnd_p < -0.5
+  set fail = 1
+end
 let vgnd_b_mv = vgnd_b*1e3
 let vgnd_b_idle_mv = vgnd_i*1e3
+let vgnd_b_pre_mv = vgnd_p*1e3
 * MATCH VECTOR 100 PS BEFORE STB FALLS; EXPECTED MATCH3..MATCH0 = 0000
 let t_s = t_stb - 100p
 set tss = "$&t_s"
@@ -99,6 +114,7 @@ if $fail = 0
   echo "compare_gate_v = $&compare_gate_v"
   echo "data_gate_v = $&data_gate_v"
   echo "vgnd_b_mv = $&vgnd_b_mv"
+  echo "vgnd_b_pre_mv = $&vgnd_b_pre_mv"
   echo "vgnd_b_idle_mv = $&vgnd_b_idle_mv"
 else
   echo "search: a measure failed, no figures printed"
