@@ -1,7 +1,6 @@
 """The pattern bench's stimulus (benches/pattern_tb.sv) around an ideal tile in Icarus (tests/pattern_stub.sv)."""
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
@@ -10,9 +9,6 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import tcam_table as tt  # noqa: E402
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
-
 
 def run_stub(tmp_path, case="lpm4.case", mem=None, **params):
     """Compiles the stimulus with the stub and a program memory, runs it, returns (figures, log)."""

@@ -1,0 +1,52 @@
+ONALT gated rail bench: an all-X and a boundary tcam_segment at idle, the settled levels of their floating rails
+* XS: all eight mask cells hold X (M = 0), so the header is off. XB: the /20 entry's segment 1 (bits
+* 15..12 care with data 0001, bits 11..8 X), a boundary segment whose VGND the diode raises. Both: MODE_EN
+* = 1, BYP = 0, SL = SLB = BL = BLB = 0, word lines low, ML held at VDD. The settled state is the operating point of a short transient with
+* the mask nodes held by .ic (gmin and abstol 1e-15, design review R1; a plain .op let the mask cell sit
+* between its states at ss_cold); it is taken again at ngspice's default gmin (1e-12 S), which
+* whole-tile transients use.
+* Prints vddd_x_v (VDDD of XS), data_x_v (D and DB of cell 0; every cell is alike), vgnd_x_v (VGND of
+* XS), vgnd_b_v (VGND of XB), vddd_x_gmin12_v, idle_pa (XS's supply current at the settled point) and
+* drift_mv (VDDD's move over the 10 ns after it).
+.option gmin=1e-15 abstol=1e-15
+.param vdd=1.8
+VDD vdd 0 {vdd}
+VME men 0 {vdd}
+VXS vdds 0 {vdd}
+XS 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 men 0 vdds 0 tcam_segment
+.ic v(xs.m0)=0 v(xs.m1)=0 v(xs.m2)=0 v(xs.m3)=0 v(xs.m4)=0 v(xs.m5)=0 v(xs.m6)=0 v(xs.m7)=0
+.ic v(xs.mb0)={vdd} v(xs.mb1)={vdd} v(xs.mb2)={vdd} v(xs.mb3)={vdd} v(xs.mb4)={vdd} v(xs.mb5)={vdd}
+.ic v(xs.mb6)={vdd} v(xs.mb7)={vdd}
+XB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 men 0 vdd 0 tcam_segment
+.ic v(xb.m0)=0 v(xb.m1)=0 v(xb.m2)=0 v(xb.m3)=0 v(xb.m4)={vdd} v(xb.m5)={vdd} v(xb.m6)={vdd} v(xb.m7)={vdd}
+.ic v(xb.mb0)={vdd} v(xb.mb1)={vdd} v(xb.mb2)={vdd} v(xb.mb3)={vdd} v(xb.mb4)=0 v(xb.mb5)=0 v(xb.mb6)=0 v(xb.mb7)=0
+.ic v(xb.xc0.d)=0 v(xb.xc1.d)=0 v(xb.xc2.d)=0 v(xb.xc3.d)=0 v(xb.xc4.d)={vdd} v(xb.xc5.d)=0 v(xb.xc6.d)=0 v(xb.xc7.d)=0
+.ic v(xb.xc0.db)={vdd} v(xb.xc1.db)={vdd} v(xb.xc2.db)={vdd} v(xb.xc3.db)={vdd} v(xb.xc4.db)=0 v(xb.xc5.db)={vdd}
+.ic v(xb.xc6.db)={vdd} v(xb.xc7.db)={vdd}
+.control
+tran 1n 10n
+let vddd_x_v = v(xs.vddd)[0]
+let data_x_v = v(xs.xc0.d)[0]
+let datab_x_v = v(xs.xc0.db)[0]
+let vgnd_x_v = v(xs.vgnd)[0]
+let vgnd_b_v = v(xb.vgnd)[0]
+let mask_low_v = v(xs.m7)[0]
+let idle_pa = -i(vxs)[0]*1e12
+let n = length(time) - 1
+let drift_mv = (v(xs.vddd)[n] - v(xs.vddd)[0])*1e3
+echo "vddd_x_v = $&vddd_x_v"
+echo "data_x_v = $&data_x_v"
+echo "datab_x_v = $&datab_x_v"
+echo "vgnd_x_v = $&vgnd_x_v"
+echo "vgnd_b_v = $&vgnd_b_v"
+echo "mask_low_v = $&mask_low_v"
+echo "idle_pa = $&idle_pa"
+echo "drift_mv = $&drift_mv"
+option gmin=1e-12
+tran 1n 10n
+let vddd_x_gmin12_v = v(xs.vddd)[0]
+let data_x_gmin12_v = v(xs.xc0.d)[0]
+echo "vddd_x_gmin12_v = $&vddd_x_gmin12_v"
+echo "data_x_gmin12_v = $&data_x_gmin12_v"
+.endc
+.end
