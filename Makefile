@@ -48,7 +48,7 @@ ic:
 sim: vvp program
 	@mkdir -p $(PATTERN_DIR)
 	signoff sim signoff/onalt.toml pattern --corner tt > $(PATTERN_DIR)/sim_tt.log 2>&1 || { cat $(PATTERN_DIR)/sim_tt.log; exit 1; }
-	@grep -E '^(pattern|search|write) ' $(PATTERN_LOG) || { echo "make sim: no search lines in $(PATTERN_LOG)"; exit 1; }
+	@grep -E '^(pattern:|search |write )' $(PATTERN_LOG) || { echo "make sim: no search lines in $(PATTERN_LOG)"; exit 1; }
 	@cat $(PATTERN_DIR)/sim_tt.log
 
 pytest:

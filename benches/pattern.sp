@@ -229,7 +229,8 @@ CW2 match2 0 10f
 XL3 match3 0 0 vb vb match3_l sky130_fd_sc_hd__buf_1
 CW3 match3 0 10f
 
-.option klu
+* KLU (R14); reltol 1e-3 halves the run against 1e-4 and moved the short case's energy_pj by 0.1 %
+.option klu reltol=1e-3
 .control
 set num_threads=1
 save vddt vtile#branch a_swin a_wwin a_done mwl3_t stb_t pre_n_t byp_t sen_t
