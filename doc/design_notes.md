@@ -149,3 +149,97 @@ schematic, tcam_cell of 8a6f36e:
 | sf_hot | 538.2 | 573.4 | 8.2 |
 
 The limit is 120 mV and the design budget 300 mV; the worst is sf_hot (slow p, fast n, hot).
+
+## Pattern bench (benches/pattern.sp, benches/pattern_tb.sv, benches/pattern_figures.inc)
+
+The whole tile on its own supply, the sequencer rtl/tcam_seq.sv inside ngspice through d_cosim
+(Icarus), driven by the stimulus benches/pattern_tb.sv, which reads the program memory that
+tools/tcam_table.py makes from the case (`make sim CASE=...`, default tests/cases/lpm4.case). Every
+control line, key bit and write bit reaches the tile through a dac_bridge (100 ps edges) and a
+sky130_fd_sc_hd__buf_2 on a bench supply of its own; MATCH0..3 (each loaded by a buf_1 and 10 fF) and
+STB at the tile's pin come back through an adc_bridge. The stimulus samples MATCH when STB falls at
+the tile's pin (the tile's own STB buffer still holds the latch open), counts wrong bits, any MATCH
+bit that moves between that fall and the next rise of STB (R5), searches never sampled, and unknown
+outputs. A search that follows a write starts its step 0 20 ns after the end of the write's step 17.
+The run stops when the stimulus says done (a watchdog ends a hung program).
+
+### Start state of the all-X entry (design review C1)
+
+Entry 3 starts all-X from .ic with its rails at their settled collapsed levels, and its first write
+is the mode-changing one (all-X to /24). benches/gated_rail.sp settles one all-X and one boundary
+tcam_segment at idle (the operating point of a short transient with the mask nodes held by .ic,
+gmin and abstol 1e-15), `signoff sim signoff/onalt.toml gated_rail --corner C`, schematic, cells of
+69c6eee:
+
+| corner | VDDD (V) | D, DB (V) | VGND all-X (V) | VGND boundary (V) | VDDD at gmin 1e-12 (V) |
+|---|---|---|---|---|---|
+| tt | 0.091 | 0.020 | 0.0019 | 0.0037 | 0.398 |
+| ss_cold | 0.252 | 0.078 | 0.0012 | 0.0024 | 0.598 |
+| ff_hot | 0.013 | 0.0055 | 0.0029 | 0.0059 | 0.128 |
+| fs_cold | 0.122 | 0.119 | 0.0007 | 0.0013 | 0.416 |
+| sf_hot | 0.156 | 0.0022 | 0.0039 | 0.0075 | 0.283 |
+
+The deck starts VDDD at vddd_x = 0.09 V and VGND at 0.002 V (tt); the .ic file puts D and DB at 0, 20 mV
+under their settled level. A rail counts as collapsed below 0.5 V: above its settled level at every
+corner (0.25 V at most), so a rail that holds its start passes everywhere, and low enough that the
+wake has to restore more than two thirds of the swing at 1.62 V. At ngspice's default gmin the
+settled level is higher (0.6 V at ss_cold), but in the pattern runs below VDDD moved by less than
+1 mV from its start to the write (267 ns). The bench reads VDDD of entry 3's segments 3, 2, 1 one step before MWL3
+first rises at the tile's pin.
+
+### Results (schematic)
+
+`signoff sim signoff/onalt.toml pattern --corner C` (tt through `make sim`), cells of 69c6eee, the lpm4
+case, 457 ns simulated:
+
+| corner | errors | searches | writes | energy_pj | write_energy_pj | VDDD before the C1 write (V) | run time |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 16 | 4 | 6.72 | 9.51 | 0.091 | 12.3 min |
+| ss_cold | 0 | 16 | 4 | 5.14 | 7.51 | 0.090 | 13.0 min |
+| fs_cold | 0 | 16 | 4 | 5.33 | 7.69 | 0.090 | 12.1 min |
+
+At every corner run, every match vector is right, including the search 20 ns after the
+mode-changing write (192.168.1.9: 1010) and the single-bit misses in each entry's last care bit, and
+no MATCH bit moved after STB fell. The search energy limit (8 pJ) is set at tt: 6.72 pJ. ff_hot and
+sf_hot were not run. Of the run time, `rusage all` on the same deck cut at 60 ns (tt) gives 15 s of subcircuit expansion, about 77 s for the operating point, and 1.2 s a
+simulated ns (18 time points a ns, 3.2 iterations a point, 14 ms a matrix load).
+
+### Failures met
+
+- A d_cosim port wider than 32 bits reads all zero: ngspice 45's Icarus shim keeps one 32-bit word a
+  port (a 40-bit output read 0 where a 32-bit one gave the counter; run by hand in /tmp). Fix: the
+  stimulus's outputs are four ports of at most 32 bits (ctl, stat, s, w), declared in order; the
+  instance still has one input and one output node list.
+- d_cosim starts every output at 0 before Icarus runs, so MODE_EN would be 0 at the operating point
+  and until Icarus's first output, the force pfets on, and the all-X rails lifted. Fix: the stimulus sends
+  MODE_EN inverted and its dac_bridge inverts it back, so the tile sees mode control on from the
+  operating point on.
+- At time 0 d_cosim takes the inputs from x to 0, which Icarus sees as a fall of STB: the first run
+  counted a strobe with no search (4 errors). Fix: only a fall after a rise is a strobe.
+- Icarus 13 evaluated $isunknown of a concatenation as true on every step (69 unknown outputs in
+  the first run). Fix: the check reads a wire.
+- The operating point with the table's .ic, the kit buffers and KLU fell to gmin stepping and took
+  6 to 8 min at tt. Found by runs by hand: without the buffers, without the .ic, or with the Sparse
+  solver it converged directly; .ic or .nodeset on the buffers' outputs alone had not converged
+  after 100 s. Fix:
+  .nodeset of each bench buffer's inner node and output at its standby level (the operating point
+  then converges without gmin stepping).
+- XSPICE devices lower trtol to 1 for the whole circuit; `set xtrtol=7` keeps ngspice's usual value
+  (the short case gave the same energy to 0.01 %), and reltol 1e-3 halved the run against 1e-4 (the
+  short case's energy_pj 7.165 against 7.158 pJ).
+- benches/gated_rail.sp, first form: a plain .op at gmin 1e-15 left the mask cell between its states
+  at ss_cold (M at 0.62 V, 1.8 uA). Fix: the mask nodes held by .ic in a short transient.
+- tests/pattern_stub.sv (the ideal tile of the stimulus's tests) took reset's x-to-0 on a word line
+  for a write. Fix: a write needs WE = 1.
+
+### Tests of the bench's own measurements
+
+tests/test_pattern_tb.py runs the stimulus around an ideal tile in Icarus (tests/pattern_stub.sv):
+the lpm4 case gives 0 errors and 16 searches; one flipped bit (searches 9 and 16) gives exactly 1; a
+MATCH glitch after STB gives 1; STB stopped from search 15 gives 2 missing; the gap from a write's end
+to the next search is 20.0 ns; a missing, garbled or unterminated program memory gives 255.
+tests/test_pattern_figures.py runs benches/pattern_figures.inc on sources with known answers
+(tests/cases/pattern_figures_known.sp): 3.6 pJ a search and 7.2 pJ a write from a 1.8 V supply with
+pulses inside and outside the windows, the error count from the status levels, the C1 check before
+and after the write's start, a missing entry-3 write (3 errors), an entry 3 that does not start
+all-X (not checked), and a status level between 0 and 1 V (every figure fails).
