@@ -197,11 +197,14 @@ case, 457 ns simulated:
 | tt | 0 | 16 | 4 | 6.72 | 9.51 | 0.091 | 12.3 min |
 | ss_cold | 0 | 16 | 4 | 5.14 | 7.51 | 0.090 | 13.0 min |
 | fs_cold | 0 | 16 | 4 | 5.33 | 7.69 | 0.090 | 12.1 min |
+| ff_hot | 0 | 16 | 4 | 8.87 | 12.28 | 0.088 | 15.7 min |
+| sf_hot | 0 | 16 | 4 | 5.20 | 7.38 | 0.089 | 15.0 min |
 
-At every corner run, every match vector is right, including the search 20 ns after the
+At every corner, every match vector is right, including the search 20 ns after the
 mode-changing write (192.168.1.9: 1010) and the single-bit misses in each entry's last care bit, and
-no MATCH bit moved after STB fell. The search energy limit (8 pJ) is set at tt: 6.72 pJ. ff_hot and
-sf_hot were not run. Of the run time, `rusage all` on the same deck cut at 60 ns (tt) gives 15 s of subcircuit expansion, about 77 s for the operating point, and 1.2 s a
+no MATCH bit moved after STB fell. The search energy limit (8 pJ) is set at tt: 6.72 pJ (ff_hot's
+8.87 pJ is at 1.98 V). Run times are wall clock with other runs sharing the machine (two corners at
+once). Of the run time, `rusage all` on the same deck cut at 60 ns (tt) gives 15 s of subcircuit expansion, about 77 s for the operating point, and 1.2 s a
 simulated ns (18 time points a ns, 3.2 iterations a point, 14 ms a matrix load).
 
 ### Failures met
