@@ -204,8 +204,9 @@ At every corner, every match vector is right, including the search 20 ns after t
 mode-changing write (192.168.1.9: 1010) and the single-bit misses in each entry's last care bit, and
 no MATCH bit moved after STB fell. The search energy limit (8 pJ) is set at tt: 6.72 pJ (ff_hot's
 8.87 pJ is at 1.98 V). Run times are wall clock with other runs sharing the machine (two corners at
-once). Of the run time, `rusage all` on the same deck cut at 60 ns (tt) gives 15 s of subcircuit expansion, about 77 s for the operating point, and 1.2 s a
-simulated ns (18 time points a ns, 3.2 iterations a point, 14 ms a matrix load).
+once). Of the run time, `rusage all` on the same deck cut at 60 ns (tt) gives 15 s of subcircuit
+expansion, about 77 s for the operating point, and 1.2 s a simulated ns (18 time points a ns, 3.2
+iterations a point, 14 ms a matrix load).
 
 ### Failures met
 
