@@ -1,0 +1,362 @@
+ONALT leakage bench: two whole tiles with the test table, mode control on and held off, settled idle leakage (design review R1, R6, R8, R10 to R12)
+* XT: MODE_EN = 1; XR: MODE_EN = 0 (the conventional tile, the ratio's reference). Each tile has a
+* supply source of its own; every tile input rests at its standby level through a kit buffer on the
+* bench supply (PRE_N = 0, SEN = WE = BYP = STB = 0, word lines 0, S = W = 0), every MATCH drives a
+* buf_1 input.
+* THE TABLE (two /16, one /20, one /24) is the final state of tests/cases/lpm4.case, as in its .ic
+* files benches/ic/lpm4_final_on_xt.spice and lpm4_final_off_xr.spice. ngspice applies .ic in every
+* iteration of the operating point at a cost of (.ic nodes) x (circuit nodes): with both files the
+* operating point of the two tiles ran for over 12 minutes. The bench therefore includes the same
+* table as forcing sources (benches/ic/lpm4_final_push_*.spice, generated from those .ic files by
+* tools/ic_push.py): each holds one stored node at its level through 1 mS at the operating point and
+* falls to exactly zero current at 1 ns. So the transient starts without uic from an operating point
+* that holds the stored nodes and settles everything else (gated rails, raised grounds, nodes
+* between off devices) at DC, and the stored nodes are free from 1 ns on. Each ml_sa latch and each
+* companion is held the same way (MATCH = 0).
+* COMPANIONS, each on sources of its own, give the split by component: one tcam_cell care and one X
+* (VDDD: data cell; VDD: mask cell and the data cell's n-well; ML: stack), the mask cell alone (care
+* and X), one all-X and one boundary tcam_segment in XT's state (VDD: data cells through the header,
+* their wells, mask cells; ML: stacks), and each periphery block at rest. Data cells include their
+* n-wells (on VDD, not gated): xr_well_pa is that part in XR. Their currents times the counts of the
+* table are printed beside the whole-tile totals (*_sum_ratio, 1 when the split accounts for the tile).
+* Pass 1 at gmin = 1e-16 and abstol = 1e-15 for 1 s (steps up to 10 ms); pass 2 the same at gmin = 1e-17.
+* Prints ratio (XT over XR), standby_nw (XT's supply current x VDD), xt_pa, xr_pa, the split of each
+* tile (data, mask, stack, periph, sum_ratio; xr_well_pa), the periphery by block type for one tile
+* (p_*_pa), data_share (XR's data cells over XR's total), vddd_x_mv, vgnd_x_mv (the six all-X segments, mean),
+* vgnd_b_mv (the boundary segment: above ground with MODE_EN = 1, R8), drift_mv (largest move of a
+* gated VDDD or VGND of XT over the last ten steps of pass 1, drift_span_ms long), rail_dev_mv
+* (largest distance of a stored node from its rail at the end of pass 1), state_errors (stored nodes
+* of the tiles that ended on the wrong side, both passes), ratio_lowgmin and gmin_move_pct (R1).
+.include cells/tcam_tile.spice
+.include benches/ic/lpm4_final_push_xt.spice
+.include benches/ic/lpm4_final_push_xr.spice
+* gmin 1e-16: at 1e-15 S the floor (gmin x V on each reverse-biased junction, ~10 pA a tile at
+* ss_cold) moved the ratio by 3.3 % against a run at 1e-16 (design notes)
+.option gmin=1e-16 abstol=1e-15 klu
+.control
+set num_threads=1
+* SAVE: supply sources, rails of XT's gated and boundary segments, every stored node
+save vdt#branch vdr#branch vcc_d#branch vcc_v#branch vcc_m#branch vcx_d#branch vcx_v#branch vcx_m#branch
+save vsa_v#branch vsa_m#branch vsb_v#branch vsb_m#branch vp_sl#branch vp_wr#branch vp_wl#branch
+save vp_sa#branch vp_cb#branch vp_mt#branch vp_mr#branch vmo1#branch vmo0#branch vdd_t chk_xt chk_xr
+foreach s xe0s0 xe0s1 xe1s0 xe1s1 xe2s0 xe3s0 xe2s1
+  save xt.{$s}.vddd xt.{$s}.vgnd
+end
+foreach t xt xr
+  foreach e 0 1 2 3
+    foreach k 0 1 2 3
+      foreach i 0 1 2 3 4 5 6 7
+        save {$t}.xe{$e}s{$k}.m{$i} {$t}.xe{$e}s{$k}.mb{$i} {$t}.xe{$e}s{$k}.xc{$i}.d {$t}.xe{$e}s{$k}.xc{$i}.db
+      end
+    end
+  end
+end
+* PASS 1
+tran 10m 1 0 10m
+let n = length(time)
+let vd = v(vdd_t)[0]
+let xt_a = -vdt#branch[n-1]
+let xr_a = -vdr#branch[n-1]
+let ratio = xt_a/xr_a
+let standby_nw = xt_a*vd*1e9
+let xt_pa = xt_a*1e12
+let xr_pa = xr_a*1e12
+* companions, pA
+let cc_d = -vcc_d#branch[n-1]*1e12
+let cc_v = -vcc_v#branch[n-1]*1e12
+let cc_m = -vcc_m#branch[n-1]*1e12
+let cx_d = -vcx_d#branch[n-1]*1e12
+let cx_v = -vcx_v#branch[n-1]*1e12
+let cx_m = -vcx_m#branch[n-1]*1e12
+let mo1 = -vmo1#branch[n-1]*1e12
+let mo0 = -vmo0#branch[n-1]*1e12
+let sa_v = -vsa_v#branch[n-1]*1e12
+let sa_m = -vsa_m#branch[n-1]*1e12
+let sb_v = -vsb_v#branch[n-1]*1e12
+let sb_m = -vsb_m#branch[n-1]*1e12
+let p_sl_pa = -32*vp_sl#branch[n-1]*1e12
+let p_wr_pa = -32*vp_wr#branch[n-1]*1e12
+let p_wl_pa = -8*vp_wl#branch[n-1]*1e12
+let p_sa_pa = -4*vp_sa#branch[n-1]*1e12
+let p_cb_pa = -vp_cb#branch[n-1]*1e12
+let p_mt_pa = -vp_mt#branch[n-1]*1e12
+let p_mr_pa = -vp_mr#branch[n-1]*1e12
+* counts of the table: XT 9 all-care segments (72 care cells), 1 boundary (4 care, 4 X), 6 all-X;
+* XR 76 care cells and 52 X cells, all on VDDD = VDD and VGND = 0
+let xt_data_pa = 72*(cc_d + cc_v - mo1) + 6*(sa_v - 8*mo0) + (sb_v - 4*mo1 - 4*mo0)
+let xt_mask_pa = 76*mo1 + 52*mo0
+let xt_stack_pa = 72*cc_m + 6*sa_m + sb_m
+let xt_periph_pa = p_sl_pa + p_wr_pa + p_wl_pa + p_sa_pa + p_cb_pa + p_mt_pa
+let xr_data_pa = 76*(cc_d + cc_v - mo1) + 52*(cx_d + cx_v - mo0)
+let xr_well_pa = 76*(cc_v - mo1) + 52*(cx_v - mo0)
+let xr_mask_pa = 76*mo1 + 52*mo0
+let xr_stack_pa = 76*cc_m + 52*cx_m
+let xr_periph_pa = p_sl_pa + p_wr_pa + p_wl_pa + p_sa_pa + p_cb_pa + p_mr_pa
+let xt_sum_ratio = (xt_data_pa + xt_mask_pa + xt_stack_pa + xt_periph_pa)/xt_pa
+let xr_sum_ratio = (xr_data_pa + xr_mask_pa + xr_stack_pa + xr_periph_pa)/xr_pa
+let data_share = xr_data_pa/xr_pa
+* rail levels of XT's all-X segments and its boundary segment, and their drift
+let lv_vx = 0
+let lv_gx = 0
+let drift = 0
+foreach s xe0s0 xe0s1 xe1s0 xe1s1 xe2s0 xe3s0
+  let lv_vx = lv_vx + v(xt.{$s}.vddd)[n-1]/6
+  let lv_gx = lv_gx + v(xt.{$s}.vgnd)[n-1]/6
+end
+let lv_gb = v(xt.xe2s1.vgnd)[n-1]
+let n9 = n - 11
+let drift_span_ms = (time[n-1] - time[n9])*1e3
+foreach s xe0s0 xe0s1 xe1s0 xe1s1 xe2s0 xe3s0 xe2s1
+  let x = abs(v(xt.{$s}.vddd)[n-1] - v(xt.{$s}.vddd)[n9])
+  let drift = 0.5*(drift + x + abs(drift - x))
+  let x = abs(v(xt.{$s}.vgnd)[n-1] - v(xt.{$s}.vgnd)[n9])
+  let drift = 0.5*(drift + x + abs(drift - x))
+end
+let vddd_x_mv = lv_vx*1e3
+let vgnd_x_mv = lv_gx*1e3
+let vgnd_b_mv = lv_gb*1e3
+let drift_mv = drift*1e3
+* every stored node near a rail: mask nodes everywhere, data nodes where the rail is on
+let dev = 0
+foreach t xt xr
+  foreach e 0 1 2 3
+    foreach k 0 1 2 3
+      foreach i 0 1 2 3 4 5 6 7
+        let x = 0.5*(vd - abs(2*v({$t}.xe{$e}s{$k}.m{$i})[n-1] - vd))
+        let dev = 0.5*(dev + x + abs(dev - x))
+        let x = 0.5*(vd - abs(2*v({$t}.xe{$e}s{$k}.mb{$i})[n-1] - vd))
+        let dev = 0.5*(dev + x + abs(dev - x))
+      end
+    end
+  end
+end
+foreach s xt.xe0s2 xt.xe0s3 xt.xe1s2 xt.xe1s3 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s1 xt.xe3s2 xt.xe3s3 xr.xe0s0 xr.xe0s1 xr.xe0s2 xr.xe0s3 xr.xe1s0 xr.xe1s1 xr.xe1s2 xr.xe1s3 xr.xe2s0 xr.xe2s1 xr.xe2s2 xr.xe2s3 xr.xe3s0 xr.xe3s1 xr.xe3s2 xr.xe3s3
+  foreach i 0 1 2 3 4 5 6 7
+    let x = 0.5*(vd - abs(2*v({$s}.xc{$i}.d)[n-1] - vd))
+    let dev = 0.5*(dev + x + abs(dev - x))
+    let x = 0.5*(vd - abs(2*v({$s}.xc{$i}.db)[n-1] - vd))
+    let dev = 0.5*(dev + x + abs(dev - x))
+  end
+end
+let rail_dev_mv = dev*1e3
+* stored nodes on the wrong side at the end (1 mV each on chk_xt and chk_xr, tools/ic_push.py)
+let errs1 = (v(chk_xt)[n-1] + v(chk_xr)[n-1])*1e3
+echo "ratio = $&ratio"
+echo "standby_nw = $&standby_nw"
+echo "xt_pa = $&xt_pa"
+echo "xr_pa = $&xr_pa"
+echo "xt_data_pa = $&xt_data_pa"
+echo "xt_mask_pa = $&xt_mask_pa"
+echo "xt_stack_pa = $&xt_stack_pa"
+echo "xt_periph_pa = $&xt_periph_pa"
+echo "xt_sum_ratio = $&xt_sum_ratio"
+echo "xr_data_pa = $&xr_data_pa"
+echo "xr_well_pa = $&xr_well_pa"
+echo "xr_mask_pa = $&xr_mask_pa"
+echo "xr_stack_pa = $&xr_stack_pa"
+echo "xr_periph_pa = $&xr_periph_pa"
+echo "xr_sum_ratio = $&xr_sum_ratio"
+echo "data_share = $&data_share"
+echo "p_sl_pa = $&p_sl_pa"
+echo "p_wr_pa = $&p_wr_pa"
+echo "p_wl_pa = $&p_wl_pa"
+echo "p_sa_pa = $&p_sa_pa"
+echo "p_cb_pa = $&p_cb_pa"
+echo "p_mode_on_pa = $&p_mt_pa"
+echo "p_mode_off_pa = $&p_mr_pa"
+echo "vddd_x_mv = $&vddd_x_mv"
+echo "vgnd_x_mv = $&vgnd_x_mv"
+echo "vgnd_b_mv = $&vgnd_b_mv"
+echo "drift_mv = $&drift_mv"
+echo "drift_span_ms = $&drift_span_ms"
+echo "rail_dev_mv = $&rail_dev_mv"
+set ratio1 = "$&ratio"
+set errs1 = "$&errs1"
+* PASS 2: 10x lower gmin, the same start
+option gmin=1e-17
+tran 10m 1 0 10m
+let n2 = length(time)
+let ratio_lowgmin = vdt#branch[n2-1]/vdr#branch[n2-1]
+let state_errors = $errs1 + (v(chk_xt)[n2-1] + v(chk_xr)[n2-1])*1e3
+echo "state_errors = $&state_errors"
+let gmin_move_pct = abs(ratio_lowgmin/$ratio1 - 1)*100
+echo "ratio_lowgmin = $&ratio_lowgmin"
+echo "gmin_move_pct = $&gmin_move_pct"
+.endc
+.param vdd=1.8
+VB vb 0 {vdd}
+VDT vdd_t 0 {vdd}
+VDR vdd_r 0 {vdd}
+* STANDBY LEVELS THROUGH KIT BUFFERS ON THE BENCH SUPPLY (one buffer a group of inputs at one level)
+VLO lo 0 0
+VHI hi 0 {vdd}
+XBST lo 0 0 vb vb s_t sky130_fd_sc_hd__buf_2
+XBWT lo 0 0 vb vb w_t sky130_fd_sc_hd__buf_2
+XBCT lo 0 0 vb vb c_t sky130_fd_sc_hd__buf_2
+XBLT lo 0 0 vb vb wl_t sky130_fd_sc_hd__buf_2
+XBMT hi 0 0 vb vb me_t sky130_fd_sc_hd__buf_2
+XBSR lo 0 0 vb vb s_r sky130_fd_sc_hd__buf_2
+XBWR lo 0 0 vb vb w_r sky130_fd_sc_hd__buf_2
+XBCR lo 0 0 vb vb c_r sky130_fd_sc_hd__buf_2
+XBLR lo 0 0 vb vb wl_r sky130_fd_sc_hd__buf_2
+XBMR lo 0 0 vb vb me_r sky130_fd_sc_hd__buf_2
+* TILES: S0..31 W0..31 PRE_N BYP SEN STB WE DWL0..3 MWL0..3 MODE_EN MATCH0..3 VDD VSS
+XT
++ s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t
++ s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t
++ w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t
++ w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t
++ c_t c_t c_t c_t c_t wl_t wl_t wl_t wl_t wl_t wl_t wl_t wl_t
++ me_t match0_t match1_t match2_t match3_t vdd_t 0 tcam_tile
+XR
++ s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r
++ s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r
++ w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r
++ w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r
++ c_r c_r c_r c_r c_r wl_r wl_r wl_r wl_r wl_r wl_r wl_r wl_r
++ me_r match0_r match1_r match2_r match3_r vdd_r 0 tcam_tile
+XLT0 match0_t 0 0 vb vb nc_t0 sky130_fd_sc_hd__buf_1
+XLT1 match1_t 0 0 vb vb nc_t1 sky130_fd_sc_hd__buf_1
+XLT2 match2_t 0 0 vb vb nc_t2 sky130_fd_sc_hd__buf_1
+XLT3 match3_t 0 0 vb vb nc_t3 sky130_fd_sc_hd__buf_1
+XLR0 match0_r 0 0 vb vb nc_r0 sky130_fd_sc_hd__buf_1
+XLR1 match1_r 0 0 vb vb nc_r1 sky130_fd_sc_hd__buf_1
+XLR2 match2_r 0 0 vb vb nc_r2 sky130_fd_sc_hd__buf_1
+XLR3 match3_r 0 0 vb vb nc_r3 sky130_fd_sc_hd__buf_1
+* each ml_sa latch held at MATCH = 0 (L = 0) at the operating point only, as the table's nodes
+BLXT0 0 xt.xsa0.l I=1e-3*(0-v(xt.xsa0.l))*max(0,1-time/1e-9)
+BLXT1 0 xt.xsa1.l I=1e-3*(0-v(xt.xsa1.l))*max(0,1-time/1e-9)
+BLXT2 0 xt.xsa2.l I=1e-3*(0-v(xt.xsa2.l))*max(0,1-time/1e-9)
+BLXT3 0 xt.xsa3.l I=1e-3*(0-v(xt.xsa3.l))*max(0,1-time/1e-9)
+BLXR0 0 xr.xsa0.l I=1e-3*(0-v(xr.xsa0.l))*max(0,1-time/1e-9)
+BLXR1 0 xr.xsa1.l I=1e-3*(0-v(xr.xsa1.l))*max(0,1-time/1e-9)
+BLXR2 0 xr.xsa2.l I=1e-3*(0-v(xr.xsa2.l))*max(0,1-time/1e-9)
+BLXR3 0 xr.xsa3.l I=1e-3*(0-v(xr.xsa3.l))*max(0,1-time/1e-9)
+* COMPANION CELLS: write, word and search lines at 0; VGND on true ground
+* care: M = 1, D = 1
+VCC_D cc_vddd 0 {vdd}
+VCC_V cc_vdd 0 {vdd}
+VCC_M cc_ml 0 {vdd}
+XCC 0 0 0 0 0 0 cc_ml 0 cc_vddd cc_vdd 0 cc_m cc_mb tcam_cell
+BCC1 0 cc_m I=1e-3*({vdd}-v(cc_m))*max(0,1-time/1e-9)
+BCC2 0 cc_mb I=1e-3*(0-v(cc_mb))*max(0,1-time/1e-9)
+BCC3 0 xcc.d I=1e-3*({vdd}-v(xcc.d))*max(0,1-time/1e-9)
+BCC4 0 xcc.db I=1e-3*(0-v(xcc.db))*max(0,1-time/1e-9)
+* X: M = 0, D = 0
+VCX_D cx_vddd 0 {vdd}
+VCX_V cx_vdd 0 {vdd}
+VCX_M cx_ml 0 {vdd}
+XCX 0 0 0 0 0 0 cx_ml 0 cx_vddd cx_vdd 0 cx_m cx_mb tcam_cell
+BCX1 0 cx_m I=1e-3*(0-v(cx_m))*max(0,1-time/1e-9)
+BCX2 0 cx_mb I=1e-3*({vdd}-v(cx_mb))*max(0,1-time/1e-9)
+BCX3 0 xcx.d I=1e-3*(0-v(xcx.d))*max(0,1-time/1e-9)
+BCX4 0 xcx.db I=1e-3*({vdd}-v(xcx.db))*max(0,1-time/1e-9)
+* the mask cell alone, its six devices copied from cells/tcam_cell.spice (tests/test_leakage_bench.py
+* holds the copy to the cell): a tcam_cell's VDD current less this is its data cell's n-well
+.subckt mask_only BL BLB MWL M MB VDD VSS
+XMPU1 M MB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPU2 MB M VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD1 M MB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD2 MB M VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAX1 BL MWL M VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAX2 BLB MWL MB VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends mask_only
+VMO1 mo1_vdd 0 {vdd}
+XMO1 0 0 0 mo1_m mo1_mb mo1_vdd 0 mask_only
+BMO1 0 mo1_m I=1e-3*({vdd}-v(mo1_m))*max(0,1-time/1e-9)
+BMO2 0 mo1_mb I=1e-3*(0-v(mo1_mb))*max(0,1-time/1e-9)
+VMO0 mo0_vdd 0 {vdd}
+XMO0 0 0 0 mo0_m mo0_mb mo0_vdd 0 mask_only
+BMO3 0 mo0_m I=1e-3*(0-v(mo0_m))*max(0,1-time/1e-9)
+BMO4 0 mo0_mb I=1e-3*({vdd}-v(mo0_mb))*max(0,1-time/1e-9)
+* COMPANION SEGMENTS IN XT'S STATE (MODE_EN = 1, BYP = 0): all-X, and boundary (bits 12..15 care, data 0001 0000)
+VSA_V sa_vdd 0 {vdd}
+VSA_M sa_ml 0 {vdd}
+XSA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sa_ml 0 sa_vdd 0 sa_vdd 0 tcam_segment
+BSA0 0 xsa.m0 I=1e-3*(0-v(xsa.m0))*max(0,1-time/1e-9)
+BSAB0 0 xsa.mb0 I=1e-3*({vdd}-v(xsa.mb0))*max(0,1-time/1e-9)
+BSA1 0 xsa.m1 I=1e-3*(0-v(xsa.m1))*max(0,1-time/1e-9)
+BSAB1 0 xsa.mb1 I=1e-3*({vdd}-v(xsa.mb1))*max(0,1-time/1e-9)
+BSA2 0 xsa.m2 I=1e-3*(0-v(xsa.m2))*max(0,1-time/1e-9)
+BSAB2 0 xsa.mb2 I=1e-3*({vdd}-v(xsa.mb2))*max(0,1-time/1e-9)
+BSA3 0 xsa.m3 I=1e-3*(0-v(xsa.m3))*max(0,1-time/1e-9)
+BSAB3 0 xsa.mb3 I=1e-3*({vdd}-v(xsa.mb3))*max(0,1-time/1e-9)
+BSA4 0 xsa.m4 I=1e-3*(0-v(xsa.m4))*max(0,1-time/1e-9)
+BSAB4 0 xsa.mb4 I=1e-3*({vdd}-v(xsa.mb4))*max(0,1-time/1e-9)
+BSA5 0 xsa.m5 I=1e-3*(0-v(xsa.m5))*max(0,1-time/1e-9)
+BSAB5 0 xsa.mb5 I=1e-3*({vdd}-v(xsa.mb5))*max(0,1-time/1e-9)
+BSA6 0 xsa.m6 I=1e-3*(0-v(xsa.m6))*max(0,1-time/1e-9)
+BSAB6 0 xsa.mb6 I=1e-3*({vdd}-v(xsa.mb6))*max(0,1-time/1e-9)
+BSA7 0 xsa.m7 I=1e-3*(0-v(xsa.m7))*max(0,1-time/1e-9)
+BSAB7 0 xsa.mb7 I=1e-3*({vdd}-v(xsa.mb7))*max(0,1-time/1e-9)
+* gated cells: D held low, DB left free (as tools/ic_push.py holds the tile's gated cells)
+BSAD0 0 xsa.xc0.d I=1e-3*(0-v(xsa.xc0.d))*max(0,1-time/1e-9)
+BSAD1 0 xsa.xc1.d I=1e-3*(0-v(xsa.xc1.d))*max(0,1-time/1e-9)
+BSAD2 0 xsa.xc2.d I=1e-3*(0-v(xsa.xc2.d))*max(0,1-time/1e-9)
+BSAD3 0 xsa.xc3.d I=1e-3*(0-v(xsa.xc3.d))*max(0,1-time/1e-9)
+BSAD4 0 xsa.xc4.d I=1e-3*(0-v(xsa.xc4.d))*max(0,1-time/1e-9)
+BSAD5 0 xsa.xc5.d I=1e-3*(0-v(xsa.xc5.d))*max(0,1-time/1e-9)
+BSAD6 0 xsa.xc6.d I=1e-3*(0-v(xsa.xc6.d))*max(0,1-time/1e-9)
+BSAD7 0 xsa.xc7.d I=1e-3*(0-v(xsa.xc7.d))*max(0,1-time/1e-9)
+VSB_V sb_vdd 0 {vdd}
+VSB_M sb_ml 0 {vdd}
+XSB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sb_ml 0 sb_vdd 0 sb_vdd 0 tcam_segment
+BSBM0 0 xsb.m0 I=1e-3*(0-v(xsb.m0))*max(0,1-time/1e-9)
+BSBMB0 0 xsb.mb0 I=1e-3*({vdd}-v(xsb.mb0))*max(0,1-time/1e-9)
+BSBD0 0 xsb.xc0.d I=1e-3*(0-v(xsb.xc0.d))*max(0,1-time/1e-9)
+BSBDB0 0 xsb.xc0.db I=1e-3*({vdd}-v(xsb.xc0.db))*max(0,1-time/1e-9)
+BSBM1 0 xsb.m1 I=1e-3*(0-v(xsb.m1))*max(0,1-time/1e-9)
+BSBMB1 0 xsb.mb1 I=1e-3*({vdd}-v(xsb.mb1))*max(0,1-time/1e-9)
+BSBD1 0 xsb.xc1.d I=1e-3*(0-v(xsb.xc1.d))*max(0,1-time/1e-9)
+BSBDB1 0 xsb.xc1.db I=1e-3*({vdd}-v(xsb.xc1.db))*max(0,1-time/1e-9)
+BSBM2 0 xsb.m2 I=1e-3*(0-v(xsb.m2))*max(0,1-time/1e-9)
+BSBMB2 0 xsb.mb2 I=1e-3*({vdd}-v(xsb.mb2))*max(0,1-time/1e-9)
+BSBD2 0 xsb.xc2.d I=1e-3*(0-v(xsb.xc2.d))*max(0,1-time/1e-9)
+BSBDB2 0 xsb.xc2.db I=1e-3*({vdd}-v(xsb.xc2.db))*max(0,1-time/1e-9)
+BSBM3 0 xsb.m3 I=1e-3*(0-v(xsb.m3))*max(0,1-time/1e-9)
+BSBMB3 0 xsb.mb3 I=1e-3*({vdd}-v(xsb.mb3))*max(0,1-time/1e-9)
+BSBD3 0 xsb.xc3.d I=1e-3*(0-v(xsb.xc3.d))*max(0,1-time/1e-9)
+BSBDB3 0 xsb.xc3.db I=1e-3*({vdd}-v(xsb.xc3.db))*max(0,1-time/1e-9)
+BSBM4 0 xsb.m4 I=1e-3*({vdd}-v(xsb.m4))*max(0,1-time/1e-9)
+BSBMB4 0 xsb.mb4 I=1e-3*(0-v(xsb.mb4))*max(0,1-time/1e-9)
+BSBD4 0 xsb.xc4.d I=1e-3*({vdd}-v(xsb.xc4.d))*max(0,1-time/1e-9)
+BSBDB4 0 xsb.xc4.db I=1e-3*(0-v(xsb.xc4.db))*max(0,1-time/1e-9)
+BSBM5 0 xsb.m5 I=1e-3*({vdd}-v(xsb.m5))*max(0,1-time/1e-9)
+BSBMB5 0 xsb.mb5 I=1e-3*(0-v(xsb.mb5))*max(0,1-time/1e-9)
+BSBD5 0 xsb.xc5.d I=1e-3*(0-v(xsb.xc5.d))*max(0,1-time/1e-9)
+BSBDB5 0 xsb.xc5.db I=1e-3*({vdd}-v(xsb.xc5.db))*max(0,1-time/1e-9)
+BSBM6 0 xsb.m6 I=1e-3*({vdd}-v(xsb.m6))*max(0,1-time/1e-9)
+BSBMB6 0 xsb.mb6 I=1e-3*(0-v(xsb.mb6))*max(0,1-time/1e-9)
+BSBD6 0 xsb.xc6.d I=1e-3*(0-v(xsb.xc6.d))*max(0,1-time/1e-9)
+BSBDB6 0 xsb.xc6.db I=1e-3*({vdd}-v(xsb.xc6.db))*max(0,1-time/1e-9)
+BSBM7 0 xsb.m7 I=1e-3*({vdd}-v(xsb.m7))*max(0,1-time/1e-9)
+BSBMB7 0 xsb.mb7 I=1e-3*(0-v(xsb.mb7))*max(0,1-time/1e-9)
+BSBD7 0 xsb.xc7.d I=1e-3*(0-v(xsb.xc7.d))*max(0,1-time/1e-9)
+BSBDB7 0 xsb.xc7.db I=1e-3*({vdd}-v(xsb.xc7.db))*max(0,1-time/1e-9)
+* COMPANION PERIPHERY AT REST, one of each block on a supply of its own (outputs unloaded)
+VP_SL p_sl 0 {vdd}
+XPSL 0 0 psl_sl psl_slb p_sl 0 sl_driver
+VP_WR p_wr 0 {vdd}
+XPWR 0 0 pwr_bl pwr_blb p_wr 0 wr_driver
+VP_WL p_wl 0 {vdd}
+XPWL 0 pwl_wl p_wl 0 wl_driver
+VP_SA p_sa 0 {vdd}
+XPSA psa_ml 0 0 psa_match p_sa 0 ml_sa
+BPSA 0 xpsa.l I=1e-3*(0-v(xpsa.l))*max(0,1-time/1e-9)
+* the five control-line buffers with input 0, sizes as in tools/gen_tile.py (PRE_N, BYP, SEN, STB, WE)
+VP_CB p_cb 0 {vdd}
+XPCB1 0 pcb1 p_cb 0 ctrl_buf wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0
+XPCB2 0 pcb2 p_cb 0 ctrl_buf wn1=0.84 wp1=1.68 wn2=4.0 wp2=8.0
+XPCB3 0 pcb3 p_cb 0 ctrl_buf wn1=0.84 wp1=1.68 wn2=3.0 wp2=6.0
+XPCB4 0 pcb4 p_cb 0 ctrl_buf wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0
+XPCB5 0 pcb5 p_cb 0 ctrl_buf wn1=0.84 wp1=1.68 wn2=3.0 wp2=6.0
+* MODE_EN's buffer and the MODE_EN_N inverter, as in tools/gen_tile.py, at MODE_EN = 1 and at 0
+VP_MT p_mt 0 {vdd}
+XPMT p_mt pmt_g p_mt 0 ctrl_buf wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0
+XPMTP pmt_n pmt_g p_mt p_mt sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPMTN pmt_n pmt_g 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+VP_MR p_mr 0 {vdd}
+XPMR 0 pmr_g p_mr 0 ctrl_buf wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0
+XPMRP pmr_n pmr_g p_mr p_mr sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPMRN pmr_n pmr_g 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.end
