@@ -5,6 +5,8 @@
 # signoff is a tool the project needs (installed on the machine); only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
+# Three runs at once: a leakage run (two whole tiles) peaks near 5.4 GB, and the machine has 24 GB.
+SIGNOFF_JOBS ?= 3
 IVERILOG ?= iverilog
 VVP_DIR := build/vvp
 RTL := rtl/tcam_seq.sv
@@ -55,11 +57,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: vvp program
-	signoff run signoff/onalt.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/onalt.toml
 
 test: vvp program
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/onalt.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/onalt.toml
 
 clean:
 	rm -rf build

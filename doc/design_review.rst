@@ -18,54 +18,79 @@ table names the stage, and signoff/pending carries the item.
      - Default gmin (1e-12 S) puts ~1.8 pA on every junction; the leakage ratio then reads 0.9 to 1.0 whatever the circuit does.
      - serious
      - Leakage bench with gmin and abstol <= 1e-15, a rerun at 10x lower gmin that fails on a > 1 % ratio move, VDDD and VGND from .ic, last drift printed; every device has ad, as, pd, ps (tests/test_netlists.py checks the last).
-     - leakage bench: not written yet (pending); junction areas: pytest
+     - leakage bench (gmin 1e-16, rerun at 1e-17 in the same run): gmin_move_pct 0.54 % at ss_cold, <= 0.03 % elsewhere, held by the project's row leakage_gmin_move; junction areas: pytest
    * - R2
      - Single miss in the /20 entry's boundary segment at ss_cold misses 4 ns with the plan's floors (90 fF, 30 uA, 7.5 uA).
      - serious
      - Budget (I_pd - I_REF) >= C_ML dV_trip / 2 ns at 105 fF; I_pd >= 50 uA.
-     - benches/stack.sp at ss_cold and fs_cold (run: +65.4 and +41.8 uA of margin); search bench: not written yet
+     - benches/stack.sp at ss_cold and fs_cold (NOR-type cell: +79.4 and +82.5 uA of margin); search bench at every corner (worst 1.02 ns at ss_cold, schematic)
    * - R3
      - X level through nMOS pass devices at ss_cold leaves N7 little overdrive.
      - serious
      - Low-Vt pass devices and a wide low-Vt N7; measure before the tile.
-     - benches/stack.sp: X = 0.90 V (ss_cold), 0.86 V (fs_cold); the XOR cell is kept
+     - benches/stack.sp: the XOR cell reached the race, but no N7 met both the race and its idle-leakage budget (R10), so the NOR-type comparison was taken; stack bench at ss_cold, fs_cold, sf_hot, ff_hot, tt
    * - R4
      - The kit's sf and fs are the reverse of its header comment.
      - serious
      - Corners fs_cold (slow n, fast p) and sf_hot (fast n, slow p) in the locked limits.
-     - every row at fs_cold and sf_hot in CI, once its bench exists
+     - every row at fs_cold and sf_hot in CI (pattern, search, leakage, snm)
    * - R5
      - Latch closing on the edge that restarts precharge latches a false match.
      - serious
      - STB down a full step before SEN, SEN a step before PRE_N; the latch in ml_sa also holds while PRE_N = 0 (EN = STB and PRE_N).
-     - sequencer bench (step table, passing); pattern bench's after-strobe count: not written yet
+     - sequencer bench (step table, passing); pattern bench's after-strobe count (0 at all five corners, part of errors); sense bench's MATCH changes after STB (0 at five corners)
    * - R6
      - Pfet-dominated leakage in the periphery pushes the ratio to ~0.9.
      - serious
      - Data cell on standard devices; mask cells, drivers resting low, header and force devices on high-Vt or long-channel pull-ups.
-     - leakage bench's split: not written yet (pending)
+     - leakage bench's split by component at every corner (data share 0.75 at sf_hot, 0.88 to 1.00 elsewhere)
    * - R7
      - Search energy read over the whole run counts writes and the .ic start.
      - minor
      - Integrate over the search windows only; print write energy apart.
-     - pattern bench: not written yet
+     - pattern bench: energy_pj over the 16 search windows (6.72 pJ at tt) and write_energy_pj apart
    * - R8
      - MODE_EN_N had no source.
      - minor
      - An inverter in the tile makes it from MODE_EN.
-     - tests/test_netlists.py (the inverter is in the tile); leakage bench's boundary VGND: not written yet
+     - tests/test_netlists.py (the inverter is in the tile); leakage bench's boundary VGND with MODE_EN = 1 (1.4 to 7.5 mV over the corners), held by the project's row leakage_boundary_ground
    * - R9
      - CI time at the 30-minute aim with no margin.
      - minor
      - Compact pattern, .save only needed nodes, faults on the short search bench.
-     - CI wall time printed by .ci/run
+     - CI wall time printed by .ci/run and recorded in the README
    * - C1
      - The pattern never wakes a collapsed data rail: VDDD of a just-gated segment is still up when the mode-changing write comes, so a weak header or short wait passes.
      - serious
      - Pattern starts one entry all-X from .ic with VDDD and data nodes at their collapsed levels; its first write is the mode-changing one; an error counts if VDDD was not collapsed just before it.
-     - pattern bench: not written yet (pending item review_case_rail_wake)
+     - pattern bench: entry 3 starts all-X from .ic (VDDD at its settled 0.09 V), an error counts if VDDD of its segments 3 to 1 is not below 0.5 V before its first write; the search 20 ns after it hits at all five corners
    * - C2
      - WE falling on the same edge as a word line lets idle bit lines (both low) erase an open cell.
      - serious
      - The sequencer raises WE and sets W one step before each word-line pulse and holds both one step after; every control output comes from a flip-flop.
      - sequencer bench (write ordering rules, passing)
+   * - R10
+     - With N7 a low-Vt 2/0.15 device each care stack leaks ~0.3 nA at sf_hot in both tiles; the array ratio reads 0.909 there.
+     - serious
+     - No XOR N7 met both the race and <= 25 pA at sf_hot (stack bench attempts in the design notes); the NOR-type comparison, whose compare gates swing rail to rail, leaves standard devices with 2.6 pA a care stack at sf_hot.
+     - stack bench (race at ss_cold and fs_cold, one stack's idle leakage at sf_hot and ff_hot); leakage bench's split at every corner
+   * - R11
+     - The mask cell's pull-ups sat on pfet_01v8_hvt 0.42/0.5, whose ss model leaks ~70 nA: ratio 1.00 at ss_cold.
+     - serious
+     - Mask pull-ups on hvt 1.0/0.35; every size in use checked at five corners (table in the design notes).
+     - leakage bench at ss_cold (ratio 0.677); off-current table in the design notes
+   * - R12
+     - At sf_hot the mask cells' and the periphery's off nfets leak like data cells; the tile lands near 0.86.
+     - serious
+     - Mask nfets at 1.0/0.2; periphery nfets that rest off at 1.0/0.2 or 1.0/0.25, resting-off hvt pull-ups at L = 0.25 or 0.35.
+     - leakage bench's split with the periphery by block type (sf_hot: 402 pA a tile against a 0.7 nA budget)
+   * - R13
+     - I_REF's bounds were read at ff_hot and fs_cold only.
+     - minor
+     - I_REF (pfet 0.42/1.5) <= I_pd / 4 at fs_cold and >= 20 x 32 stacks' leakage at sf_hot and ff_hot.
+     - stack bench prints I_REF beside I_pd and the stacks' leakage at fs_cold, sf_hot and ff_hot; sense bench prints I_REF at the trip
+   * - R14
+     - The whole-tile transient at a 10 ps tstep would take ~2 h a corner for the pattern.
+     - serious
+     - .option klu, tstep ~100 ps, reltol 1e-3 in the pattern; .save only what the measures need.
+     - pattern bench run time (12 to 16 min a corner, design notes); CI wall time in the README

@@ -5,8 +5,10 @@ block's ports mean, its state in standby and the sequencer's steps are kept here
 
 ## tcam_cell
 
-One ternary CAM bit: an 8T XOR data cell on the segment's data rail VDDD (wells on VDD), a 6T mask
-cell on VDD, and the search stack ML - N8 (gate M) - MID - N7 (gate X) - VGND.
+One ternary CAM bit, 17T: a 6T data cell on the segment's data rail VDDD (wells on VDD), a 6T mask
+cell on VDD, and the NOR-type search stack: ML - N8 (gate M) - MID, then two branches to VGND, MID -
+(gate DB) - X - (gate SL) and MID - (gate D) - XB - (gate SLB). The XOR form of the first cut was
+left for leakage (design notes, R10).
 
 | port | direction | meaning |
 |---|---|---|
@@ -19,9 +21,9 @@ cell on VDD, and the search stack ML - N8 (gate M) - MID - N7 (gate X) - VGND.
 | VDD, VSS | supply | |
 | M, MB | out | mask cell nodes, read by the segment's mode switch |
 
-D is the stored bit; M = 1 is care, M = 0 don't care. X is high on a mismatch (D = 1 and S = 0, or
-D = 0 and S = 1). Standby: SL = SLB = 0, so X = 0 through the pass device that is on, and N7 is
-off. In an all-X segment VDDD collapses, D = DB = 0 and X floats; N8 is off (M = 0) in every cell.
+D is the stored bit; M = 1 is care, M = 0 don't care. A branch conducts on a mismatch (D = 0 and
+S = 1 through SL, or D = 1 and S = 0 through SLB). Standby: SL = SLB = 0, so both search devices are
+off. In an all-X segment VDDD collapses and D, DB sit near ground; N8 is off (M = 0) in every cell.
 Junctions: one finger, ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29) um.
 
 ## seg_mode

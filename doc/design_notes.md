@@ -3,7 +3,10 @@
 Design choices and each design failure met while building, with its cause and fix. Figures name
 their run and are from the schematic unless stated otherwise.
 
-## Cell choice: 8T XOR comparison kept (design review R2, R3)
+## Cell choice of the first cut: 8T XOR comparison (design review R2, R3), since replaced
+
+The XOR cell below was later replaced by the NOR-type comparison for its idle leakage at sf_hot
+(section "Comparison: NOR-type taken").
 
 Bench: benches/stack.sp as committed, one cell's search stack with its segment's mode switch (BYP on), a
 105 fF match line and a 0.42/1.0 um pfet I_REF; `signoff sim signoff/onalt.toml stack --corner C`.
@@ -28,12 +31,29 @@ NOR-type fallback is not needed.
 - Stack bench: `print` of several scalars in a transient plot writes a table that is not in
   "name = number" form. Fix: echo each figure.
 
-## Not yet run
+## Repairs of the landed first cut
 
-The tile has not been simulated whole. Open items are listed in signoff/pending.
+- ml_sa used eight parameters that nothing defined (IREF_L, SH_W, SH_AD, SH_PD, SP_W, SP_AD,
+  SP_PD, SN_L): every deck that instantiated it stopped with "Undefined parameter [iref_l]". Cause:
+  the sizes were left as names when the block was written and no bench had run it. Fix: sizes
+  written in with their reasons (bd0ce61), then checked and mended on the sense bench (section
+  "ml_sa on its own").
+- The stack bench raced the cell against a 0.42/1.0 pfet of its own, not ml_sa's reference, so the
+  cell-choice figures did not describe the product. Fix: it instantiates ml_sa's reference device as
+  committed (0.42/1.5) (8a6f36e).
+- benches/blk_run.sh was a runner of the project's own beside `signoff sim` that no deck used. Fix:
+  deleted; block benches are [[bench]] entries run with `signoff sim`.
+- `make` and `make sim` failed on a fresh clone: the vvp target named SystemVerilog benches that did
+  not exist. Fix: the Makefile builds the pattern's stimulus and the case's program memory and .ic
+  (06c3af8).
+- The cells, the RTL and its bench opened with summaries of ports, states and steps. Fix: moved to
+  doc/blocks.md; each file keeps only its devices or code, sections marked in capitals.
+- Whole-tile decks are slower than the known-here figure (33 s for 5 ns idle): the table's .ic lines
+  add about a minute to the operating point of one tile (84 s against 26 s for the same idle deck
+  with and without benches/ic/lpm4_final_on_xt.spice, tt, run by hand on the machine while other
+  runs were going), and more with two tiles (leakage bench, where they were replaced by forcing
+  sources).
 
-The figures above come from the stack bench with the committed cells, run in a clean clone at
-ss_cold, fs_cold and tt (schematic).
 
 ## Sense amplifier, search and hold-margin benches
 
@@ -247,3 +267,178 @@ tests/test_pattern_figures.py runs benches/pattern_figures.inc on sources with k
 pulses inside and outside the windows, the error count from the status levels, the C1 check before
 and after the write's start, a missing entry-3 write (3 errors), an entry 3 that does not start
 all-X (not checked), and a status level between 0 and 1 V (every figure fails).
+
+## Cell sizes and idle leakage (design review R10 to R13)
+
+Everything here is from the schematic. Figures of benches/stack.sp and benches/leakage.sp come from
+`signoff sim signoff/onalt.toml BENCH --corner C` with the cells of the commits named; the off-current
+table and the other block figures come from short scratch decks (op or transient, the kit models as
+signoff includes them, ngbehavior=hsa) that are not committed.
+
+### Off-current of the sizes used
+
+Op at gmin 1e-15, |Vds| = the corner's supply, Vgs = 0, pA. Sizes that rest off with the supply
+across them in standby, and their neighbours where a size was chosen between them:
+
+| device W/L (um) | tt | ss_cold | fs_cold | sf_hot | ff_hot | where it rests off |
+|---|---|---|---|---|---|---|
+| pfet_01v8 0.42/0.15 | 14.5 | 0.68 | 61 | 6.9 | 1950 | data cell pull-up (conventional cell) |
+| nfet_01v8 0.65/0.15 | 0.13 | 0.006 | 0.003 | 10.4 | 10.1 | data cell pull-down |
+| nfet_01v8 0.42/0.15 | 0.04 | 0.002 | 0.002 | 7.8 | 6.3 | data cell access (high side) |
+| nfet_01v8 1.0/0.2 | 0.020 | 0.002 | 0.002 | 1.51 | 1.05 | mask pull-down and access, search devices, driver nfets |
+| nfet_01v8 1.0/0.15 (neighbour) | 0.24 | 0.004 | 0.006 | 11.5 | 22.9 | |
+| nfet_01v8 1.0/0.25 (neighbour) | 0.038 | 0.003 | 0.002 | 2.0 | 1.3 | |
+| nfet_01v8 0.84/0.2 (neighbour) | 0.036 | 0.003 | 0.002 | 2.55 | 1.32 | |
+| pfet_01v8_hvt 1.0/0.35 | 0.097 | 0.029 | 0.025 | 0.14 | 0.39 | mask pull-up, header, force, driver input inverters |
+| pfet_01v8_hvt 0.84/0.35 (neighbour) | 0.27 | 0.093 | 0.067 | 0.17 | 0.70 | |
+| pfet_01v8_hvt 0.42/0.5 (old mask pull-up) | 0.62 | 70,600 | 0.17 | 0.24 | 1.8 | none now (broken ss bin, R11) |
+| pfet_01v8_hvt 0.5/0.5 (old header) | 0.69 | 0.20 | 0.19 | 0.27 | 2.1 | none now |
+| pfet_01v8_hvt 4/0.25 | 0.21 | 0.051 | 0.051 | 0.38 | 1.02 | SL, SLB, BL, BLB pull-ups |
+| pfet_01v8_hvt 2/0.15 (old) | 1.25 | 0.30 | 0.34 | 0.57 | 9.8 | none now in the drivers |
+| pfet_01v8_hvt 6/0.25 | 0.17 | 0.040 | 0.038 | 0.51 | 1.04 | word-line pull-up |
+| nfet_01v8_lvt 1/0.25 | 0.48 | 0.021 | 0.013 | 21 | 16 | none (N7 attempt) |
+| nfet_01v8_lvt 2/0.5 | 1.9 | 0.12 | 0.093 | 46 | 40 | none (N7 attempt) |
+| nfet_01v8_lvt 4/1 | 2.4 | 0.17 | 0.13 | 57 | 50 | none (N7 attempt) |
+
+No size in use sits on a broken bin. Bins matter more than W/L: hvt 1.0/0.35 leaks less than hvt
+0.42/0.35 at every corner, and nfet 1.0/0.2 less than 0.42/0.5. The low-Vt nfet's leakage at sf_hot
+hardly falls with length (1.0 um wide: 21 pA at L = 0.25, 23 at 0.35, 20 at 0.5): a gate 100 mV below
+its source cuts it tenfold, so it is subthreshold current, not junction.
+
+### Comparison: NOR-type taken (R3's fallback, R10)
+
+Attempts with the 8T XOR cell and its N7, benches/stack.sp with ml_sa's reference (0.42/1.5 pfet),
+the boundary segment's bypass only, 105 fF (race margin = I_pd - I_REF - C_ML dV_trip / 2 ns, which
+must be >= 0; I_pd >= 50 uA; stack leakage <= 25 pA at sf_hot):
+
+| N7 | X level fs_cold | I_pd fs_cold | margin fs_cold | margin ss_cold | stack leakage sf_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| lvt 2/0.15 (as landed) | 0.87 V | 80.9 uA | +45.7 uA | +66.4 uA | 303 pA | 1212 pA |
+| lvt 3/0.25 | 0.84 V | 89.5 uA | +54.3 uA | +78.1 uA | 61 pA | 51 pA |
+| lvt 1/0.25 | 0.88 V | 36.0 uA | +0.8 uA | +10.7 uA | 19 pA | 15 pA |
+| lvt 1.5/1.0 | 0.82 V | 21.7 uA | never trips | never trips | 20 pA | 18 pA |
+| std 2/0.15 | 0.86 V | 37.1 uA | +1.9 uA | +20.2 uA | 26 pA | 43 pA |
+| std 4/0.15 | 0.83 V | 62.8 uA | +27.6 uA | +54.5 uA | 69 pA | 132 pA |
+
+A low-Vt N7 leaks about 20 pA a micron of width at sf_hot at any length from 0.25 um, so the 25 pA
+budget allows about 1 um, which gives 36 uA at fs_cold (under 50 uA, 0.8 uA of margin). No N7 meets
+both, so the cell takes the NOR-type comparison, same ports: ML - N8 (gate M) - MID, then MID - data
+device (gate DB) - X - search device (gate SL) - VGND and MID - (gate D) - XB - (gate SLB) - VGND, 17T.
+Every compare gate swings rail to rail, so standard-Vt devices serve. The data device sits on the MID
+side: on a match the conducting search device's branch is cut above it, so a rising SL shares no
+charge with the ML. The search device is the one that rests off with VDD across: nfet 1.0/0.2. The
+X level no longer exists; the stack bench prints compare_gate_v (the search line at the cell). The
+cell section above ("8T XOR comparison kept") describes the first cut.
+
+Stack bench, NOR cell of 8a6f36e, sl_driver of 69c6eee, ml_sa as committed (the sl_driver of 8a6f36e
+gave the same figures within 0.01 ns):
+
+| corner | I_pd | I_REF | ML fall to 0.65 VDD | race margin | I_pd / I_REF | one care stack idle | I_REF / 32 stacks |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 113.3 uA | 4.10 uA | 0.67 ns | +79.4 uA | 27.7 | 0.009 pA | 1.4e7 |
+| fs_cold | 117.7 uA | 5.40 uA | 0.66 ns | +82.5 uA | 21.8 | 0.009 pA | 1.9e7 |
+| sf_hot | 131.2 uA | 4.12 uA | 0.58 ns | +97.4 uA | 31.9 | 2.61 pA | 49,000 |
+| ff_hot | 228.4 uA | 10.35 uA | 0.41 ns | +181.7 uA | 22.1 | 2.03 pA | 159,000 |
+| tt | 170.5 uA | 7.06 uA | 0.50 ns | +130.3 uA | 24.2 | 0.038 pA | 5.8e6 |
+
+I_REF: ml_sa's reference line is kept (pfet 0.42/1.5): I_REF <= I_pd / 4 at fs_cold (5.4 against
+29 uA) and >= 20 x 32 stacks' leakage at sf_hot and ff_hot (49,000 and 159,000 times).
+
+### Mask cell (R11, R12)
+
+Pull-ups pfet_01v8_hvt 1.0/0.35 (off the broken 0.42/0.5 bin), pull-downs and access devices nfet
+1.0/0.2. Idle leakage a mask cell, from the leakage bench's mask_only companion: 3.2 pA at sf_hot
+(budget 8), 0.03 pA at ss_cold (budget 0.2). Scratch checks, not committed: the nominal hold margin
+from one half-cell's VTC (largest square) is 679 mV at tt, 604 at ss_cold, 664 at fs_cold, 563 at
+sf_hot, 716 at ff_hot (design >= 300 mV; the snm bench gives the mismatch figure); a mask write and
+a data write through wr_driver and wl_driver (15 fF bit lines, 50 fF word lines) flip the cell 0.13
+to 0.28 ns after the word line's 50 % point at every corner (0.28 ns at ss_cold, 0.22 at fs_cold).
+
+### Header and force devices
+
+hvt 0.5/0.5 leaked 0.20 pA at ss_cold, 7 % of the 8 data cells they gate (budget 2 %). hvt 1.0/0.35
+leaks 0.029 pA there and 0.14 at sf_hot, and is stronger, so the rail wakes faster.
+
+### Periphery (R12)
+
+Idle leakage of one tile's periphery, 32 sl_driver + 32 wr_driver + 8 wl_driver + 4 ml_sa + 6
+ctrl_buf + the MODE_EN_N inverter (scratch op, gmin 1e-15), before and after 69c6eee:
+
+| corner | as landed | after | budget |
+|---|---|---|---|
+| tt | 194 pA | 42 pA | |
+| ss_cold | 43 pA | 9.5 pA | 30 pA |
+| fs_cold | 49 pA | 10.1 pA | |
+| sf_hot | 1.45 nA | 0.40 nA | 0.7 nA |
+| ff_hot | 3.15 nA | 0.58 nA | |
+
+Changes: the nfets that rest off with VDD across (the enable device of each NAND, the input
+inverters' nfets, the word-line driver's first nfet) went to 1.0/0.2; the input inverters' pull-ups
+to hvt 1.0/0.35; the output pull-ups, which rest off, to hvt 4/0.25 (SL, BL) and 6/0.25 (WL). The
+SEN-to-SL delay into 15 fF rose from 168 to 213 ps at ss_cold (hvt 3/0.35 gave 307 ps, 4/0.35 gave 280
+ps). The NAND devices that rest on or stacked keep 0.84/0.15. ctrl_buf is unchanged: its sizes come
+from tools/gen_tile.py, and the six buffers leak 65 pA at sf_hot and 205 pA at ff_hot, inside the
+budget; the larger share at sf_hot is now sl_driver and wr_driver (146 pA each a tile).
+
+### Leakage bench (benches/leakage.sp)
+
+Two tiles (MODE_EN = 1 and 0) with the final table of tests/cases/lpm4.case, companions for the split,
+1 s of idle transient from the operating point, then the same at 10x lower gmin. Cells of 69c6eee.
+
+| corner | ratio | standby | XT | XR | data share | gated VDDD | boundary VGND | gmin move | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.639 | 2.24 nW | 1.24 nA | 1.94 nA | 0.97 | 82 mV | 3.7 mV | 0.016 % | 231 s |
+| ss_cold | 0.677 | 0.11 nW | 67 pA | 99 pA | 0.88 | 312 mV | 2.8 mV | 0.54 % | 568 s |
+| fs_cold | 0.626 | 7.95 nW | 4.91 nA | 7.85 nA | 1.00 | 93 mV | 1.4 mV | 0.008 % | 822 s |
+| sf_hot | 0.719 | 5.00 nW | 3.09 nA | 4.29 nA | 0.75 | 155 mV | 7.5 mV | 0.032 % | 201 s |
+| ff_hot | 0.627 | 314 nW | 159 nA | 253 nA | 1.00 | 13 mV | 5.9 mV | 0.0004 % | 185 s |
+
+(standby is XT's supply current times VDD at each corner; the row's limit, 200 nW, is set at tt.
+Run times are wall clock with other runs on the machine; each run peaks near 5.4 GB.)
+
+Split at sf_hot, pA (companions x counts; their sum is 1.000 of XT's measured total and 1.000 of XR's):
+
+| component | XT (mode on) | XR (mode off) |
+|---|---|---|
+| data cells (with their n-wells) | 2019 | 3207 (wells 48) |
+| mask cells | 403 | 403 |
+| search stacks | 262 | 274 |
+| periphery | 402 | 406 |
+| of which sl_driver, wr_driver | 146, 146 | 146, 146 |
+| wl_driver, ml_sa, control buffers | 16, 27, 53 | 16, 27, 53 |
+| MODE_EN buffer and inverter | 13 | 17 |
+
+What changed for it: the NOR-type comparison (stacks 303 to 3.6 pA each a care stack at sf_hot), the
+mask cell's nfets at 1.0/0.2 (about 18 to 3 pA a cell), the header and force devices, and the
+periphery's resting-off devices. The data cells are the conventional cell on standard devices,
+unchanged.
+
+Two findings. The data cells' n-wells sit on VDD and are not gated: at ss_cold, where the data
+pfet's off-current is mostly its junctions, the wells carry 80 of the XR data cells' 87 pA, so
+gating saves less there; a well on VDDD would gate it too (an architecture change, not made). At
+ss_cold the gated VDDD settles with a time constant of the order of 100 s (fA into ~30 fF): it
+moved 3 mV over the last 92 ms of the run. Its level changes only the header's current, which is at
+most 2 x 6 x 0.03 pA in the whole tile, so the ratio does not depend on it.
+
+### Failures met
+
+- The bench as first written (.ic from benches/ic/lpm4_final_*.spice, no uic) spent over 12 min of
+  CPU in the operating point of the two tiles and did not finish (killed). ngspice applies each .ic
+  node in every iteration of the operating point by clearing its row over every circuit node, so
+  the cost is (.ic nodes) x (circuit nodes) an iteration: 1.8 s with one tile's 1,060 .ic nodes, and
+  four times that with two. Fix: tools/ic_push.py turns the same .ic files into forcing sources that
+  hold each stored node through 1 mS at the operating point and fall to zero current at 1 ns; the
+  operating point then costs what a plain one costs.
+- Gated cells held with both data nodes at 0 start their latch at its metastable point; at ss_cold
+  the raised VDDD still gives the latch gain, and the operating point failed every stepping method.
+  Fix: D held low, DB left free.
+- At gmin 1e-15 the ratio at ss_cold moved 3.3 % against a run at 1e-16 (0.700 against 0.677): the
+  floor, gmin x V on every reverse-biased junction, is about 10 pA a tile there against 67 pA of
+  leakage. Fix: the bench runs at gmin 1e-16 and checks at 1e-17 (0.54 % at ss_cold).
+- At the cold corners the operating point still fails gmin and source stepping and is found by
+  ngspice's transient operating point; the state check (state_errors) confirms that every stored
+  node ends on its side. A first guess (.nodeset) for the gated rails and itl1 = 1000 did not make
+  it converge directly (over 6 min, stopped).
+- `reset` drops the save list and a vector made before a transient is not seen in the next plot: the
+  first pass's ratio is carried to the second as a control variable.
+- `meas` inside a loop printed each result as a figure: the drift is taken from the vectors.
