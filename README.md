@@ -47,7 +47,7 @@ named, with the cells as committed. Worst corner over the corners each row is se
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
 | function_typical (pattern errors, tt) | 0 | 0 (16 searches, 4 writes) | tt | schematic | `make sim` |
-| function (pattern errors, every corner) | 0 | 0 at all five corners; the row waits for the extracted segment (pending) | - | schematic | `signoff sim signoff/onalt.toml pattern --corner C` |
+| function (pattern errors, every corner) | 0 | 0 at all five corners, on the schematic; to run again with the extracted segment once it is drawn (pending item tcam_segment_layout) | - | schematic | `signoff sim signoff/onalt.toml pattern --corner C` |
 | search_delay | <= 4.0 ns (stretch 2.5) | 1.02 ns (tt 0.66, ff_hot 0.49, fs_cold 0.79, sf_hot 0.85) | ss_cold | schematic | `signoff sim signoff/onalt.toml search --corner C` |
 | leakage_ratio | <= 0.85 (stretch 0.75) | 0.719 (tt 0.639, ss_cold 0.677, fs_cold 0.626, ff_hot 0.627) | sf_hot | schematic | `signoff sim signoff/onalt.toml leakage --corner C` |
 | standby_power | <= 200 nW at tt | 2.24 nW | tt | schematic | `signoff sim signoff/onalt.toml leakage --corner tt` |
