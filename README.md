@@ -62,7 +62,12 @@ cells 2019 / 3207, mask cells 403 / 403, search stacks 262 / 274, periphery 402 
 schematic; the other corners are in doc/design_notes.md). The comparison is the NOR-type form (17T),
 taken because no XOR cell's N7 met both the race and its leakage budget at sf_hot.
 
-CI wall time: WALLTIME_PLACEHOLDER
+CI wall time: 49 min (19:53:51 to 20:42:50) for `bash .ci/run` in a fresh clone with an empty HOME,
+on this machine's 8 cores, `signoff run -j 3` taking 2,927 s of it; over the 30-minute aim. The
+pattern takes 12 to 16 min a corner and a leakage run needs about 5.4 GB, so three runs go at once.
+That run ended SIGNOFF FAIL on two items mended after it started (a pending row for the function
+row, which the schematic meets at every corner, and the leakage bench's rail_dev_mv, now judged as
+printed); every other row passed or stood in signoff/pending.
 
 ## Set-up
 
