@@ -389,7 +389,7 @@ Two tiles (MODE_EN = 1 and 0) with the final table of tests/cases/lpm4.case, com
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.639 | 2.24 nW | 1.24 nA | 1.94 nA | 0.97 | 82 mV | 3.7 mV | 0.016 % | 231 s |
 | ss_cold | 0.677 | 0.11 nW | 67 pA | 99 pA | 0.88 | 312 mV | 2.8 mV | 0.54 % | 568 s |
-| fs_cold | 0.626 | 7.95 nW | 4.91 nA | 7.85 nA | 1.00 | 93 mV | 1.4 mV | 0.008 % | 822 s |
+| fs_cold | 0.626 | 7.95 nW | 4.91 nA | 7.85 nA | 1.00 | 93 mV | 1.4 mV | 0.008 % | 822 to 892 s |
 | sf_hot | 0.719 | 5.00 nW | 3.09 nA | 4.29 nA | 0.75 | 155 mV | 7.5 mV | 0.032 % | 201 s |
 | ff_hot | 0.627 | 314 nW | 159 nA | 253 nA | 1.00 | 13 mV | 5.9 mV | 0.0004 % | 185 s |
 
@@ -436,9 +436,12 @@ most 2 x 6 x 0.03 pA in the whole tile, so the ratio does not depend on it.
   floor, gmin x V on every reverse-biased junction, is about 10 pA a tile there against 67 pA of
   leakage. Fix: the bench runs at gmin 1e-16 and checks at 1e-17 (0.54 % at ss_cold).
 - At the cold corners the operating point still fails gmin and source stepping and is found by
-  ngspice's transient operating point; the state check (state_errors) confirms that every stored
-  node ends on its side. A first guess (.nodeset) for the gated rails and itl1 = 1000 did not make
-  it converge directly (over 6 min, stopped).
+  ngspice's transient operating point; the state check (state_errors, added after the first runs)
+  is 0 at all five corners in the runs of a1edf76, so every stored node of both tiles ends on its
+  side. A first guess (.nodeset) for the gated rails and the bench buffers, with itl1 = 1000, did
+  not make it converge directly (over 6 min, stopped). The cold corners therefore take 7 to 15 min.
+- The rail check at ff_hot (0.10 mV against 100) was read by signoff as a figure missing its
+  unit's prefix: rail_dev_mv and gmin_move_pct are listed in the bench's as_printed.
 - `reset` drops the save list and a vector made before a transient is not seen in the next plot: the
   first pass's ratio is carried to the second as a control variable.
 - `meas` inside a loop printed each result as a figure: the drift is taken from the vectors.
