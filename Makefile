@@ -44,6 +44,8 @@ ic:
 	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state final --mode on -o benches/ic/lpm4_final_on_xt.spice
 	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xr --state final --mode off -o benches/ic/lpm4_final_off_xr.spice
 	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state initial --mode on -o benches/ic/lpm4_initial_on_xt.spice
+	$(PYTHON) tools/ic_push.py benches/ic/lpm4_final_on_xt.spice -o benches/ic/lpm4_final_push_xt.spice
+	$(PYTHON) tools/ic_push.py benches/ic/lpm4_final_off_xr.spice -o benches/ic/lpm4_final_push_xr.spice
 
 # The main job: the pattern at typical, then each search's key, expected and sampled match vector
 # (from the stimulus, in the run's log), then the figures.

@@ -55,7 +55,7 @@ segment is drawn.
 ## Periphery
 
 - sl_driver (S SEN SL SLB VDD VSS): SL = S & SEN, SLB = !S & SEN; both rest low (SEN = 0). Load per
-  output: 4 rows x (XOR pass diffusion + 8 um of met2), about 15 fF.
+  output: 4 rows x (a search device's gate + 8 um of met2), about 15 fF.
 - wr_driver (W WE BL BLB VDD VSS): BL = W & WE, BLB = !W & WE; both rest low (WE = 0), so a gated
   cell's access devices see no voltage. The low side does the write through the cell's nfet
   access device, so the output nfets are the strong devices. Load about 15 fF each.
