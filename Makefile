@@ -61,9 +61,7 @@ pytest:
 signoff: vvp program
 	signoff run -j $(SIGNOFF_JOBS) signoff/onalt.toml
 
-test: vvp program
-	$(PYTHON) -m pytest -q tests
-	signoff run -j $(SIGNOFF_JOBS) signoff/onalt.toml
+test: pytest signoff
 
 clean:
 	rm -rf build
