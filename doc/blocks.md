@@ -49,8 +49,8 @@ or the diode.
 Ports: BL0..7, BLB0..7 (inout, bit lines), SL0..7, SLB0..7 (in, search lines), DWL, MWL (in, word
 lines), ML (inout, the entry's match line), BYP, MODE_EN, MODE_EN_N (in), VDD, VSS. Index 0 is the
 segment's LSB (bit 8k), 7 its MSB (bit 8k+7). The mode switch reads MB of the MSB cell and M of the
-LSB cell. The estimated wires inside the segment form one marked group, which goes when the
-segment is drawn.
+LSB cell. The segment is drawn (layout/tcam_segment.py); its schematic carries no wire estimate,
+since every tile bench simulates the extracted segment, whose capacitance holds its wires.
 
 ## Periphery
 
