@@ -76,25 +76,21 @@ def test_known_answer_steps(tmp_path):
     assert figs["hold_snm_mv"] == pytest.approx(600, abs=3)
 
 
-def test_known_answer_linear(tmp_path):
-    # VTC 1 falls linearly from VDD at 0.5 V to 0 at 1.1 V, VTC 2 from VDD at 0.7 V to 0 at 1.5 V.
-    # Lobe with MB high: the box between the ramps' ends, [0, 0.7] x [1.1, 1.8], side 0.7 V.
-    # Lobe with M high: one corner P on VTC 2's ramp y = 2.25 (1.5 - x), the opposite corner on
-    # VTC 1's top x = 1.8 at its knee y = 0.5: x_P = 4.675 / 3.25, side 1.8 - x_P = 0.36154 V.
-    rc, figs, p = case(tmp_path, linear_vtc(0.5, 1.1), linear_vtc(0.7, 1.5))
+# VTC 1 falls linearly from VDD at 0.5 V to 0 at 1.1 V, VTC 2 from VDD at 0.7 V to 0 at 1.5 V.
+# Lobe with MB high: the box between the ramps' ends, [0, 0.7] x [1.1, 1.8], side 0.7 V.
+# Lobe with M high: one corner P on VTC 2's ramp y = 2.25 (1.5 - x), the opposite corner on
+# VTC 1's top x = 1.8 at its knee y = 0.5: x_P = 4.675 / 3.25, side 1.8 - x_P = 0.36154 V.
+# Exchanging the two files mirrors the butterfly about y = x: the lobes trade places and the
+# smaller one is still picked.
+@pytest.mark.parametrize("first, second, mb_high, m_high", [
+    ((0.5, 1.1), (0.7, 1.5), 700, 361.54),
+    ((0.7, 1.5), (0.5, 1.1), 361.54, 700),
+], ids=["in_order", "files_exchanged"])
+def test_known_answer_linear(tmp_path, first, second, mb_high, m_high):
+    rc, figs, p = case(tmp_path, linear_vtc(*first), linear_vtc(*second))
     assert rc == 0, p.stderr
-    assert figs["lobe_mb_high_mv"] == pytest.approx(700, abs=3)
-    assert figs["lobe_m_high_mv"] == pytest.approx(361.54, abs=3)
-    assert figs["hold_snm_mv"] == pytest.approx(361.54, abs=3)
-
-
-def test_files_exchanged_exchange_the_lobes(tmp_path):
-    # Exchanging the two files mirrors the butterfly about y = x: the lobes trade places and the
-    # smaller one is still picked.
-    rc, figs, p = case(tmp_path, linear_vtc(0.7, 1.5), linear_vtc(0.5, 1.1))
-    assert rc == 0, p.stderr
-    assert figs["lobe_mb_high_mv"] == pytest.approx(361.54, abs=3)
-    assert figs["lobe_m_high_mv"] == pytest.approx(700, abs=3)
+    assert figs["lobe_mb_high_mv"] == pytest.approx(mb_high, abs=3)
+    assert figs["lobe_m_high_mv"] == pytest.approx(m_high, abs=3)
     assert figs["hold_snm_mv"] == pytest.approx(361.54, abs=3)
 
 
