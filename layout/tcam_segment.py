@@ -183,6 +183,11 @@ def net(n, scope):
     return (n, n) if n in GLOBAL else (n, f"{n}{scope}")
 
 
+def extent():
+    """Cell pitch and width of the mode switch, nm."""
+    return Seg().row(0, CELL, 0), Seg().row(0, MODE, "mode")
+
+
 def build(out):
     seg = Seg()
     pitch = seg.row(0, CELL, 0)
