@@ -31,10 +31,12 @@ WELL = 180     # nwell around pdiff and ntap [180]; hvtp around its devices
 # drain nets, nearest first. ML, VGND, VSS, VDD, VDDD, DWL and MWL cross the whole segment; the
 # others are local to one cell (or to the mode switch). D, DB, M and MB are on both sides, joined
 # by a met1 riser in a well gap. M0 carries cell 0's M to the all-care bypass at the far end.
-TOP = ["ML", "VGND", "MID", "X", "XB", "VSS", "VDD", "VDDD", "D", "DB", "M", "MB", "BL", "BLB"]
+# The match line's row has no neighbour across the segment: an empty row (None) and short local
+# tracks next to it (a VGND track beside it added 20 fF of coupling to its 44 fF).
+TOP = ["ML", None, "MID", "X", "XB", "VGND", "VSS", "VDD", "VDDD", "D", "DB", "M", "MB", "BL", "BLB"]
 BOT = ["DWL", "MWL", "SL", "SLB", "D", "DB", "M", "MB", "M0"]
 GLOBAL = {"ML", "VGND", "VSS", "VDD", "VDDD", "DWL", "MWL"}
-Y_TOP = {n: 1550 + ROW * i for i, n in enumerate(TOP)}
+Y_TOP = {n: 1550 + ROW * i for i, n in enumerate(TOP) if n}
 Y_BOT = {n: -1050 - ROW * i for i, n in enumerate(BOT)}
 Y_MIN = Y_BOT[BOT[-1]] - TRACK // 2 - 120
 Y_MAX = Y_TOP[TOP[-1]] + TRACK // 2 + 120
