@@ -18,9 +18,9 @@ PATTERN_DIR := build/pattern
 PROGRAM_MEM := $(abspath $(PATTERN_DIR)/program.mem)
 PATTERN_LOG := build/signoff/onalt.sim.pattern/spec/pattern/tt/run.log
 
-.PHONY: all vvp program tile ic sim test pytest signoff clean
+.PHONY: all vvp program tile ic gds sim crossings test pytest signoff clean
 
-all: vvp program
+all: vvp program gds
 
 # The d_cosim stimulus of benches/pattern.sp, compiled for Icarus.
 vvp: $(VVP_DIR)/pattern_tb.vvp
@@ -47,6 +47,14 @@ ic:
 	$(PYTHON) tools/ic_push.py benches/ic/lpm4_final_on_xt.spice -o benches/ic/lpm4_final_push_xt.spice
 	$(PYTHON) tools/ic_push.py benches/ic/lpm4_final_off_xr.spice -o benches/ic/lpm4_final_push_xr.spice
 
+# The drawn segment: layout/tcam_segment.py (klayout.db) writes its GDS, which is never committed.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+gds: build/gds/tcam_segment.gds
+
+build/gds/tcam_segment.gds: layout/tcam_segment.py
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/tcam_segment.py -o $@
+
 # The main job: the pattern at typical, then each search's key, expected and sampled match vector
 # (from the stimulus, in the run's log), then the figures.
 sim: vvp program
@@ -55,11 +63,22 @@ sim: vvp program
 	@grep -E '^(pattern:|search |write )' $(PATTERN_LOG) || { echo "make sim: no search lines in $(PATTERN_LOG)"; exit 1; }
 	@cat $(PATTERN_DIR)/sim_tt.log
 
+# Outside CI: the stack, sense and search benches at the crossings of supply and temperature that the
+# corners do not hold (benches/crossings/onalt_crossings.toml, the project's limits); prints every
+# run's figures and each row, met or missed.
+CROSSINGS := benches/crossings/onalt_crossings.toml
+crossings:
+	signoff sim -j 3 $(CROSSINGS) stack sense search
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: vvp program
-	signoff run -j $(SIGNOFF_JOBS) signoff/onalt.toml
+# Both configurations run, and the target fails if either does.
+signoff: vvp program gds
+	rc=0; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/tcam_segment.toml || rc=1; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/onalt.toml || rc=1; \
+	exit $$rc
 
 test: pytest signoff
 
