@@ -14,7 +14,8 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 SD = 290       # diffusion beyond the gate: licon 170 at 60 from the edge and 60 from the gate [40, 55]
 ENDCAP = 130   # poly beyond the diffusion [130]
 PAD_TOP = 250  # gate pad 250 below the diffusion: its licon 330 away from the diffusion [190]
-PAD = 330      # poly pad around the gate licon: 80 on every side [50, 80]
+PAD_W, PAD_H = 270, 330  # poly pad around the gate licon: 50 beside it, 80 above and below [50, 80]
+PAD_STEP = 580  # the second gate of a chain has its pad this much lower: the pads' poly 250 apart [210]
 CUT = 170      # licon and mcon
 CUT_PITCH = 360  # licon and mcon columns: mcon spacing 190 [190]
 STUB = 260     # met1 stub width: via 150 + 2 x 55 [55]
@@ -22,8 +23,10 @@ TRACK = 300    # met2 track height: via2 200 + 2 x 50 [40]
 ROW = 460      # met2 track pitch: 160 apart [140]
 M3W = 360      # met3 line width: via2 200 + 2 x 80 [65]
 GAP = 270      # diffusion to diffusion of the same type [270]
-SLOT = 620     # a gap that holds a met1 riser, and the n to p well gap (340 + 180) [520]
-TAPW = 410     # tap square: licon with 120 of tap around it [120]
+SLOT = 540     # a gap that holds a met1 riser (140 from the stubs beside it), and the n to p well gap (340 + 180) [520]
+TAP_GAP = 400  # tap to a diffusion of the other implant: the two implants apart [270]
+EDGE = 150     # diffusion to the cell's edge: 300 to the next cell [270]
+TAPW, TAPH = 290, 410  # tap: licon with 60 of tap beside it and 120 above and below [120 one way]
 IMP = 125      # nsdm / psdm around their diffusion [125]
 WELL = 180     # nwell around pdiff and ntap [180]; hvtp around its devices
 
@@ -41,43 +44,43 @@ Y_BOT = {n: -1050 - ROW * i for i, n in enumerate(BOT)}
 Y_MIN = Y_BOT[BOT[-1]] - TRACK // 2 - 120
 Y_MAX = Y_TOP[TOP[-1]] + TRACK // 2 + 120
 
-# One cell, left to right: (item, arguments). A device is (name, type, W, L, left, gate, right);
-# matched halves are drawn alike, with their like terminals on the same side.
+# One cell, left to right: (item, arguments). A device is (names, type, W, terminals): one
+# diffusion island, source or drain | (gate, L) | source or drain ..., so a chain of series devices
+# shares its inner diffusion. Matched halves are drawn alike, with their like terminals on the same
+# side (the two halves of each 6T are not mirrored).
 CELL = [
-    ("ptap", "VSS"), ("gap", SLOT),
-    ("dev", "DAX1", "n", 420, 150, "BL", "DWL", "D"), ("gap", GAP),
-    ("dev", "DPD1", "n", 650, 150, "VSS", "DB", "D"), ("gap", GAP),
-    ("dev", "DPD2", "n", 650, 150, "VSS", "D", "DB"), ("gap", GAP),
-    ("dev", "DAX2", "n", 420, 150, "BLB", "DWL", "DB"), ("riser", "D"),
+    ("gap", EDGE), ("ptap", "VSS"), ("gap", TAP_GAP),
+    ("dev", "DAX1", "n", 420, ["BL", ("DWL", 150), "D"]), ("gap", GAP),
+    ("dev", "DPD1", "n", 650, ["VSS", ("DB", 150), "D"]), ("gap", GAP),
+    ("dev", "DPD2", "n", 650, ["VSS", ("D", 150), "DB"]), ("gap", GAP),
+    ("dev", "DAX2", "n", 420, ["BLB", ("DWL", 150), "DB"]), ("riser", "D"),
     ("ntap", "VDD"), ("riser", "DB"),
-    ("dev", "DPU1", "p", 420, 150, "VDDD", "DB", "D"), ("gap", GAP),
-    ("dev", "DPU2", "p", 420, 150, "VDDD", "D", "DB"), ("riser", "MB"),
-    ("dev", "MPU1", "hvt", 1000, 350, "VDD", "MB", "M"), ("gap", GAP),
-    ("dev", "MPU2", "hvt", 1000, 350, "VDD", "M", "MB"), ("riser", "M"),
-    ("dev", "MPD1", "n", 1000, 200, "VSS", "MB", "M"), ("gap", GAP),
-    ("dev", "MPD2", "n", 1000, 200, "VSS", "M", "MB"), ("gap", GAP),
-    ("dev", "MAX1", "n", 1000, 200, "BL", "MWL", "M"), ("gap", GAP),
-    ("dev", "MAX2", "n", 1000, 200, "BLB", "MWL", "MB"), ("gap", GAP),
-    ("dev", "N8", "n", 1000, 150, "ML", "M", "MID"), ("gap", GAP),
-    ("dev", "NDA", "n", 1000, 150, "MID", "DB", "X"), ("gap", GAP),
-    ("dev", "NSA", "n", 1000, 200, "X", "SL", "VGND"), ("gap", GAP),
-    ("dev", "NDB", "n", 1000, 150, "MID", "D", "XB"), ("gap", GAP),
-    ("dev", "NSB", "n", 1000, 200, "XB", "SLB", "VGND"), ("gap", SLOT // 2),
+    ("dev", "DPU1", "p", 420, ["VDDD", ("DB", 150), "D"]), ("gap", GAP),
+    ("dev", "DPU2", "p", 420, ["VDDD", ("D", 150), "DB"]), ("riser", "MB"),
+    ("dev", "MPU1", "hvt", 1000, ["VDD", ("MB", 350), "M"]), ("gap", GAP),
+    ("dev", "MPU2", "hvt", 1000, ["VDD", ("M", 350), "MB"]), ("riser", "M"),
+    ("dev", "MAX1 MPD1", "n", 1000, ["BL", ("MWL", 200), "M", ("MB", 200), "VSS"]), ("gap", GAP),
+    ("dev", "MAX2 MPD2", "n", 1000, ["BLB", ("MWL", 200), "MB", ("M", 200), "VSS"]), ("gap", GAP),
+    ("dev", "N8", "n", 1000, ["ML", ("M", 150), "MID"]), ("gap", GAP),
+    ("dev", "NDA NSA", "n", 1000, ["MID", ("DB", 150), "X", ("SL", 200), "VGND"]), ("gap", GAP),
+    ("dev", "NDB NSB", "n", 1000, ["MID", ("D", 150), "XB", ("SLB", 200), "VGND"]),
+    ("gap", EDGE),
 ]
-# The mode switch after cell 7. Gate nets on free bottom rows: (row, net).
+# The mode switch after cell 7. Gate nets on free bottom rows: (row, (row, net)).
 MODE = [
-    ("ptap", "VSS"), ("gap", SLOT),
-    ("dev", "BLS", "n", 4000, 150, "VSS", ("M0", "M0"), "VGND"), ("gap", GAP),
-    ("dev", "BPS", "n", 4000, 150, "VSS", ("SL", "BYP"), "VGND"), ("gap", GAP),
-    ("dev", "BME", "n", 4000, 150, "VSS", ("SLB", "MODE_EN_N"), "VGND"), ("gap", GAP),
-    ("dev", "DIO", "n", 420, 150, "VSS", ("D", "VGNDG"), "VGND"), ("riser", ("D", "VGNDG", "VGND")),
-    ("ntap", "VDD"), ("gap", SLOT),
-    ("dev", "HDR", "hvt", 1000, 350, "VDD", ("MB", "MB7"), "VDDD"), ("gap", GAP),
-    ("dev", "FRC", "hvt", 1000, 350, "VDD", ("DB", "MODE_EN"), "VDDD"), ("gap", SLOT // 2),
+    ("gap", EDGE), ("ptap", "VSS"), ("gap", TAP_GAP),
+    ("dev", "BLS", "n", 4000, ["VSS", (("M0", "M0"), 150), "VGND"]), ("gap", GAP),
+    ("dev", "BPS", "n", 4000, ["VSS", (("SL", "BYP"), 150), "VGND"]), ("gap", GAP),
+    ("dev", "BME", "n", 4000, ["VSS", (("SLB", "MODE_EN_N"), 150), "VGND"]), ("gap", GAP),
+    ("dev", "DIO", "n", 420, ["VSS", (("D", "VGNDG"), 150), "VGND"]), ("riser", ("D", "VGNDG", "VGND")),
+    ("ntap", "VDD"), ("gap", TAP_GAP),
+    ("dev", "HDR", "hvt", 1000, ["VDD", (("MB", "MB7"), 350), "VDDD"]), ("gap", GAP),
+    ("dev", "FRC", "hvt", 1000, ["VDD", (("DB", "MODE_EN"), 350), "VDDD"]), ("gap", EDGE),
 ]
-# Bit and search lines: met3 over the cell, at these x offsets, joined to their track by via2.
-M3 = {"BL": ("top", "BL", 2200), "BLB": ("top", "BLB", 3200),
-      "SL": ("bot", "SL", 17400), "SLB": ("bot", "SLB", 19400)}
+# Bit and search lines: met3 over the cell, above the gate of the device named, joined to their
+# track by via2.
+M3 = {"BL": ("top", "BL", "DPD1"), "BLB": ("top", "BLB", "DPD2"),
+      "SL": ("bot", "SL", "NDA"), "SLB": ("bot", "SLB", "NDB")}
 
 
 class Seg:
@@ -85,6 +88,7 @@ class Seg:
         self.r = {k: db.Region() for k in LAYERS}
         self.implant = {"n": db.Region(), "p": db.Region(), "hvt": db.Region(), "well": db.Region()}
         self.tracks = {}  # (side, row, net) -> x of its vias
+        self.gates = {}  # (scope, device) -> x of its gate
         self.labels = []
 
     def rect(self, layer, x1, y1, x2, y2):
@@ -121,37 +125,48 @@ class Seg:
         self.rect("met1", x - STUB // 2, y - 60, x + STUB // 2, top + 60)
         return y
 
-    def device(self, x, kind, w, l, left, gate, right, scope):
-        """One transistor, its own diffusion island from y = 0 to w: left | gate | right."""
-        x2 = x + 2 * SD + l
+    def device(self, x, kind, w, names, terms, scope):
+        """One diffusion island from y = 0 to w: terminal | gate | terminal ... left to right."""
+        x2 = x + SD * (len(terms) + 1) // 2 + sum(l for _, l in terms[1::2])
         self.rect("diff", x, 0, x2, w)
         self.implant["p" if kind == "hvt" else kind].insert(db.Box(x, 0, x2, w))
         if kind != "n":
             self.implant["well"].insert(db.Box(x, 0, x2, w))
         if kind == "hvt":
             self.implant["hvt"].insert(db.Box(x, 0, x2, w))
-        gx = x + SD + l // 2
-        self.rect("poly", x + SD, -PAD_TOP, x + SD + l, w + ENDCAP)
-        # gate contact on a poly pad below, in npc; the met1 stub goes down to the gate's track
-        self.rect("poly", gx - PAD // 2, -PAD_TOP - PAD, gx + PAD // 2, -PAD_TOP)
-        yc = -PAD_TOP - 80 - CUT
+        npc = db.Box()
+        for i, n in enumerate(terms):
+            if i % 2 == 0:  # source or drain: contact column, met1 stub up to its track
+                y = self.column(x + 145, 60, w - 60)
+                self.stub(x + 145, y - 60, "top", *net(n, scope))
+                x += SD
+            else:
+                gate, l = n
+                npc += self.gate(x + l // 2, l, w, PAD_TOP + PAD_STEP * (i // 2 % 2), gate, scope)
+                self.gates[(scope, names.split()[i // 2])] = x + l // 2
+                x += l
+        self.r["npc"].insert(npc)  # one npc box over the island's gate pads
+        return x2
+
+    def gate(self, gx, l, w, drop, gate, scope):
+        """A vertical poly gate; its contact on a poly pad drop below the diffusion; the met1 stub
+        goes down to the gate's track. Returns the npc box the contact needs."""
+        self.rect("poly", gx - l // 2, -drop, gx + l - l // 2, w + ENDCAP)
+        self.rect("poly", gx - PAD_W // 2, -drop - PAD_H, gx + PAD_W // 2, -drop)
+        yc = -drop - 80 - CUT
         self.rect("licon", gx - 85, yc, gx + 85, yc + CUT)
         self.rect("mcon", gx - 85, yc, gx + 85, yc + CUT)
-        self.rect("li1", gx - 85, -PAD_TOP - PAD, gx + 85, -PAD_TOP)
-        self.rect("npc", gx - 185, yc - 100, gx + 185, yc + CUT + 100)
+        self.rect("li1", gx - 85, -drop - PAD_H, gx + 85, -drop)
         self.stub(gx, yc + CUT + 60, "bot", *net(gate, scope))
-        for cx, n in ((x + 145, left), (x2 - 145, right)):
-            y = self.column(cx, 60, w - 60)
-            self.stub(cx, y - 60, "top", *net(n, scope))
-        return x2
+        return db.Box(gx - 185, yc - 100, gx + 185, yc + CUT + 100)
 
     def tap(self, x, kind, n, scope):
         """A substrate (p) or well (n) tap square, its contact and stub."""
-        self.rect("tap", x, 0, x + TAPW, TAPW)
-        self.implant["p" if kind == "ptap" else "n"].insert(db.Box(x, 0, x + TAPW, TAPW))
+        self.rect("tap", x, 0, x + TAPW, TAPH)
+        self.implant["p" if kind == "ptap" else "n"].insert(db.Box(x, 0, x + TAPW, TAPH))
         if kind == "ntap":
-            self.implant["well"].insert(db.Box(x, 0, x + TAPW, TAPW))
-        y = self.column(x + TAPW // 2, 0, TAPW)
+            self.implant["well"].insert(db.Box(x, 0, x + TAPW, TAPH))
+        y = self.column(x + TAPW // 2, 0, TAPH)
         self.stub(x + TAPW // 2, y - 60, "top", *net(n, scope))
         return x + TAPW
 
@@ -174,7 +189,7 @@ class Seg:
                 self.riser(x + SLOT // 2, bot, top, scope, "M0" if (scope, it[1]) == (0, "M") else None)
                 x += SLOT
             else:
-                x = self.device(x, *it[2:], scope)
+                x = self.device(x, it[2], it[3], it[1], it[4], scope)
         return x
 
 
@@ -197,8 +212,8 @@ def build(out):
         seg.row(k * pitch, CELL, k)
     width = seg.row(8 * pitch, MODE, "mode")
     for k in range(8):
-        for port, (side, row, x) in M3.items():
-            xm = k * pitch + x
+        for port, (side, row, dev) in M3.items():
+            xm = seg.gates[(k, dev)]
             seg.rect("met3", xm - M3W // 2, Y_MIN, xm + M3W // 2, Y_MAX)
             y = seg.track(side, row, net(port, k)[1], xm)
             seg.rect("via2", xm - 100, y - 100, xm + 100, y + 100)
