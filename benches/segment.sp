@@ -1,0 +1,412 @@
+ONALT segment bench: one tcam_segment written and searched in its three modes through the tile's periphery
+* The segment XDUT sits in an entry whose other three segments (XL1 to XL3: all-care, D = 1 in every
+* cell, search lines low, so they match and never pull the line) load its match line and its word
+* lines as in the tile; once the segment is drawn all four are the extracted segment. XDUT's bit and
+* search lines come from wr_driver and sl_driver, its word lines from wl_driver, its match line goes
+* to ml_sa. Every bench input is a PWL source with 100 ps edges through a kit buffer on the bench
+* supply VB. MODE_EN = 1. XDUT starts all-X (mask 0, data rail collapsed to 0.1 V). Each command
+* follows the sequencer's steps, 2 ns a step (doc/blocks.md); a search starts at the edge after the
+* write's step 17:
+*  write 1 at 2 ns: mask 11111111, then data 10100101 (all-care; the mask write wakes the data rail)
+*  search 1 at 38 ns: key 10100101, hit;  search 2 at 54 ns: key 10100100, miss in cell 0 (the LSB)
+*  write 2 at 70 ns: mask 11110000, data 00111100 (boundary: cells 7..4 care)
+*  search 3 at 106 ns: key 00110011, hit (the four X cells all differ)
+*  search 4 at 122 ns: key 00100011, miss in cell 4 alone, the last care cell
+*  write 3 at 138 ns: mask 00000000, data 00111100 (all-X: the header opens)
+*  search 5 at 174 ns: key 00111100 (the old data), hit;  search 6 at 190 ns: key 10111100, hit
+* MATCH is the latch output of ml_sa, sampled 100 ps before STB falls at its pin; the latch starts at
+* MATCH = 0, so the first hit has to raise it, and the outcomes alternate up to search 5.
+* errors counts: wrong MATCH samples over the six searches; MATCH crossings of VDD/2 from each STB
+* fall to the next STB rise (or the end); VDDD under 0.9 VDD at the data word-line rise of writes 1
+* and 2 or at the strobes of searches 1 to 4 (all-care and boundary); an all-care VGND more than 2 mV
+* from VSS at idle; a boundary VGND within 0.5 mV of VSS at idle (clamped, where the mode releases
+* it); an all-X VDDD within 5 mV of VDD at search 6's strobe (still held by the header).
+* Also prints vddd_wake_v (VDDD as write 1's data word line rises), vddd_care_min_v (the lowest of
+* the care-mode VDDD samples), vgnd_care_idle_mv (all-care VGND at 53.5 ns), vgnd_idle_mv and
+* vgnd_idle4_mv (boundary VGND at 105.5 and 121.5 ns, before the BYP rise of searches 3 and 4),
+* vgnd_pre_mv (boundary VGND 100 ps before SLB4 reaches 10 % of VDD in search 4), vddd_x_v and
+* vddd_x_dev_mv (all-X VDDD at search 6's strobe, and its distance from VDD), ml_fall_ns_care and
+* ml_fall_ns_bnd (the missing cell's SLB at VDD/2 to the match line at VDD/2, searches 2 and 4), and
+* delay_ns_care and delay_ns_bnd (the same SLB edge to MATCH at VDD/2).
+.option klu
+.control
+set num_threads=1
+save v(vdd) v(match) v(ml) v(stb) v(dwl) v(slb0) v(slb4) v(xdut.vddd) v(xdut.vgnd)
+tran 100p 208n
+set fail = 0
+let vv = v(vdd)[0]
+let vhalf = vv/2
+set vhs = "$&vhalf"
+let errors = 0
+* STROBES: STB at the sense amplifier's pin, six searches
+let tsf = vector(6)*0 - 1
+let tsr = vector(6)*0 - 1
+foreach k 1 2 3 4 5 6
+  let tf = -1
+  let tr = -1
+  meas tran tf when v(stb)=$vhs fall=$k
+  meas tran tr when v(stb)=$vhs rise=$k
+  if tf < 0
+    echo "segment: STB fall $k not found"
+    set fail = 1
+  end
+  if tr < 0
+    echo "segment: STB rise $k not found"
+    set fail = 1
+  end
+  let kk = $k - 1
+  set kks = "$&kk"
+  let tsf[$kks] = tf
+  let tsr[$kks] = tr
+end
+* MATCH 100 PS BEFORE EACH STB FALL; EXPECTED 1 0 1 0 1 1
+let expect = vector(6)*0
+let expect[0] = 1
+let expect[2] = 1
+let expect[4] = 1
+let expect[5] = 1
+let bm = v(match) gt vhalf
+let nm1 = length(bm) - 1
+let nm2 = length(bm) - 2
+set nm1s = "$&nm1"
+set nm2s = "$&nm2"
+let dd = bm[1,$nm1s] - bm[0,$nm2s]
+foreach k 0 1 2 3 4 5
+  let ts = tsf[$k] - 100p
+  set tss = "$&ts"
+  let mk = -1
+  meas tran mk find v(match) at=$tss
+  if mk < -0.5
+    echo "segment: MATCH not sampled at search $k"
+    set fail = 1
+  end
+  let bit = mk gt vhalf
+  if bit ne expect[$k]
+    echo "segment: search $k gave MATCH $&bit"
+    let errors = errors + 1
+  end
+* MATCH crossings of VDD/2 from this STB fall to the next STB rise (or the end)
+  let tend = time[length(time) - 1] + 1n
+  if $k < 5
+    let kn = $k + 1
+    set kns = "$&kn"
+    let tend = tsr[$kns]
+  end
+  let win = (time gt tsf[$k]) and (time lt tend)
+  let w2 = win[1,$nm1s]
+  let nmove = mean(abs(dd)*w2)*length(dd)
+  if nmove > 0
+    echo "segment: MATCH moved $&nmove times after the STB fall of search $k"
+  end
+  let errors = errors + nmove
+end
+* DATA RAIL UP IN ALL-CARE AND BOUNDARY: at the data word-line rise of writes 1 and 2 and at the
+* strobes of searches 1 to 4
+let vddd_care_min_v = 10
+let vddd_wake_v = -1
+foreach k 1 2
+  let td = -1
+  meas tran td when v(dwl)=$vhs rise=$k
+  if td < 0
+    echo "segment: data word line rise $k not found"
+    set fail = 1
+  end
+  set tds = "$&td"
+  let vd = -1
+  meas tran vd find v(xdut.vddd) at=$tds
+  if $k = 1
+    let vddd_wake_v = vd
+  end
+  if vd lt vddd_care_min_v
+    let vddd_care_min_v = vd
+  end
+end
+foreach k 0 1 2 3
+  let ts = tsf[$k] - 100p
+  set tss = "$&ts"
+  let vd = -1
+  meas tran vd find v(xdut.vddd) at=$tss
+  if vd lt vddd_care_min_v
+    let vddd_care_min_v = vd
+  end
+end
+if vddd_care_min_v < 0
+  set fail = 1
+end
+if vddd_care_min_v < 0.9*vv
+  echo "segment: VDDD fell to $&vddd_care_min_v V in a care mode"
+  let errors = errors + 1
+end
+* SEARCH GROUND AT IDLE: held at VSS in all-care (before search 2's BYP rises, 53.5 ns); released in
+* boundary (before searches 3 and 4, 105.5 and 121.5 ns): a clamped node sits microvolts from VSS, a
+* released one wherever the last gate edges and the leakage left it
+let vg_c = -1
+let vg_b3 = -1
+let vg_b4 = -1
+meas tran vg_c find v(xdut.vgnd) at=53.5n
+meas tran vg_b3 find v(xdut.vgnd) at=105.5n
+meas tran vg_b4 find v(xdut.vgnd) at=121.5n
+if vg_c = -1
+  set fail = 1
+end
+if vg_b3 = -1
+  set fail = 1
+end
+if vg_b4 = -1
+  set fail = 1
+end
+let vgnd_care_idle_mv = vg_c*1e3
+let vgnd_idle_mv = vg_b3*1e3
+let vgnd_idle4_mv = vg_b4*1e3
+if abs(vgnd_care_idle_mv) > 2
+  echo "segment: all-care VGND not held at VSS"
+  let errors = errors + 1
+end
+if abs(vgnd_idle_mv) < 0.5
+  echo "segment: boundary VGND held at VSS before search 3"
+  let errors = errors + 1
+end
+if abs(vgnd_idle4_mv) < 0.5
+  echo "segment: boundary VGND held at VSS before search 4"
+  let errors = errors + 1
+end
+* DATA RAIL CUT IN ALL-X: no longer held at VDD at search 6's strobe
+let ts = tsf[5] - 100p
+set tss = "$&ts"
+let vddd_x_v = -1
+meas tran vddd_x_v find v(xdut.vddd) at=$tss
+if vddd_x_v < 0
+  set fail = 1
+end
+let vddd_x_dev_mv = (vddd_x_v - vv)*1e3
+if abs(vddd_x_dev_mv) < 5
+  echo "segment: all-X VDDD still held at VDD"
+  let errors = errors + 1
+end
+* MISSES: the missing cell's SLB at VDD/2 to ML and to MATCH at VDD/2; boundary VGND before that edge
+let t_sl2 = -1
+let t_ml2 = -1
+let t_m2 = -1
+let t_sl4 = -1
+let t_ml4 = -1
+let t_m4 = -1
+meas tran t_sl2 when v(slb0)=$vhs rise=1 td=54n
+meas tran t_ml2 when v(ml)=$vhs fall=1 td=54n
+meas tran t_m2 when v(match)=$vhs fall=1 td=54n
+meas tran t_sl4 when v(slb4)=$vhs rise=1 td=122n
+meas tran t_ml4 when v(ml)=$vhs fall=1 td=122n
+meas tran t_m4 when v(match)=$vhs fall=1 td=122n
+if t_sl2 < 0
+  echo "segment: SLB0 did not rise in search 2"
+  set fail = 1
+end
+if t_sl4 < 0
+  echo "segment: SLB4 did not rise in search 4"
+  set fail = 1
+end
+if t_ml2 < t_sl2
+  echo "segment: the match line did not fall after SLB0 in search 2"
+  set fail = 1
+end
+if t_ml4 < t_sl4
+  echo "segment: the match line did not fall after SLB4 in search 4"
+  set fail = 1
+end
+if t_m2 < t_sl2
+  echo "segment: MATCH did not fall after SLB0 in search 2"
+  set fail = 1
+end
+if t_m4 < t_sl4
+  echo "segment: MATCH did not fall after SLB4 in search 4"
+  set fail = 1
+end
+let ml_fall_ns_care = (t_ml2 - t_sl2)*1e9
+let ml_fall_ns_bnd = (t_ml4 - t_sl4)*1e9
+let delay_ns_care = (t_m2 - t_sl2)*1e9
+let delay_ns_bnd = (t_m4 - t_sl4)*1e9
+* boundary VGND 100 ps before SLB4 reaches 10 % of VDD: what BYP left before the miss current
+let v10 = vv/10
+set v10s = "$&v10"
+let t_sl4a = -1
+meas tran t_sl4a when v(slb4)=$v10s rise=1 td=122n
+if t_sl4a < 0
+  set fail = 1
+end
+let t_pre = t_sl4a - 100p
+set tpres = "$&t_pre"
+let vg_e = -1
+meas tran vg_e find v(xdut.vgnd) at=$tpres
+if vg_e = -1
+  set fail = 1
+end
+let vgnd_pre_mv = vg_e*1e3
+if $fail = 0
+  echo "errors = $&errors"
+  echo "vddd_wake_v = $&vddd_wake_v"
+  echo "vddd_care_min_v = $&vddd_care_min_v"
+  echo "vgnd_care_idle_mv = $&vgnd_care_idle_mv"
+  echo "vgnd_idle_mv = $&vgnd_idle_mv"
+  echo "vgnd_idle4_mv = $&vgnd_idle4_mv"
+  echo "vgnd_pre_mv = $&vgnd_pre_mv"
+  echo "vddd_x_v = $&vddd_x_v"
+  echo "vddd_x_dev_mv = $&vddd_x_dev_mv"
+  echo "ml_fall_ns_care = $&ml_fall_ns_care"
+  echo "ml_fall_ns_bnd = $&ml_fall_ns_bnd"
+  echo "delay_ns_care = $&delay_ns_care"
+  echo "delay_ns_bnd = $&delay_ns_bnd"
+else
+  echo "segment: a measure failed, no figures printed"
+end
+.endc
+.include cells/sl_driver.spice
+.include cells/wr_driver.spice
+.include cells/wl_driver.spice
+.include cells/ml_sa.spice
+VDD vdd 0 {vdd}
+VB vb 0 {vdd}
+* SEQUENCE: write word W, key S, and the sequencer's lines, 100 ps edges
+VW0 w0_in 0 PWL(0 0 2n 0 2.1n {vdd} 70n {vdd} 70.1n 0)
+VW1 w1_in 0 PWL(0 0 2n 0 2.1n {vdd} 28n {vdd} 28.1n 0)
+VW2 w2_in 0 PWL(0 0 2n 0 2.1n {vdd} 70n {vdd} 70.1n 0 96n 0 96.1n {vdd} 138n {vdd} 138.1n 0 164n 0 164.1n {vdd})
+VW3 w3_in 0 PWL(0 0 2n 0 2.1n {vdd} 28n {vdd} 28.1n 0 96n 0 96.1n {vdd} 138n {vdd} 138.1n 0 164n 0 164.1n {vdd})
+VW4 w4_in 0 PWL(0 0 2n 0 2.1n {vdd} 28n {vdd} 28.1n 0 70n 0 70.1n {vdd} 138n {vdd} 138.1n 0 164n 0 164.1n {vdd})
+VW5 w5_in 0 PWL(0 0 2n 0 2.1n {vdd} 138n {vdd} 138.1n 0 164n 0 164.1n {vdd})
+VW6 w6_in 0 PWL(0 0 2n 0 2.1n {vdd} 28n {vdd} 28.1n 0 70n 0 70.1n {vdd} 96n {vdd} 96.1n 0)
+VW7 w7_in 0 PWL(0 0 2n 0 2.1n {vdd} 96n {vdd} 96.1n 0)
+VS0 s0_in 0 PWL(0 0 38n 0 38.1n {vdd} 54n {vdd} 54.1n 0 106n 0 106.1n {vdd} 174n {vdd} 174.1n 0)
+VS1 s1_in 0 PWL(0 0 106n 0 106.1n {vdd} 174n {vdd} 174.1n 0)
+VS2 s2_in 0 PWL(0 0 38n 0 38.1n {vdd} 106n {vdd} 106.1n 0 174n 0 174.1n {vdd})
+VS3 s3_in 0 PWL(0 0 174n 0 174.1n {vdd})
+VS4 s4_in 0 PWL(0 0 106n 0 106.1n {vdd} 122n {vdd} 122.1n 0 174n 0 174.1n {vdd})
+VS5 s5_in 0 PWL(0 0 38n 0 38.1n {vdd})
+VS6 s6_in 0 0
+VS7 s7_in 0 PWL(0 0 38n 0 38.1n {vdd} 106n {vdd} 106.1n 0 190n 0 190.1n {vdd})
+VWE we_in 0 PWL(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0 28n 0 28.1n {vdd} 36n {vdd} 36.1n 0 70n 0 70.1n {vdd} 78n {vdd} 78.1n 0 96n 0 96.1n {vdd} 104n {vdd} 104.1n 0 138n 0 138.1n {vdd} 146n {vdd} 146.1n 0 164n 0 164.1n {vdd} 172n {vdd} 172.1n 0)
+VMWL mwl_in 0 PWL(0 0 4n 0 4.1n {vdd} 8n {vdd} 8.1n 0 72n 0 72.1n {vdd} 76n {vdd} 76.1n 0 140n 0 140.1n {vdd} 144n {vdd} 144.1n 0)
+VDWL dwl_in 0 PWL(0 0 30n 0 30.1n {vdd} 34n {vdd} 34.1n 0 98n 0 98.1n {vdd} 102n {vdd} 102.1n 0 166n 0 166.1n {vdd} 170n {vdd} 170.1n 0)
+VBYP byp_in 0 PWL(0 0 38n 0 38.1n {vdd} 50n {vdd} 50.1n 0 54n 0 54.1n {vdd} 66n {vdd} 66.1n 0 106n 0 106.1n {vdd} 118n {vdd} 118.1n 0 122n 0 122.1n {vdd} 134n {vdd} 134.1n 0 174n 0 174.1n {vdd} 186n {vdd} 186.1n 0 190n 0 190.1n {vdd} 202n {vdd} 202.1n 0)
+VPRE pre_in 0 PWL(0 0 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 108n 0 108.1n {vdd} 118n {vdd} 118.1n 0 124n 0 124.1n {vdd} 134n {vdd} 134.1n 0 176n 0 176.1n {vdd} 186n {vdd} 186.1n 0 192n 0 192.1n {vdd} 202n {vdd} 202.1n 0)
+VSEN sen_in 0 PWL(0 0 40n 0 40.1n {vdd} 48n {vdd} 48.1n 0 56n 0 56.1n {vdd} 64n {vdd} 64.1n 0 108n 0 108.1n {vdd} 116n {vdd} 116.1n 0 124n 0 124.1n {vdd} 132n {vdd} 132.1n 0 176n 0 176.1n {vdd} 184n {vdd} 184.1n 0 192n 0 192.1n {vdd} 200n {vdd} 200.1n 0)
+VSTB stb_in 0 PWL(0 0 40n 0 40.1n {vdd} 46n {vdd} 46.1n 0 56n 0 56.1n {vdd} 62n {vdd} 62.1n 0 108n 0 108.1n {vdd} 114n {vdd} 114.1n 0 124n 0 124.1n {vdd} 130n {vdd} 130.1n 0 176n 0 176.1n {vdd} 182n {vdd} 182.1n 0 192n 0 192.1n {vdd} 198n {vdd} 198.1n 0)
+VLO lo_in 0 0
+VHI hi_in 0 {vdd}
+* KIT BUFFERS ON THE BENCH SUPPLY
+XBW0 w0_in 0 0 vb vb w0 sky130_fd_sc_hd__buf_2
+XBW1 w1_in 0 0 vb vb w1 sky130_fd_sc_hd__buf_2
+XBW2 w2_in 0 0 vb vb w2 sky130_fd_sc_hd__buf_2
+XBW3 w3_in 0 0 vb vb w3 sky130_fd_sc_hd__buf_2
+XBW4 w4_in 0 0 vb vb w4 sky130_fd_sc_hd__buf_2
+XBW5 w5_in 0 0 vb vb w5 sky130_fd_sc_hd__buf_2
+XBW6 w6_in 0 0 vb vb w6 sky130_fd_sc_hd__buf_2
+XBW7 w7_in 0 0 vb vb w7 sky130_fd_sc_hd__buf_2
+XBS0 s0_in 0 0 vb vb s0 sky130_fd_sc_hd__buf_2
+XBS1 s1_in 0 0 vb vb s1 sky130_fd_sc_hd__buf_2
+XBS2 s2_in 0 0 vb vb s2 sky130_fd_sc_hd__buf_2
+XBS3 s3_in 0 0 vb vb s3 sky130_fd_sc_hd__buf_2
+XBS4 s4_in 0 0 vb vb s4 sky130_fd_sc_hd__buf_2
+XBS5 s5_in 0 0 vb vb s5 sky130_fd_sc_hd__buf_2
+XBS6 s6_in 0 0 vb vb s6 sky130_fd_sc_hd__buf_2
+XBS7 s7_in 0 0 vb vb s7 sky130_fd_sc_hd__buf_2
+XB_we we_in 0 0 vb vb we sky130_fd_sc_hd__buf_2
+XB_mwlr mwl_in 0 0 vb vb mwlr sky130_fd_sc_hd__buf_2
+XB_dwlr dwl_in 0 0 vb vb dwlr sky130_fd_sc_hd__buf_2
+XB_byp byp_in 0 0 vb vb byp sky130_fd_sc_hd__buf_2
+XB_pre_n pre_in 0 0 vb vb pre_n sky130_fd_sc_hd__buf_2
+XB_sen sen_in 0 0 vb vb sen sky130_fd_sc_hd__buf_2
+XB_stb stb_in 0 0 vb vb stb sky130_fd_sc_hd__buf_2
+XB_mode_en hi_in 0 0 vb vb mode_en sky130_fd_sc_hd__buf_2
+XB_mode_en_n lo_in 0 0 vb vb mode_en_n sky130_fd_sc_hd__buf_2
+* THE TILE'S PERIPHERY FOR ONE SEGMENT: a write and a search-line driver a bit, the entry's word-line
+* drivers and its sense amplifier
+XWR0 w0 we bl0 blb0 vdd 0 wr_driver
+XWR1 w1 we bl1 blb1 vdd 0 wr_driver
+XWR2 w2 we bl2 blb2 vdd 0 wr_driver
+XWR3 w3 we bl3 blb3 vdd 0 wr_driver
+XWR4 w4 we bl4 blb4 vdd 0 wr_driver
+XWR5 w5 we bl5 blb5 vdd 0 wr_driver
+XWR6 w6 we bl6 blb6 vdd 0 wr_driver
+XWR7 w7 we bl7 blb7 vdd 0 wr_driver
+XSD0 s0 sen sl0 slb0 vdd 0 sl_driver
+XSD1 s1 sen sl1 slb1 vdd 0 sl_driver
+XSD2 s2 sen sl2 slb2 vdd 0 sl_driver
+XSD3 s3 sen sl3 slb3 vdd 0 sl_driver
+XSD4 s4 sen sl4 slb4 vdd 0 sl_driver
+XSD5 s5 sen sl5 slb5 vdd 0 sl_driver
+XSD6 s6 sen sl6 slb6 vdd 0 sl_driver
+XSD7 s7 sen sl7 slb7 vdd 0 sl_driver
+XWLM mwlr mwl vdd 0 wl_driver
+XWLD dwlr dwl vdd 0 wl_driver
+XSA ml pre_n stb match vdd 0 ml_sa
+* COLUMN LOADS: each bit and search line also crosses the other three rows of the tile (three access or
+* search gates and 24 um of met2, about 10 of the 15 fF in doc/blocks.md)
+CBL0 bl0 0 10f
+CBL1 bl1 0 10f
+CBL2 bl2 0 10f
+CBL3 bl3 0 10f
+CBL4 bl4 0 10f
+CBL5 bl5 0 10f
+CBL6 bl6 0 10f
+CBL7 bl7 0 10f
+CBLB0 blb0 0 10f
+CBLB1 blb1 0 10f
+CBLB2 blb2 0 10f
+CBLB3 blb3 0 10f
+CBLB4 blb4 0 10f
+CBLB5 blb5 0 10f
+CBLB6 blb6 0 10f
+CBLB7 blb7 0 10f
+CSL0 sl0 0 10f
+CSL1 sl1 0 10f
+CSL2 sl2 0 10f
+CSL3 sl3 0 10f
+CSL4 sl4 0 10f
+CSL5 sl5 0 10f
+CSL6 sl6 0 10f
+CSL7 sl7 0 10f
+CSLB0 slb0 0 10f
+CSLB1 slb1 0 10f
+CSLB2 slb2 0 10f
+CSLB3 slb3 0 10f
+CSLB4 slb4 0 10f
+CSLB5 slb5 0 10f
+CSLB6 slb6 0 10f
+CSLB7 slb7 0 10f
+* MATCH LOAD: the next stage's input (a kit buf_1) and ~10 fF of wire
+XLM match 0 0 vdd vdd ldm sky130_fd_sc_hd__buf_1
+CLM match 0 10f
+* THE SEGMENT UNDER TEST
+XDUT bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7
++ sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7
++ dwl mwl ml byp mode_en mode_en_n vdd 0 tcam_segment
+* THE ENTRY'S OTHER THREE SEGMENTS: all-care, D = 1, search lines low (so they match and never pull
+* the line), bit lines held at the levels that write what they hold (BL = VDD, BLB = 0), so the
+* shared word-line pulses leave them as they are; on the same match line, word lines and BYP
+XL1 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ dwl mwl ml byp mode_en mode_en_n vdd 0 tcam_segment
+XL2 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ dwl mwl ml byp mode_en mode_en_n vdd 0 tcam_segment
+XL3 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ dwl mwl ml byp mode_en mode_en_n vdd 0 tcam_segment
+* START: XDUT all-X with its data rail collapsed; the others all-care with D = 1; match line
+* precharged, latch at MATCH = 0
+.ic v(xdut.m0)=0 v(xdut.m1)=0 v(xdut.m2)=0 v(xdut.m3)=0 v(xdut.m4)=0 v(xdut.m5)=0 v(xdut.m6)=0 v(xdut.m7)=0
+.ic v(xdut.mb0)={vdd} v(xdut.mb1)={vdd} v(xdut.mb2)={vdd} v(xdut.mb3)={vdd} v(xdut.mb4)={vdd} v(xdut.mb5)={vdd} v(xdut.mb6)={vdd} v(xdut.mb7)={vdd}
+.ic v(xdut.vddd)=0.1 v(xdut.xc0.d)=0.02 v(xdut.xc0.db)=0.02 v(xdut.xc1.d)=0.02 v(xdut.xc1.db)=0.02 v(xdut.xc2.d)=0.02 v(xdut.xc2.db)=0.02 v(xdut.xc3.d)=0.02 v(xdut.xc3.db)=0.02
+.ic v(xdut.xc4.d)=0.02 v(xdut.xc4.db)=0.02 v(xdut.xc5.d)=0.02 v(xdut.xc5.db)=0.02 v(xdut.xc6.d)=0.02 v(xdut.xc6.db)=0.02 v(xdut.xc7.d)=0.02 v(xdut.xc7.db)=0.02
+.ic v(xl1.m0)={vdd} v(xl1.m1)={vdd} v(xl1.m2)={vdd} v(xl1.m3)={vdd} v(xl1.m4)={vdd} v(xl1.m5)={vdd} v(xl1.m6)={vdd} v(xl1.m7)={vdd}
+.ic v(xl1.mb0)=0 v(xl1.mb1)=0 v(xl1.mb2)=0 v(xl1.mb3)=0 v(xl1.mb4)=0 v(xl1.mb5)=0 v(xl1.mb6)=0 v(xl1.mb7)=0
+.ic v(xl1.vddd)={vdd} v(xl1.xc0.d)={vdd} v(xl1.xc1.d)={vdd} v(xl1.xc2.d)={vdd} v(xl1.xc3.d)={vdd} v(xl1.xc4.d)={vdd} v(xl1.xc5.d)={vdd} v(xl1.xc6.d)={vdd} v(xl1.xc7.d)={vdd}
+.ic v(xl1.xc0.db)=0 v(xl1.xc1.db)=0 v(xl1.xc2.db)=0 v(xl1.xc3.db)=0 v(xl1.xc4.db)=0 v(xl1.xc5.db)=0 v(xl1.xc6.db)=0 v(xl1.xc7.db)=0
+.ic v(xl2.m0)={vdd} v(xl2.m1)={vdd} v(xl2.m2)={vdd} v(xl2.m3)={vdd} v(xl2.m4)={vdd} v(xl2.m5)={vdd} v(xl2.m6)={vdd} v(xl2.m7)={vdd}
+.ic v(xl2.mb0)=0 v(xl2.mb1)=0 v(xl2.mb2)=0 v(xl2.mb3)=0 v(xl2.mb4)=0 v(xl2.mb5)=0 v(xl2.mb6)=0 v(xl2.mb7)=0
+.ic v(xl2.vddd)={vdd} v(xl2.xc0.d)={vdd} v(xl2.xc1.d)={vdd} v(xl2.xc2.d)={vdd} v(xl2.xc3.d)={vdd} v(xl2.xc4.d)={vdd} v(xl2.xc5.d)={vdd} v(xl2.xc6.d)={vdd} v(xl2.xc7.d)={vdd}
+.ic v(xl2.xc0.db)=0 v(xl2.xc1.db)=0 v(xl2.xc2.db)=0 v(xl2.xc3.db)=0 v(xl2.xc4.db)=0 v(xl2.xc5.db)=0 v(xl2.xc6.db)=0 v(xl2.xc7.db)=0
+.ic v(xl3.m0)={vdd} v(xl3.m1)={vdd} v(xl3.m2)={vdd} v(xl3.m3)={vdd} v(xl3.m4)={vdd} v(xl3.m5)={vdd} v(xl3.m6)={vdd} v(xl3.m7)={vdd}
+.ic v(xl3.mb0)=0 v(xl3.mb1)=0 v(xl3.mb2)=0 v(xl3.mb3)=0 v(xl3.mb4)=0 v(xl3.mb5)=0 v(xl3.mb6)=0 v(xl3.mb7)=0
+.ic v(xl3.vddd)={vdd} v(xl3.xc0.d)={vdd} v(xl3.xc1.d)={vdd} v(xl3.xc2.d)={vdd} v(xl3.xc3.d)={vdd} v(xl3.xc4.d)={vdd} v(xl3.xc5.d)={vdd} v(xl3.xc6.d)={vdd} v(xl3.xc7.d)={vdd}
+.ic v(xl3.xc0.db)=0 v(xl3.xc1.db)=0 v(xl3.xc2.db)=0 v(xl3.xc3.db)=0 v(xl3.xc4.db)=0 v(xl3.xc5.db)=0 v(xl3.xc6.db)=0 v(xl3.xc7.db)=0
+.ic v(ml)={vdd} v(xsa.l)=0 v(xsa.lb)={vdd}
+.end
