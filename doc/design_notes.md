@@ -445,3 +445,56 @@ most 2 x 6 x 0.03 pA in the whole tile, so the ratio does not depend on it.
 - `reset` drops the save list and a vector made before a transient is not seen in the next plot: the
   first pass's ratio is carried to the second as a control variable.
 - `meas` inside a loop printed each result as a figure: the drift is taken from the vectors.
+
+## Drawn segment (layout/tcam_segment.py)
+
+The segment is drawn by a short klayout.db script (`make gds`, or `$PYTHON_EXE
+layout/tcam_segment.py -o build/gds/tcam_segment.gds`), from layers, with no PCell; the picture
+doc/tcam_segment_layout.png is generated from the GDS by tools/segment_png.py.
+
+Floorplan. One row of devices per cell, each diffusion island S | gate | D with vertical poly; series
+devices share their inner diffusion (MAX and MPD of each mask half, NDA-NSA and NDB-NSB), and the
+two gate pads of such a chain sit on two levels so their poly stays 0.25 um apart. Left to right in a
+cell: substrate tap, data nfets (DAX1 DPD1 DPD2 DAX2), n-well with its tap and the data pull-ups,
+the hvt mask pull-ups, mask nfets, N8 and the two search branches. Each 6T's halves are drawn alike
+and in the same orientation (not mirrored). Gate contacts are on poly pads below the devices (npc),
+sources and drains have licon/li1/mcon columns; every terminal reaches its net by a straight met1
+stub and a via1 on a horizontal met2 track: gate nets below the devices (DWL, MWL, SL, SLB, D, DB,
+M, MB, and M0 carrying cell 0's M to the all-care bypass), source and drain nets above (ML, an empty
+row, MID, X, XB, VGND, VSS, VDD, VDDD, D, DB, M, MB, BL, BLB). ML, VGND, VSS, VDD, VDDD, DWL and MWL
+cross the whole segment; D, DB, M and MB are joined across the device row by a met1 riser in a well
+gap. BL, BLB, SL and SLB are vertical met3 lines over their cell (0.36 um wide) with a via2 to their
+track. The mode switch is at the MSB end: substrate tap, the three 4 um bypass nfets, the diode,
+n-well tap, header and force pfets. Cell pitch 17.82 um, height 13.26 um; segment 150.64 x 13.26 um.
+
+Figures from the extracted layout, `signoff run signoff/tcam_segment.toml --only drc,lvs,pex`
+(Magic extraction, capacitance only): tcam_segment.area_um2 = 1997.9, tcam_segment.wiring_fF =
+522.2. KLayout's deck (sky130A_mr.drc, one thread) and Magic's full rules: 0 errors each; LVS: 142
+devices and 40 ports match. Wiring on the match line, summed from the extracted netlist
+(build/signoff/tcam_segment/netlists/tcam_segment.spice, all capacitors with ML as a terminal): 30.3
+fF per segment, against the 8 fF a segment of the removed estimate (5 um pitch); VGND 53 fF, VDDD
+57 fF, DWL 37 fF, MWL 40 fF. Not checked here: antennas (signoff does not run them) and latch-up tap
+distances (neither deck has them; a substrate tap and a well tap stand in every cell, at most 18 um
+from the farthest nfet).
+
+Failures met:
+- nwell.1 (KLayout 17, Magic 17): the well around the n-tap alone was 0.77 um tall where it stood
+  out of the merged well. Cause: the wells were the union of grown device boxes. Fix: each merged
+  group of well, implant or hvtp is drawn as its bounding rectangle.
+- m1.4 and met1.4 (KLayout 15, Magic 60), met1.2 (Magic 3): on the 4 um bypass nfets the contact
+  column is taller than the stub that reaches a near track, so the upper mcons had no met1. Fix:
+  met1 over every contact column, the stub on top of it.
+- The match line had 44 fF of wiring in the first drawing, 20 fF of it to the VGND track beside it
+  across the whole segment. Fix: an empty row next to ML and only short local tracks beyond it (34
+  fF), then the shared diffusion below (30 fF).
+- After the shared diffusion (pitch 20.85 to 17.82 um): difftap.3 (KLayout 8, Magic 64) at the cell
+  edges, where the next cell's substrate tap came 0.2 um from the last island; fix: 0.15 um of
+  margin at both ends of a cell. npc.2 (KLayout 64): the npc boxes of a chain's two pad levels were
+  0.23 um apart diagonally; fix: one npc box over an island's pads. m2.5 (KLayout 1, Magic 4): the
+  first tap's via was 0.07 um from the end of a global track at the segment's edge; fixed by the
+  same margin. A slip in the script (the gate stub drawn after a return) left every gate pad without
+  met1 (m1.4: 142) and DWL, MWL, BYP, MODE_EN, MODE_EN_N without a labelled shape (LVS); fixed.
+
+Planted layout fault: tests/cases/faults/layout_ndb_gate_on_db.patch puts NDB's gate on the DB
+track in every cell; `signoff run signoff/tcam_segment.toml --only drc,lvs,faults` reports it caught
+by LVS (unmatched nets of D and DB in each cell).
