@@ -1,4 +1,5 @@
 import argparse
+import os
 import klayout.db as db
 
 # LAYERS: (GDS layer, datatype) of the kit's KLayout layer map; labels on each metal's label purpose
@@ -23,7 +24,8 @@ TRACK = 300    # met2 track height: via2 200 + 2 x 50 [40]
 ROW = 460      # met2 track pitch: 160 apart [140]
 M3W = 360      # met3 line width: via2 200 + 2 x 80 [65]
 GAP = 270      # diffusion to diffusion of the same type [270]
-SLOT = 540     # a gap that holds a met1 riser (140 from the stubs beside it), and the n to p well gap (340 + 180) [520]
+SLOT = 540     # a gap that holds a met1 riser, 140 from the stubs beside it [140]; also the n to p
+               # well gap (340 + 180) [520]
 TAP_GAP = 400  # tap to a diffusion of the other implant: the two implants apart [270]
 EDGE = 150     # diffusion to the cell's edge: 300 to the next cell [270]
 TAPW, TAPH = 290, 410  # tap: licon with 60 of tap beside it and 120 above and below [120 one way]
@@ -44,7 +46,8 @@ Y_BOT = {n: -1050 - ROW * i for i, n in enumerate(BOT)}
 Y_MIN = Y_BOT[BOT[-1]] - TRACK // 2 - 120
 Y_MAX = Y_TOP[TOP[-1]] + TRACK // 2 + 120
 
-# One cell, left to right: (item, arguments). A device is (names, type, W, terminals): one
+# One cell, left to right: (item, arguments), sizes as cells/tcam_cell.spice and
+# cells/seg_mode.spice give them. A device is (names, type, W, terminals): one
 # diffusion island, source or drain | (gate, L) | source or drain ..., so a chain of series devices
 # shares its inner diffusion. Matched halves are drawn alike, with their like terminals on the same
 # side (the two halves of each 6T are not mirrored).
@@ -66,7 +69,8 @@ CELL = [
     ("dev", "NDB NSB", "n", 1000, ["MID", ("D", 150), "XB", ("SLB", 200), "VGND"]),
     ("gap", EDGE),
 ]
-# The mode switch after cell 7. Gate nets on free bottom rows: (row, (row, net)).
+# The mode switch after cell 7. Its gate nets take bottom rows that are free there:
+# ((row, track net), L).
 MODE = [
     ("gap", EDGE), ("ptap", "VSS"), ("gap", TAP_GAP),
     ("dev", "BLS", "n", 4000, ["VSS", (("M0", "M0"), 150), "VGND"]), ("gap", GAP),
@@ -186,7 +190,8 @@ class Seg:
                 x = self.tap(x, it[0], it[1], scope)
             elif it[0] == "riser":
                 bot, top = (it[1], it[1]) if isinstance(it[1], str) else (it[1][:2], it[1][2])
-                self.riser(x + SLOT // 2, bot, top, scope, "M0" if (scope, it[1]) == (0, "M") else None)
+                m0 = "M0" if (scope, it[1]) == (0, "M") else None  # cell 0's M on to the M0 row
+                self.riser(x + SLOT // 2, bot, top, scope, m0)
                 x += SLOT
             else:
                 x = self.device(x, it[2], it[3], it[1], it[4], scope)
@@ -243,6 +248,7 @@ def build(out):
         top.shapes(layout.layer(ln, dt)).insert(seg.r[name].merged())
     for layer, text, x, y in seg.labels:
         top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(db.Point(x, y))))
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
     print(f"tcam_segment: cell pitch {pitch / 1000:.2f} um, {width / 1000:.2f} x "
           f"{(Y_MAX - Y_MIN) / 1000:.2f} um")
