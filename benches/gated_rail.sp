@@ -20,14 +20,14 @@ XS 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 men
 XB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 men 0 vdd 0 tcam_segment
 .ic v(xb.m0)=0 v(xb.m1)=0 v(xb.m2)=0 v(xb.m3)=0 v(xb.m4)={vdd} v(xb.m5)={vdd} v(xb.m6)={vdd} v(xb.m7)={vdd}
 .ic v(xb.mb0)={vdd} v(xb.mb1)={vdd} v(xb.mb2)={vdd} v(xb.mb3)={vdd} v(xb.mb4)=0 v(xb.mb5)=0 v(xb.mb6)=0 v(xb.mb7)=0
-.ic v(xb.xc0.d)=0 v(xb.xc1.d)=0 v(xb.xc2.d)=0 v(xb.xc3.d)=0 v(xb.xc4.d)={vdd} v(xb.xc5.d)=0 v(xb.xc6.d)=0 v(xb.xc7.d)=0
-.ic v(xb.xc0.db)={vdd} v(xb.xc1.db)={vdd} v(xb.xc2.db)={vdd} v(xb.xc3.db)={vdd} v(xb.xc4.db)=0 v(xb.xc5.db)={vdd}
-.ic v(xb.xc6.db)={vdd} v(xb.xc7.db)={vdd}
+.ic v(xb.d0)=0 v(xb.d1)=0 v(xb.d2)=0 v(xb.d3)=0 v(xb.d4)={vdd} v(xb.d5)=0 v(xb.d6)=0 v(xb.d7)=0
+.ic v(xb.db0)={vdd} v(xb.db1)={vdd} v(xb.db2)={vdd} v(xb.db3)={vdd} v(xb.db4)=0 v(xb.db5)={vdd}
+.ic v(xb.db6)={vdd} v(xb.db7)={vdd}
 .control
 tran 1n 10n
 let vddd_x_v = v(xs.vddd)[0]
-let data_x_v = v(xs.xc0.d)[0]
-let datab_x_v = v(xs.xc0.db)[0]
+let data_x_v = v(xs.d0)[0]
+let datab_x_v = v(xs.db0)[0]
 let vgnd_x_v = v(xs.vgnd)[0]
 let vgnd_b_v = v(xb.vgnd)[0]
 let mask_low_v = v(xs.m7)[0]
@@ -45,7 +45,7 @@ echo "drift_mv = $&drift_mv"
 option gmin=1e-12
 tran 1n 10n
 let vddd_x_gmin12_v = v(xs.vddd)[0]
-let data_x_gmin12_v = v(xs.xc0.d)[0]
+let data_x_gmin12_v = v(xs.d0)[0]
 echo "vddd_x_gmin12_v = $&vddd_x_gmin12_v"
 echo "data_x_gmin12_v = $&data_x_gmin12_v"
 .endc

@@ -46,7 +46,7 @@ foreach t xt xr
   foreach e 0 1 2 3
     foreach k 0 1 2 3
       foreach i 0 1 2 3 4 5 6 7
-        save {$t}.xe{$e}s{$k}.m{$i} {$t}.xe{$e}s{$k}.mb{$i} {$t}.xe{$e}s{$k}.xc{$i}.d {$t}.xe{$e}s{$k}.xc{$i}.db
+        save {$t}.xe{$e}s{$k}.m{$i} {$t}.xe{$e}s{$k}.mb{$i} {$t}.xe{$e}s{$k}.d{$i} {$t}.xe{$e}s{$k}.db{$i}
       end
     end
   end
@@ -132,9 +132,9 @@ foreach t xt xr
 end
 foreach s xt.xe0s2 xt.xe0s3 xt.xe1s2 xt.xe1s3 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s1 xt.xe3s2 xt.xe3s3 xr.xe0s0 xr.xe0s1 xr.xe0s2 xr.xe0s3 xr.xe1s0 xr.xe1s1 xr.xe1s2 xr.xe1s3 xr.xe2s0 xr.xe2s1 xr.xe2s2 xr.xe2s3 xr.xe3s0 xr.xe3s1 xr.xe3s2 xr.xe3s3
   foreach i 0 1 2 3 4 5 6 7
-    let x = 0.5*(vd - abs(2*v({$s}.xc{$i}.d)[n-1] - vd))
+    let x = 0.5*(vd - abs(2*v({$s}.d{$i})[n-1] - vd))
     let dev = 0.5*(dev + x + abs(dev - x))
-    let x = 0.5*(vd - abs(2*v({$s}.xc{$i}.db)[n-1] - vd))
+    let x = 0.5*(vd - abs(2*v({$s}.db{$i})[n-1] - vd))
     let dev = 0.5*(dev + x + abs(dev - x))
   end
 end
@@ -237,20 +237,20 @@ BLXR3 0 xr.xsa3.l I=1e-3*(0-v(xr.xsa3.l))*max(0,1-time/1e-9)
 VCC_D cc_vddd 0 {vdd}
 VCC_V cc_vdd 0 {vdd}
 VCC_M cc_ml 0 {vdd}
-XCC 0 0 0 0 0 0 cc_ml 0 cc_vddd cc_vdd 0 cc_m cc_mb tcam_cell
+XCC 0 0 0 0 0 0 cc_ml 0 cc_vddd cc_vdd 0 cc_m cc_mb cc_d cc_db tcam_cell
 BCC1 0 cc_m I=1e-3*({vdd}-v(cc_m))*max(0,1-time/1e-9)
 BCC2 0 cc_mb I=1e-3*(0-v(cc_mb))*max(0,1-time/1e-9)
-BCC3 0 xcc.d I=1e-3*({vdd}-v(xcc.d))*max(0,1-time/1e-9)
-BCC4 0 xcc.db I=1e-3*(0-v(xcc.db))*max(0,1-time/1e-9)
+BCC3 0 cc_d I=1e-3*({vdd}-v(cc_d))*max(0,1-time/1e-9)
+BCC4 0 cc_db I=1e-3*(0-v(cc_db))*max(0,1-time/1e-9)
 * X: M = 0, D = 0
 VCX_D cx_vddd 0 {vdd}
 VCX_V cx_vdd 0 {vdd}
 VCX_M cx_ml 0 {vdd}
-XCX 0 0 0 0 0 0 cx_ml 0 cx_vddd cx_vdd 0 cx_m cx_mb tcam_cell
+XCX 0 0 0 0 0 0 cx_ml 0 cx_vddd cx_vdd 0 cx_m cx_mb cx_d cx_db tcam_cell
 BCX1 0 cx_m I=1e-3*(0-v(cx_m))*max(0,1-time/1e-9)
 BCX2 0 cx_mb I=1e-3*({vdd}-v(cx_mb))*max(0,1-time/1e-9)
-BCX3 0 xcx.d I=1e-3*(0-v(xcx.d))*max(0,1-time/1e-9)
-BCX4 0 xcx.db I=1e-3*({vdd}-v(xcx.db))*max(0,1-time/1e-9)
+BCX3 0 cx_d I=1e-3*(0-v(cx_d))*max(0,1-time/1e-9)
+BCX4 0 cx_db I=1e-3*({vdd}-v(cx_db))*max(0,1-time/1e-9)
 * the mask cell alone, its six devices copied from cells/tcam_cell.spice (tests/test_leakage_bench.py
 * holds the copy to the cell): a tcam_cell's VDD current less this is its data cell's n-well
 .subckt mask_only BL BLB MWL M MB VDD VSS
@@ -290,49 +290,49 @@ BSAB6 0 xsa.mb6 I=1e-3*({vdd}-v(xsa.mb6))*max(0,1-time/1e-9)
 BSA7 0 xsa.m7 I=1e-3*(0-v(xsa.m7))*max(0,1-time/1e-9)
 BSAB7 0 xsa.mb7 I=1e-3*({vdd}-v(xsa.mb7))*max(0,1-time/1e-9)
 * gated cells: D held low, DB left free (as tools/ic_push.py holds the tile's gated cells)
-BSAD0 0 xsa.xc0.d I=1e-3*(0-v(xsa.xc0.d))*max(0,1-time/1e-9)
-BSAD1 0 xsa.xc1.d I=1e-3*(0-v(xsa.xc1.d))*max(0,1-time/1e-9)
-BSAD2 0 xsa.xc2.d I=1e-3*(0-v(xsa.xc2.d))*max(0,1-time/1e-9)
-BSAD3 0 xsa.xc3.d I=1e-3*(0-v(xsa.xc3.d))*max(0,1-time/1e-9)
-BSAD4 0 xsa.xc4.d I=1e-3*(0-v(xsa.xc4.d))*max(0,1-time/1e-9)
-BSAD5 0 xsa.xc5.d I=1e-3*(0-v(xsa.xc5.d))*max(0,1-time/1e-9)
-BSAD6 0 xsa.xc6.d I=1e-3*(0-v(xsa.xc6.d))*max(0,1-time/1e-9)
-BSAD7 0 xsa.xc7.d I=1e-3*(0-v(xsa.xc7.d))*max(0,1-time/1e-9)
+BSAD0 0 xsa.d0 I=1e-3*(0-v(xsa.d0))*max(0,1-time/1e-9)
+BSAD1 0 xsa.d1 I=1e-3*(0-v(xsa.d1))*max(0,1-time/1e-9)
+BSAD2 0 xsa.d2 I=1e-3*(0-v(xsa.d2))*max(0,1-time/1e-9)
+BSAD3 0 xsa.d3 I=1e-3*(0-v(xsa.d3))*max(0,1-time/1e-9)
+BSAD4 0 xsa.d4 I=1e-3*(0-v(xsa.d4))*max(0,1-time/1e-9)
+BSAD5 0 xsa.d5 I=1e-3*(0-v(xsa.d5))*max(0,1-time/1e-9)
+BSAD6 0 xsa.d6 I=1e-3*(0-v(xsa.d6))*max(0,1-time/1e-9)
+BSAD7 0 xsa.d7 I=1e-3*(0-v(xsa.d7))*max(0,1-time/1e-9)
 VSB_V sb_vdd 0 {vdd}
 VSB_M sb_ml 0 {vdd}
 XSB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sb_ml 0 sb_vdd 0 sb_vdd 0 tcam_segment
 BSBM0 0 xsb.m0 I=1e-3*(0-v(xsb.m0))*max(0,1-time/1e-9)
 BSBMB0 0 xsb.mb0 I=1e-3*({vdd}-v(xsb.mb0))*max(0,1-time/1e-9)
-BSBD0 0 xsb.xc0.d I=1e-3*(0-v(xsb.xc0.d))*max(0,1-time/1e-9)
-BSBDB0 0 xsb.xc0.db I=1e-3*({vdd}-v(xsb.xc0.db))*max(0,1-time/1e-9)
+BSBD0 0 xsb.d0 I=1e-3*(0-v(xsb.d0))*max(0,1-time/1e-9)
+BSBDB0 0 xsb.db0 I=1e-3*({vdd}-v(xsb.db0))*max(0,1-time/1e-9)
 BSBM1 0 xsb.m1 I=1e-3*(0-v(xsb.m1))*max(0,1-time/1e-9)
 BSBMB1 0 xsb.mb1 I=1e-3*({vdd}-v(xsb.mb1))*max(0,1-time/1e-9)
-BSBD1 0 xsb.xc1.d I=1e-3*(0-v(xsb.xc1.d))*max(0,1-time/1e-9)
-BSBDB1 0 xsb.xc1.db I=1e-3*({vdd}-v(xsb.xc1.db))*max(0,1-time/1e-9)
+BSBD1 0 xsb.d1 I=1e-3*(0-v(xsb.d1))*max(0,1-time/1e-9)
+BSBDB1 0 xsb.db1 I=1e-3*({vdd}-v(xsb.db1))*max(0,1-time/1e-9)
 BSBM2 0 xsb.m2 I=1e-3*(0-v(xsb.m2))*max(0,1-time/1e-9)
 BSBMB2 0 xsb.mb2 I=1e-3*({vdd}-v(xsb.mb2))*max(0,1-time/1e-9)
-BSBD2 0 xsb.xc2.d I=1e-3*(0-v(xsb.xc2.d))*max(0,1-time/1e-9)
-BSBDB2 0 xsb.xc2.db I=1e-3*({vdd}-v(xsb.xc2.db))*max(0,1-time/1e-9)
+BSBD2 0 xsb.d2 I=1e-3*(0-v(xsb.d2))*max(0,1-time/1e-9)
+BSBDB2 0 xsb.db2 I=1e-3*({vdd}-v(xsb.db2))*max(0,1-time/1e-9)
 BSBM3 0 xsb.m3 I=1e-3*(0-v(xsb.m3))*max(0,1-time/1e-9)
 BSBMB3 0 xsb.mb3 I=1e-3*({vdd}-v(xsb.mb3))*max(0,1-time/1e-9)
-BSBD3 0 xsb.xc3.d I=1e-3*(0-v(xsb.xc3.d))*max(0,1-time/1e-9)
-BSBDB3 0 xsb.xc3.db I=1e-3*({vdd}-v(xsb.xc3.db))*max(0,1-time/1e-9)
+BSBD3 0 xsb.d3 I=1e-3*(0-v(xsb.d3))*max(0,1-time/1e-9)
+BSBDB3 0 xsb.db3 I=1e-3*({vdd}-v(xsb.db3))*max(0,1-time/1e-9)
 BSBM4 0 xsb.m4 I=1e-3*({vdd}-v(xsb.m4))*max(0,1-time/1e-9)
 BSBMB4 0 xsb.mb4 I=1e-3*(0-v(xsb.mb4))*max(0,1-time/1e-9)
-BSBD4 0 xsb.xc4.d I=1e-3*({vdd}-v(xsb.xc4.d))*max(0,1-time/1e-9)
-BSBDB4 0 xsb.xc4.db I=1e-3*(0-v(xsb.xc4.db))*max(0,1-time/1e-9)
+BSBD4 0 xsb.d4 I=1e-3*({vdd}-v(xsb.d4))*max(0,1-time/1e-9)
+BSBDB4 0 xsb.db4 I=1e-3*(0-v(xsb.db4))*max(0,1-time/1e-9)
 BSBM5 0 xsb.m5 I=1e-3*({vdd}-v(xsb.m5))*max(0,1-time/1e-9)
 BSBMB5 0 xsb.mb5 I=1e-3*(0-v(xsb.mb5))*max(0,1-time/1e-9)
-BSBD5 0 xsb.xc5.d I=1e-3*(0-v(xsb.xc5.d))*max(0,1-time/1e-9)
-BSBDB5 0 xsb.xc5.db I=1e-3*({vdd}-v(xsb.xc5.db))*max(0,1-time/1e-9)
+BSBD5 0 xsb.d5 I=1e-3*(0-v(xsb.d5))*max(0,1-time/1e-9)
+BSBDB5 0 xsb.db5 I=1e-3*({vdd}-v(xsb.db5))*max(0,1-time/1e-9)
 BSBM6 0 xsb.m6 I=1e-3*({vdd}-v(xsb.m6))*max(0,1-time/1e-9)
 BSBMB6 0 xsb.mb6 I=1e-3*(0-v(xsb.mb6))*max(0,1-time/1e-9)
-BSBD6 0 xsb.xc6.d I=1e-3*(0-v(xsb.xc6.d))*max(0,1-time/1e-9)
-BSBDB6 0 xsb.xc6.db I=1e-3*({vdd}-v(xsb.xc6.db))*max(0,1-time/1e-9)
+BSBD6 0 xsb.d6 I=1e-3*(0-v(xsb.d6))*max(0,1-time/1e-9)
+BSBDB6 0 xsb.db6 I=1e-3*({vdd}-v(xsb.db6))*max(0,1-time/1e-9)
 BSBM7 0 xsb.m7 I=1e-3*({vdd}-v(xsb.m7))*max(0,1-time/1e-9)
 BSBMB7 0 xsb.mb7 I=1e-3*(0-v(xsb.mb7))*max(0,1-time/1e-9)
-BSBD7 0 xsb.xc7.d I=1e-3*(0-v(xsb.xc7.d))*max(0,1-time/1e-9)
-BSBDB7 0 xsb.xc7.db I=1e-3*({vdd}-v(xsb.xc7.db))*max(0,1-time/1e-9)
+BSBD7 0 xsb.d7 I=1e-3*(0-v(xsb.d7))*max(0,1-time/1e-9)
+BSBDB7 0 xsb.db7 I=1e-3*({vdd}-v(xsb.db7))*max(0,1-time/1e-9)
 * COMPANION PERIPHERY AT REST, one of each block on a supply of its own (outputs unloaded)
 VP_SL p_sl 0 {vdd}
 XPSL 0 0 psl_sl psl_slb p_sl 0 sl_driver

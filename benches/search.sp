@@ -17,7 +17,7 @@ ONALT search bench: the whole tile, test table from .ic, one search with a singl
 .param vddd_x=0.2 vgnd_x=0.2 vgnd_b=0.2
 .control
 set num_threads=1
-save v(vdd) v(xt.slb12_2) v(match0) v(match1) v(match2) v(match3) v(xt.stb_g) v(xt.xe2s1.vgnd) v(xt.xe2s1.xc4.d) v(xt.ml2)
+save v(vdd) v(xt.slb12_2) v(match0) v(match1) v(match2) v(match3) v(xt.stb_g) v(xt.xe2s1.vgnd) v(xt.xe2s1.d4) v(xt.ml2)
 tran 100p 18n
 set fail = 0
 let vhalf = v(vdd)[0]/2
@@ -59,7 +59,7 @@ let vgnd_b = -1
 let vgnd_i = -1
 let vgnd_p = -1
 meas tran compare_gate_v find v(xt.slb12_2) at=$tsl1s
-meas tran data_gate_v find v(xt.xe2s1.xc4.d) at=$tsls
+meas tran data_gate_v find v(xt.xe2s1.d4) at=$tsls
 meas tran vgnd_b find v(xt.xe2s1.vgnd) at=$tsls
 meas tran vgnd_i find v(xt.xe2s1.vgnd) at=1.9n
 meas tran vgnd_p find v(xt.xe2s1.vgnd) at=$tpres

@@ -394,19 +394,19 @@ XL3 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0
 * precharged, latch at MATCH = 0
 .ic v(xdut.m0)=0 v(xdut.m1)=0 v(xdut.m2)=0 v(xdut.m3)=0 v(xdut.m4)=0 v(xdut.m5)=0 v(xdut.m6)=0 v(xdut.m7)=0
 .ic v(xdut.mb0)={vdd} v(xdut.mb1)={vdd} v(xdut.mb2)={vdd} v(xdut.mb3)={vdd} v(xdut.mb4)={vdd} v(xdut.mb5)={vdd} v(xdut.mb6)={vdd} v(xdut.mb7)={vdd}
-.ic v(xdut.vddd)=0.1 v(xdut.xc0.d)=0.02 v(xdut.xc0.db)=0.02 v(xdut.xc1.d)=0.02 v(xdut.xc1.db)=0.02 v(xdut.xc2.d)=0.02 v(xdut.xc2.db)=0.02 v(xdut.xc3.d)=0.02 v(xdut.xc3.db)=0.02
-.ic v(xdut.xc4.d)=0.02 v(xdut.xc4.db)=0.02 v(xdut.xc5.d)=0.02 v(xdut.xc5.db)=0.02 v(xdut.xc6.d)=0.02 v(xdut.xc6.db)=0.02 v(xdut.xc7.d)=0.02 v(xdut.xc7.db)=0.02
+.ic v(xdut.vddd)=0.1 v(xdut.d0)=0.02 v(xdut.db0)=0.02 v(xdut.d1)=0.02 v(xdut.db1)=0.02 v(xdut.d2)=0.02 v(xdut.db2)=0.02 v(xdut.d3)=0.02 v(xdut.db3)=0.02
+.ic v(xdut.d4)=0.02 v(xdut.db4)=0.02 v(xdut.d5)=0.02 v(xdut.db5)=0.02 v(xdut.d6)=0.02 v(xdut.db6)=0.02 v(xdut.d7)=0.02 v(xdut.db7)=0.02
 .ic v(xl1.m0)={vdd} v(xl1.m1)={vdd} v(xl1.m2)={vdd} v(xl1.m3)={vdd} v(xl1.m4)={vdd} v(xl1.m5)={vdd} v(xl1.m6)={vdd} v(xl1.m7)={vdd}
 .ic v(xl1.mb0)=0 v(xl1.mb1)=0 v(xl1.mb2)=0 v(xl1.mb3)=0 v(xl1.mb4)=0 v(xl1.mb5)=0 v(xl1.mb6)=0 v(xl1.mb7)=0
-.ic v(xl1.vddd)={vdd} v(xl1.xc0.d)={vdd} v(xl1.xc1.d)={vdd} v(xl1.xc2.d)={vdd} v(xl1.xc3.d)={vdd} v(xl1.xc4.d)={vdd} v(xl1.xc5.d)={vdd} v(xl1.xc6.d)={vdd} v(xl1.xc7.d)={vdd}
-.ic v(xl1.xc0.db)=0 v(xl1.xc1.db)=0 v(xl1.xc2.db)=0 v(xl1.xc3.db)=0 v(xl1.xc4.db)=0 v(xl1.xc5.db)=0 v(xl1.xc6.db)=0 v(xl1.xc7.db)=0
+.ic v(xl1.vddd)={vdd} v(xl1.d0)={vdd} v(xl1.d1)={vdd} v(xl1.d2)={vdd} v(xl1.d3)={vdd} v(xl1.d4)={vdd} v(xl1.d5)={vdd} v(xl1.d6)={vdd} v(xl1.d7)={vdd}
+.ic v(xl1.db0)=0 v(xl1.db1)=0 v(xl1.db2)=0 v(xl1.db3)=0 v(xl1.db4)=0 v(xl1.db5)=0 v(xl1.db6)=0 v(xl1.db7)=0
 .ic v(xl2.m0)={vdd} v(xl2.m1)={vdd} v(xl2.m2)={vdd} v(xl2.m3)={vdd} v(xl2.m4)={vdd} v(xl2.m5)={vdd} v(xl2.m6)={vdd} v(xl2.m7)={vdd}
 .ic v(xl2.mb0)=0 v(xl2.mb1)=0 v(xl2.mb2)=0 v(xl2.mb3)=0 v(xl2.mb4)=0 v(xl2.mb5)=0 v(xl2.mb6)=0 v(xl2.mb7)=0
-.ic v(xl2.vddd)={vdd} v(xl2.xc0.d)={vdd} v(xl2.xc1.d)={vdd} v(xl2.xc2.d)={vdd} v(xl2.xc3.d)={vdd} v(xl2.xc4.d)={vdd} v(xl2.xc5.d)={vdd} v(xl2.xc6.d)={vdd} v(xl2.xc7.d)={vdd}
-.ic v(xl2.xc0.db)=0 v(xl2.xc1.db)=0 v(xl2.xc2.db)=0 v(xl2.xc3.db)=0 v(xl2.xc4.db)=0 v(xl2.xc5.db)=0 v(xl2.xc6.db)=0 v(xl2.xc7.db)=0
+.ic v(xl2.vddd)={vdd} v(xl2.d0)={vdd} v(xl2.d1)={vdd} v(xl2.d2)={vdd} v(xl2.d3)={vdd} v(xl2.d4)={vdd} v(xl2.d5)={vdd} v(xl2.d6)={vdd} v(xl2.d7)={vdd}
+.ic v(xl2.db0)=0 v(xl2.db1)=0 v(xl2.db2)=0 v(xl2.db3)=0 v(xl2.db4)=0 v(xl2.db5)=0 v(xl2.db6)=0 v(xl2.db7)=0
 .ic v(xl3.m0)={vdd} v(xl3.m1)={vdd} v(xl3.m2)={vdd} v(xl3.m3)={vdd} v(xl3.m4)={vdd} v(xl3.m5)={vdd} v(xl3.m6)={vdd} v(xl3.m7)={vdd}
 .ic v(xl3.mb0)=0 v(xl3.mb1)=0 v(xl3.mb2)=0 v(xl3.mb3)=0 v(xl3.mb4)=0 v(xl3.mb5)=0 v(xl3.mb6)=0 v(xl3.mb7)=0
-.ic v(xl3.vddd)={vdd} v(xl3.xc0.d)={vdd} v(xl3.xc1.d)={vdd} v(xl3.xc2.d)={vdd} v(xl3.xc3.d)={vdd} v(xl3.xc4.d)={vdd} v(xl3.xc5.d)={vdd} v(xl3.xc6.d)={vdd} v(xl3.xc7.d)={vdd}
-.ic v(xl3.xc0.db)=0 v(xl3.xc1.db)=0 v(xl3.xc2.db)=0 v(xl3.xc3.db)=0 v(xl3.xc4.db)=0 v(xl3.xc5.db)=0 v(xl3.xc6.db)=0 v(xl3.xc7.db)=0
+.ic v(xl3.vddd)={vdd} v(xl3.d0)={vdd} v(xl3.d1)={vdd} v(xl3.d2)={vdd} v(xl3.d3)={vdd} v(xl3.d4)={vdd} v(xl3.d5)={vdd} v(xl3.d6)={vdd} v(xl3.d7)={vdd}
+.ic v(xl3.db0)=0 v(xl3.db1)=0 v(xl3.db2)=0 v(xl3.db3)=0 v(xl3.db4)=0 v(xl3.db5)=0 v(xl3.db6)=0 v(xl3.db7)=0
 .ic v(ml)={vdd} v(xsa.l)=0 v(xsa.lb)={vdd}
 .end

@@ -150,7 +150,7 @@ XBS s_in 0 0 vb vb s sky130_fd_sc_hd__buf_2
 XSA mla pre stb matcha vdd 0 ml_sa
 CMLA mla 0 105f
 XD s sen sla slba vdd 0 sl_driver
-XC bla blba 0 0 sla slba mla vgnda vddda vdd 0 ma mba tcam_cell
+XC bla blba 0 0 sla slba mla vgnda vddda vdd 0 ma mba da dba tcam_cell
 XM mba 0 byp vdd 0 vddda vgnda vdd 0 seg_mode
 VBL bla 0 0
 VBLB blba 0 0
@@ -168,7 +168,7 @@ XSC1 mlc1 lo lo matchc1 vddc1 0 ml_sa
 XSC0 mlc0 lo lo matchc0 vddc0 0 ml_sa
 CMLC1 mlc1 0 105f
 CMLC0 mlc0 0 105f
-.ic v(xc.d)={vdd} v(xc.db)=0 v(ma)={vdd} v(mba)=0 v(vddda)={vdd} v(mla)={vdd}
+.ic v(da)={vdd} v(dba)=0 v(ma)={vdd} v(mba)=0 v(vddda)={vdd} v(mla)={vdd}
 .ic v(xsa.l)={vdd} v(xsa.lb)=0 v(matcha)={vdd}
 .ic v(xsc1.l)={vdd} v(xsc1.lb)=0 v(xsc0.l)=0 v(xsc0.lb)={vdd}
 .end

@@ -26,7 +26,7 @@ wrdata snm_vtc2.txt v(m) v(mb)
 echo "snm: VTCs written for VDD = $vvs"
 .endc
 VDD vdd 0 {vdd}
-XC 0 0 0 0 0 0 vdd 0 vdd vdd 0 m mb tcam_cell
+XC 0 0 0 0 0 0 vdd 0 vdd vdd 0 m mb d db tcam_cell
 VFM fm 0 0
 RFM fm m {rm}
 VFMB fmb 0 0

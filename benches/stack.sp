@@ -52,14 +52,14 @@ VIDLE idle_in 0 0
 XBI idle_in 0 0 vb vb sen_idle sky130_fd_sc_hd__buf_2
 * A: THE RACE (boundary segment: M_LSB = 0, BYP = 1)
 XDA s0 sen sla slba vdd 0 sl_driver
-XA bla blba 0 0 sla slba mla vgnda vddda vdd 0 ma mba tcam_cell
+XA bla blba 0 0 sla slba mla vgnda vddda vdd 0 ma mba da dba tcam_cell
 XMA mba 0 vdd vdd 0 vddda vgnda vdd 0 seg_mode
 XSAA mla pre_n stb matcha vdd 0 ml_sa
 XLA matcha 0 0 vb vb matcha_l sky130_fd_sc_hd__buf_1
 CMLA mla 0 105f
 * B: ML HELD AT THE TRIP
 XDB s0 sen slb slbb vdd 0 sl_driver
-XB blb blbb 0 0 slb slbb mlb vgndb vdddb vdd 0 mb mbb tcam_cell
+XB blb blbb 0 0 slb slbb mlb vgndb vdddb vdd 0 mb mbb db_b dbb tcam_cell
 XMB mbb 0 vdd vdd 0 vdddb vgndb vdd 0 seg_mode
 VMLB mlb 0 {0.65*vdd}
 * C: I_REF INTO A LINE HELD AT THE TRIP
@@ -67,7 +67,7 @@ XSAC mlc pre_n stb matchc vdd 0 ml_sa
 VMLC mlc 0 {0.65*vdd}
 * D: ONE CARE STACK AT REST (all-care segment: M_LSB = M = 1, BYP = 0)
 XDD s0 sen_idle sld slbd vdd 0 sl_driver
-XD bld blbd 0 0 sld slbd mld vgndd vdddd vdd 0 md mbd tcam_cell
+XD bld blbd 0 0 sld slbd mld vgndd vdddd vdd 0 md mbd dd dbd tcam_cell
 XMD mbd md 0 vdd 0 vdddd vgndd vdd 0 seg_mode
 VMLD mld 0 {vdd}
 * KEY BIT 0, WRITE LINES IDLE
@@ -79,7 +79,7 @@ VBLBB blbb 0 0
 VBLD bld 0 0
 VBLBD blbd 0 0
 * STORED D = 1, MASK CARE; A's ML precharged
-.ic v(xa.d)={vdd} v(xa.db)=0 v(ma)={vdd} v(mba)=0 v(mla)={vdd}
-.ic v(xb.d)={vdd} v(xb.db)=0 v(mb)={vdd} v(mbb)=0
-.ic v(xd.d)={vdd} v(xd.db)=0 v(md)={vdd} v(mbd)=0
+.ic v(da)={vdd} v(dba)=0 v(ma)={vdd} v(mba)=0 v(mla)={vdd}
+.ic v(db_b)={vdd} v(dbb)=0 v(mb)={vdd} v(mbb)=0
+.ic v(dd)={vdd} v(dbd)=0 v(md)={vdd} v(mbd)=0
 .end

@@ -1,4 +1,4 @@
-.subckt tcam_cell BL BLB DWL MWL SL SLB ML VGND VDDD VDD VSS M MB
+.subckt tcam_cell BL BLB DWL MWL SL SLB ML VGND VDDD VDD VSS M MB D DB
 * DATA CELL: the conventional 6T on standard devices, on the gated supply VDDD (wells on VDD)
 XDPU1 D DB VDDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pull-up: weakest against the access device, easy write
 XDPU2 DB D VDDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XDPU1

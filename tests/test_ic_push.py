@@ -13,17 +13,17 @@ import ic_push  # noqa: E402
 
 SMALL = """* a header comment
 .ic v(xt.xe0s2.vddd)={vdd} v(xt.xe0s2.vgnd)=0 v(xt.xe0s2.m0)={vdd} v(xt.xe0s2.mb0)=0
-.ic v(xt.xe0s2.xc0.d)=0 v(xt.xe0s2.xc0.db)={vdd}
-.ic v(xt.xe0s0.vddd)={vddd_x} v(xt.xe0s0.m0)=0 v(xt.xe0s0.mb0)={vdd} v(xt.xe0s0.xc0.d)=0 v(xt.xe0s0.xc0.db)=0
+.ic v(xt.xe0s2.d0)=0 v(xt.xe0s2.db0)={vdd}
+.ic v(xt.xe0s0.vddd)={vddd_x} v(xt.xe0s0.m0)=0 v(xt.xe0s0.mb0)={vdd} v(xt.xe0s0.d0)=0 v(xt.xe0s0.db0)=0
 .ic v(xt.ml0)={vdd}
 """
 
 
 def test_known_table():
     nodes = ic_push.stored_nodes(ic_push.read_ic(SMALL))
-    assert nodes == [("xt.xe0s2.m0", "{vdd}"), ("xt.xe0s2.mb0", "0"), ("xt.xe0s2.xc0.d", "0"),
-                     ("xt.xe0s2.xc0.db", "{vdd}"), ("xt.xe0s0.m0", "0"), ("xt.xe0s0.mb0", "{vdd}"),
-                     ("xt.xe0s0.xc0.d", "0")]
+    assert nodes == [("xt.xe0s2.m0", "{vdd}"), ("xt.xe0s2.mb0", "0"), ("xt.xe0s2.d0", "0"),
+                     ("xt.xe0s2.db0", "{vdd}"), ("xt.xe0s0.m0", "0"), ("xt.xe0s0.mb0", "{vdd}"),
+                     ("xt.xe0s0.d0", "0")]
 
 
 def current(line, v, time, vdd=1.8):
@@ -66,8 +66,8 @@ def test_state_check_counts_wrong_sides():
     (".ic v(xt.xe0s2.m0)\n", "not a v(node)=level pair"),
     (".ic v(xt.xe0s2.m0)={vdd} v(xt.xe0s2.m0)=0\n", "given twice"),
     (".ic v(xt.xe0s2.m0)={vddd_x}\n", "neither 0 nor"),
-    (".ic v(xt.xe0s2.xc0.d)={vdd}\n", "has no mate"),
-    (".ic v(xt.xe0s2.xc0.d)={vdd} v(xt.xe0s2.xc0.db)={vdd}\n", "both at"),
+    (".ic v(xt.xe0s2.d0)={vdd}\n", "has no mate"),
+    (".ic v(xt.xe0s2.d0)={vdd} v(xt.xe0s2.db0)={vdd}\n", "both at"),
     (".ic v(xt.ml0)={vdd}\n", "no stored node"),
 ])
 def test_bad_input_fails(text, words):

@@ -11,7 +11,7 @@ CELLS = ROOT / "cells"
 
 # Port orders as the architecture gives them (Blocks table).
 PORTS = {
-    "tcam_cell": "BL BLB DWL MWL SL SLB ML VGND VDDD VDD VSS M MB",
+    "tcam_cell": "BL BLB DWL MWL SL SLB ML VGND VDDD VDD VSS M MB D DB",
     "seg_mode": "MB_MSB M_LSB BYP MODE_EN MODE_EN_N VDDD VGND VDD VSS",
     "tcam_segment": " ".join([f"BL{i}" for i in range(8)] + [f"BLB{i}" for i in range(8)]
                              + [f"SL{i}" for i in range(8)] + [f"SLB{i}" for i in range(8)]

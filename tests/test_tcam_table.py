@@ -73,7 +73,7 @@ def test_ic_levels_follow_the_modes():
     assert "v(xt.xe2s1.vgnd)={vgnd_b}" in text and "v(xt.xe2s0.vddd)={vddd_x}" in text
     assert "v(xt.xe2s2.vgnd)=0" in text and "v(xt.xe0s1.vddd)={vddd_x}" in text
     # bit 12 of entry 2 (segment 1, cell 4) is care with data 1
-    assert "v(xt.xe2s1.m4)={vdd}" in text and "v(xt.xe2s1.xc4.d)={vdd}" in text
+    assert "v(xt.xe2s1.m4)={vdd}" in text and "v(xt.xe2s1.d4)={vdd}" in text
     off = "\n".join(tt.ic_lines(tt.final_table(initial, program), "xr", mode_on=False))
     assert "vddd_x" not in off and "vgnd_b" not in off and "v(xr.xe2s0.vddd)={vdd}" in off
 

@@ -6,7 +6,7 @@ import re
 import sys
 
 PAIR = re.compile(r"v\(([a-z0-9_.]+)\)=(\S+)")
-STORED = re.compile(r"^(?P<seg>[a-z0-9_]+\.xe\d+s\d+)\.(?:(?P<mask>mb?)(?P<i>\d)|xc(?P<j>\d)\.(?P<data>db?))$")
+STORED = re.compile(r"^(?P<seg>[a-z0-9_]+\.xe\d+s\d+)\.(?:(?P<mask>mb?)(?P<i>\d)|(?P<data>db?)(?P<j>\d))$")
 LEVELS = {"0": "0", "{vdd}": "{vdd}"}
 
 
@@ -49,13 +49,13 @@ def stored_nodes(levels):
         if value not in LEVELS:
             raise IcError(f"stored node {node} at {value!r}, neither 0 nor {{vdd}}")
         if m.group("data"):
-            mate = node[:-1] if node.endswith("db") else node + "b"
+            mate = f"{m.group('seg')}.{'d' if m.group('data') == 'db' else 'db'}{m.group('j')}"
             if mate not in levels:
                 raise IcError(f"data node {node} has no mate {mate}")
             if levels[mate] == value:
                 if value != "0":
                     raise IcError(f"data nodes {node} and {mate} both at {value}")
-                if node.endswith("db"):
+                if m.group("data") == "db":
                     continue
         out.append((node, LEVELS[value]))
     if not out:

@@ -135,10 +135,10 @@ def ic_lines(table, inst, mode_on=True):
                 nodes.append(f"v({seg}.m{i})={'{vdd}' if m else 0}")
                 nodes.append(f"v({seg}.mb{i})={0 if m else '{vdd}'}")
                 if mode == "x":
-                    nodes += [f"v({seg}.xc{i}.d)=0", f"v({seg}.xc{i}.db)=0"]
+                    nodes += [f"v({seg}.d{i})=0", f"v({seg}.db{i})=0"]
                 else:
-                    nodes.append(f"v({seg}.xc{i}.d)={'{vdd}' if d else 0}")
-                    nodes.append(f"v({seg}.xc{i}.db)={0 if d else '{vdd}'}")
+                    nodes.append(f"v({seg}.d{i})={'{vdd}' if d else 0}")
+                    nodes.append(f"v({seg}.db{i})={0 if d else '{vdd}'}")
             for j in range(0, len(nodes), 6):
                 out.append(".ic " + " ".join(nodes[j:j + 6]))
         out.append(f".ic v({inst}.ml{e})={{vdd}}")

@@ -20,6 +20,7 @@ left for leakage (design notes, R10).
 | VDDD | inout | the segment's data supply |
 | VDD, VSS | supply | |
 | M, MB | out | mask cell nodes, read by the segment's mode switch |
+| D, DB | out | data cell nodes, named at the segment (D0..7, DB0..7) so that a bench reaches them by one name in the schematic and in the extracted segment; nothing else connects them |
 
 D is the stored bit; M = 1 is care, M = 0 don't care. A branch conducts on a mismatch (D = 0 and
 S = 1 through SL, or D = 1 and S = 0 through SLB). Standby: SL = SLB = 0, so both search devices are
