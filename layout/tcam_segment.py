@@ -7,9 +7,9 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "hvtp": (78, 44), "li1": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # RULES AND CHOICES (nm; the kit's minimum in brackets)
 SD = 290       # diffusion beyond the gate: licon 170 at 60 from the edge and 60 from the gate [40, 55]
@@ -23,6 +23,7 @@ STUB = 260     # met1 stub width: via 150 + 2 x 55 [55]
 TRACK = 300    # met2 track height: via2 200 + 2 x 50 [40]
 ROW = 460      # met2 track pitch: 160 apart [140]
 M3W = 360      # met3 line width: via2 200 + 2 x 80 [65]
+M4W = 400      # met4 match line: via3 200 + 2 x 100 [65]
 GAP = 270      # diffusion to diffusion of the same type [270]
 SLOT = 540     # a gap that holds a met1 riser, 140 from the stubs beside it [140]; also the n to p
                # well gap (340 + 180) [520]
@@ -36,11 +37,11 @@ WELL = 180     # nwell around pdiff and ntap [180]; hvtp around its devices
 # drain nets, nearest first. ML, VGND, VSS, VDD, VDDD, DWL and MWL cross the whole segment; the
 # others are local to one cell (or to the mode switch). D, DB, M and MB are on both sides, joined
 # by a met1 riser in a well gap. M0 carries cell 0's M to the all-care bypass at the far end.
-# The match line's row has no neighbour across the segment: an empty row (None) and short local
-# tracks next to it (a VGND track beside it added 20 fF of coupling to its 44 fF).
-TOP = ["ML", None, "MID", "X", "XB", "VGND", "VSS", "VDD", "VDDD", "D", "DB", "M", "MB", "BL", "BLB"]
+# The match line runs on met4 above its row, reached from each N8 by a via stack on a short met2
+# piece: on met2 beside the other tracks it carried 30 to 44 fF of wiring a segment.
+TOP = ["ML", "MID", "X", "XB", "VGND", "VSS", "VDD", "VDDD", "D", "DB", "M", "MB", "BL", "BLB"]
 BOT = ["DWL", "MWL", "SL", "SLB", "D", "DB", "M", "MB", "M0"]
-GLOBAL = {"ML", "VGND", "VSS", "VDD", "VDDD", "DWL", "MWL"}
+GLOBAL = {"VGND", "VSS", "VDD", "VDDD", "DWL", "MWL"}
 Y_TOP = {n: 1550 + ROW * i for i, n in enumerate(TOP) if n}
 Y_BOT = {n: -1050 - ROW * i for i, n in enumerate(BOT)}
 Y_MIN = Y_BOT[BOT[-1]] - TRACK // 2 - 120
@@ -143,6 +144,8 @@ class Seg:
             if i % 2 == 0:  # source or drain: contact column, met1 stub up to its track
                 y = self.column(x + 145, 60, w - 60)
                 self.stub(x + 145, y - 60, "top", *net(n, scope))
+                if n == "ML":
+                    self.up_to_met4(x + 145, scope)
                 x += SD
             else:
                 gate, l = n
@@ -163,6 +166,14 @@ class Seg:
         self.rect("li1", gx - 85, -drop - PAD_H, gx + 85, -drop)
         self.stub(gx, yc + CUT + 60, "bot", *net(gate, scope))
         return db.Box(gx - 185, yc - 100, gx + 185, yc + CUT + 100)
+
+    def up_to_met4(self, x, scope):
+        """From the ML contact's met2 piece to the met4 match line: via2 and via3 stacked on a
+        met3 pad, 400 beside the via1."""
+        y = self.track("top", "ML", f"ML{scope}", x + 400)
+        self.rect("via2", x + 300, y - 100, x + 500, y + 100)
+        self.rect("met3", x + 120, y - 280, x + 680, y + 280)  # 0.31 um2 [0.24]
+        self.rect("via3", x + 300, y - 100, x + 500, y + 100)
 
     def tap(self, x, kind, n, scope):
         """A substrate (p) or well (n) tap square, its contact and stub."""
@@ -223,6 +234,8 @@ def build(out):
             y = seg.track(side, row, net(port, k)[1], xm)
             seg.rect("via2", xm - 100, y - 100, xm + 100, y + 100)
             seg.labels.append(("met3", f"{port}{k}", xm, Y_MAX - 200))
+    seg.rect("met4", 0, Y_TOP["ML"] - M4W // 2, width, Y_TOP["ML"] + M4W // 2)
+    seg.labels.append(("met4", "ML", 300, Y_TOP["ML"]))
     # TRACKS: global ones across the whole segment, the others over their vias
     for (side, row, n), xs in seg.tracks.items():
         y = (Y_TOP if side == "top" else Y_BOT)[row]
