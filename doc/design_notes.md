@@ -460,20 +460,21 @@ the hvt mask pull-ups, mask nfets, N8 and the two search branches. Each 6T's hal
 and in the same orientation (not mirrored). Gate contacts are on poly pads below the devices (npc),
 sources and drains have licon/li1/mcon columns; every terminal reaches its net by a straight met1
 stub and a via1 on a horizontal met2 track: gate nets below the devices (DWL, MWL, SL, SLB, D, DB,
-M, MB, and M0 carrying cell 0's M to the all-care bypass), source and drain nets above (ML, an empty
-row, MID, X, XB, VGND, VSS, VDD, VDDD, D, DB, M, MB, BL, BLB). ML, VGND, VSS, VDD, VDDD, DWL and MWL
-cross the whole segment; D, DB, M and MB are joined across the device row by a met1 riser in a well
-gap. BL, BLB, SL and SLB are vertical met3 lines over their cell (0.36 um wide) with a via2 to their
-track. The mode switch is at the MSB end: substrate tap, the three 4 um bypass nfets, the diode,
-n-well tap, header and force pfets. Cell pitch 17.82 um, height 13.26 um; segment 150.64 x 13.26 um.
+M, MB, and M0 carrying cell 0's M to the all-care bypass), source and drain nets above (ML, MID, X,
+XB, VGND, VSS, VDD, VDDD, D, DB, M, MB, BL, BLB). VGND, VSS, VDD, VDDD, DWL and MWL cross the whole
+segment; D, DB, M and MB are joined across the device row by a met1 riser in a well gap. The match
+line is a 0.4 um met4 line over the whole segment above its row, reached from each N8 by a short
+met2 piece, via2 and via3 on a met3 pad. BL, BLB, SL and SLB are vertical met3 lines over their cell
+(0.36 um wide) with a via2 to their track. The mode switch is at the MSB end: substrate tap, the three 4 um bypass nfets, the diode,
+n-well tap, header and force pfets. Cell pitch 17.82 um, height 12.80 um; segment 150.64 x 12.80 um.
 
 Figures from the extracted layout, `signoff run signoff/tcam_segment.toml --only drc,lvs,pex`
-(Magic extraction, capacitance only): tcam_segment.area_um2 = 1997.9, tcam_segment.wiring_fF =
-522.2. KLayout's deck (sky130A_mr.drc, one thread) and Magic's full rules: 0 errors each; LVS: 142
+(Magic extraction, capacitance only): tcam_segment.area_um2 = 1928.6, tcam_segment.wiring_fF =
+503.2. KLayout's deck (sky130A_mr.drc, one thread) and Magic's full rules: 0 errors each; LVS: 142
 devices and 40 ports match. Wiring on the match line, summed from the extracted netlist
-(build/signoff/tcam_segment/netlists/tcam_segment.spice, all capacitors with ML as a terminal): 30.3
-fF per segment, against the 8 fF a segment of the removed estimate (5 um pitch); VGND 53 fF, VDDD
-57 fF, DWL 37 fF, MWL 40 fF. Not checked here: antennas (signoff does not run them) and latch-up tap
+(build/signoff/tcam_segment/netlists/tcam_segment.spice, all capacitors with ML as a terminal): 22.1
+fF per segment (11.1 of it to the substrate), against the 8 fF a segment of the removed estimate (5
+um pitch); VGND 51 fF, VDDD 55 fF, DWL 37 fF, MWL 40 fF. Not checked here: antennas (signoff does not run them) and latch-up tap
 distances (neither deck has them; a substrate tap and a well tap stand in every cell, at most 18 um
 from the farthest nfet).
 
@@ -486,7 +487,8 @@ Failures met:
   met1 over every contact column, the stub on top of it.
 - The match line had 44 fF of wiring in the first drawing, 20 fF of it to the VGND track beside it
   across the whole segment. Fix: an empty row next to ML and only short local tracks beyond it (34
-  fF), then the shared diffusion below (30 fF).
+  fF), then the shared diffusion below (30 fF), then ML on met4 with no met1 stubs crossing under
+  it (22 fF; ML as the farthest met2 row instead gave 26.5 fF).
 - After the shared diffusion (pitch 20.85 to 17.82 um): difftap.3 (KLayout 8, Magic 64) at the cell
   edges, where the next cell's substrate tap came 0.2 um from the last island; fix: 0.15 um of
   margin at both ends of a cell. npc.2 (KLayout 64): the npc boxes of a chain's two pad levels were
