@@ -81,8 +81,9 @@ foreach k 0 1 2 3 4 5
     set fail = 1
   end
   let bit = mk gt vhalf
+  let kp = $k + 1
   if bit ne expect[$k]
-    echo "segment: search $k gave MATCH $&bit"
+    echo "segment: search $&kp gave MATCH $&bit"
     let errors = errors + 1
   end
 * MATCH crossings of VDD/2 from this STB fall to the next STB rise (or the end)
@@ -96,7 +97,7 @@ foreach k 0 1 2 3 4 5
   let w2 = win[1,$nm1s]
   let nmove = mean(abs(dd)*w2)*length(dd)
   if nmove > 0
-    echo "segment: MATCH moved $&nmove times after the STB fall of search $k"
+    echo "segment: MATCH moved $&nmove times after the STB fall of search $&kp"
   end
   let errors = errors + nmove
 end
