@@ -500,3 +500,90 @@ Failures met:
 Planted layout fault: tests/cases/faults/layout_ndb_gate_on_db.patch puts NDB's gate on the DB
 track in every cell; `signoff run signoff/tcam_segment.toml --only drc,lvs,faults` reports it caught
 by LVS (unmatched nets of D and DB in each cell).
+
+## Segment bench (benches/segment.sp)
+
+The bench of signoff/tcam_segment.toml's one row, segment_function: one tcam_segment (XDUT) alone,
+written and searched in its three modes through the tile's own periphery: a wr_driver and an
+sl_driver a bit, a wl_driver for each word line, ml_sa on the match line with its buf_1 and 10 fF
+load. Every input is a PWL source with 100 ps edges through a sky130_fd_sc_hd__buf_2 on a bench
+supply of its own; MODE_EN = 1. signoff inlines the periphery's cell files, which the deck
+.includes (they are not listed in the segment's configuration; seen in run.sp).
+
+Loads. The match line and both word lines also carry three more tcam_segment instances (XL1 to XL3),
+all-care with D = 1 and their search lines low, so they match and never pull the line: the entry's
+other three segments, and the heaviest match-line load of a single miss (every N8 on, its MID
+node on the line). They were taken over a capacitor so that the extracted run carries the drawn
+segment's own capacitance four times, as the tile will. Their bit lines sit at BL = VDD, BLB = 0,
+the levels that write what they hold, so the shared word-line pulses leave them as they are. Each
+bit and search line has 10 fF for the other three rows of its column (three gates and 24 um of
+met2, from the 15 fF a line in doc/blocks.md).
+
+Sequence (2 ns a step, the sequencer's order in doc/blocks.md, each search at the edge after the
+write's step 17). XDUT starts all-X from .ic (its data rail at 0.1 V). Write 1 (mask 11111111, data
+10100101) wakes the rail; search 1 hits, search 2 misses in cell 0. Write 2 (mask 11110000, data
+00111100) makes it a boundary segment; search 3 hits with all four X cells different, search 4
+misses in cell 4 alone. Write 3 (mask 0) opens the header; searches 5 (the old data) and 6 (cell 7
+different) hit. MATCH is the latch output, sampled 100 ps before STB falls at the sense amplifier;
+the latch starts at 0.
+
+errors counts wrong samples, MATCH crossings of VDD/2 from an STB fall to the next STB rise, and the
+levels of the rails that decide the mode: VDDD >= 0.9 VDD at the data word-line rise of writes 1
+and 2 and at the strobes of searches 1 to 4; all-care VGND within 2 mV of VSS at idle; boundary
+VGND at least 0.5 mV from VSS at idle (before the BYP rise of searches 3 and 4: not clamped); all-X
+VDDD at least 5 mV from VDD at search 6's strobe (no longer held by the header). A measure that
+fails prints a line and no figures.
+
+### Results
+
+Schematic: `signoff sim signoff/tcam_segment.toml segment --corner tt,ss_cold,ff_hot -j 2
+--schematic`, bench of ac3fb53, cells of 85b6d1d. Extracted: `signoff sim
+signoff/tcam_segment.toml segment --corner C` (one corner a run, each with its own --out), bench
+of be9c565, the segment drawn by layout/tcam_segment.py of a1f6873 (the GDS compared equal to that
+script's output). Delays run from the missing cell's SLB at VDD/2.
+
+| corner | netlist | errors | VDDD at write 1's DWL (V) | lowest care VDDD (V) | boundary VGND at idle, before searches 3 and 4 (mV) | boundary VGND before the miss edge (mV) | all-X VDDD - VDD (mV) | to ML at VDD/2, care / boundary (ns) | to MATCH, care / boundary (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 0 | 1.775 | 1.775 | -65.7, -56.3 | -0.09 | -11.5 | 0.32 / 0.31 | 0.53 / 0.54 |
+| ss_cold | schematic | 0 | 1.629 | 1.618 | -40.4, -76.7 | -0.28 | -9.6 | 0.37 / 0.37 | 0.79 / 0.79 |
+| ff_hot | schematic | 0 | 1.946 | 1.929 | -53.1, -84.8 | -0.03 | -38.6 | 0.54 / 0.44 | 0.42 / 0.42 |
+| tt | extracted | 0 | 1.817 | 1.792 | -37.9, -31.6 | -0.11 | -51.9 | 0.84 / 0.82 | 0.86 / 0.88 |
+| ss_cold | extracted | 0 | 1.649 | 1.606 | -36.1, -31.0 | -0.12 | -42.7 | 0.99 / 1.02 | 1.33 / 1.36 |
+| ff_hot | extracted | 0 | 1.970 | 1.970 | -43.8, -33.7 | -0.10 | -65.7 | 1.01 / 0.90 | 0.63 / 0.64 |
+
+The extracted segment's match-line capacitance (four drawn segments on one line) takes the miss
+from SLB to MATCH from 0.79 to 1.36 ns at ss_cold; the tile's search_delay row (1.02 ns on the
+schematic) has not been run on the extracted segment here. Wall time of a corner: 70 to 80 s on
+the schematic, 93 s extracted at tt, with other runs on the machine (about 21 s of it is ngspice's
+subcircuit expansion).
+
+### The boundary ground sits below VSS after a search
+
+After BYP falls (and after the mask write that turns M_LSB off), the boundary VGND is not raised:
+the gate-to-drain capacitance of the 4 um bypass device pulls it 30 to 85 mV below VSS, and nothing
+returns it fast: the diode sinks current only above VSS, and below it only the subthreshold
+current of the off bypass devices and the forward-biased junctions refill some 50 fF. In a copy of
+the tt schematic run by hand (/tmp, not in the tree), with write 3 and searches 5 and 6 moved 20 us
+later (tran 2n 20.2u), the boundary VGND read -55 mV at the end of search 4, -64 mV after 5 us and
+-62 mV after 20 us. The raised level that the leakage bench shows (a few mV, a settled operating
+point) is therefore reached only long after the last search, and until then each care stack's
+search device sees a positive gate-source voltage (about 60 mV: some five times its off-current at
+Vgs = 0). This is a finding on seg_mode, not a function error; the bench counts a clamped boundary
+ground as an error, not a ground below VSS, and prints its level (vgnd_idle_mv, vgnd_idle4_mv).
+The level is soft in the simulator, as a floating node's is: the same tt schematic run gave -65.7
+mV at tstep 100 ps, -71.6 mV at 50 ps, -65.0 mV at 10 ps with reltol 1e-4, so the check is release
+from VSS, not a value.
+
+### Failures met
+
+- Two `signoff sim` runs of the same bench at once share build/signoff/NAME.sim.BENCH and the second
+  is refused; several corners go in one run (`--corner tt,ss_cold,ff_hot -j 2`) or each gets --out.
+- The first form numbered the searches from 0 in its messages; fixed (be9c565).
+
+### Checks of the bench's checks
+
+Three mutated copies of the tt schematic run, made by hand in /tmp (not planted faults, not in the
+tree): the all-care bypass gate tied to VDD gave errors = 2 (the boundary VGND held at VSS before
+searches 3 and 4); the header gate tied to VSS gave errors = 1 (all-X VDDD held at VDD); the data
+device NDB's gate tied to VSS in every cell gave MATCH = 1 on searches 2 and 4, the miss measures
+failed and no figures were printed (the run fails).
