@@ -567,8 +567,8 @@ the tt schematic run by hand (/tmp, not in the tree), with write 3 and searches 
 later (tran 2n 20.2u), the boundary VGND read -55 mV at the end of search 4, -64 mV after 5 us and
 -62 mV after 20 us. The raised level that the leakage bench shows (a few mV, a settled operating
 point) is therefore reached only long after the last search, and until then each care stack's
-search device sees a positive gate-source voltage (about 60 mV: some five times its off-current at
-Vgs = 0). This is a finding on seg_mode, not a function error; the bench counts a clamped boundary
+search device sees a positive gate-source voltage (about 60 mV; at a subthreshold slope near 90 mV
+a decade that is some five times its off-current at Vgs = 0, an estimate, not a run). This is a finding on seg_mode, not a function error; the bench counts a clamped boundary
 ground as an error, not a ground below VSS, and prints its level (vgnd_idle_mv, vgnd_idle4_mv).
 The level is soft in the simulator, as a floating node's is: the same tt schematic run gave -65.7
 mV at tstep 100 ps, -71.6 mV at 50 ps, -65.0 mV at 10 ps with reltol 1e-4, so the check is release
