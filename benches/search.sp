@@ -6,7 +6,8 @@ ONALT search bench: the whole tile, test table from .ic, one search with a singl
 * STB up; (2, 3) evaluate; (4) STB down; (5) SEN down; (6) PRE_N and BYP down; then 4 ns idle.
 * Every tile input comes from a PWL source through a kit buffer on a bench supply of its own.
 * The sense latches start holding MATCH = 1, so each expected 0 has to be made by this search.
-* Prints delay_ns (SLB12 at entry 2 crossing VDD/2 to MATCH2 crossing VDD/2), errors (wrong MATCH
+* Prints delay_ns (SLB12 at entry 2 crossing VDD/2 to MATCH2 crossing VDD/2; not printed if MATCH2
+* never falls after that edge, which errors counts), errors (wrong MATCH
 * bits sampled 100 ps before STB falls at the sense amplifiers, plus every MATCH crossing of VDD/2
 * after that fall), compare_gate_v (SLB12 at entry 2, 1 ns after its edge: the gate of the compare
 * device that conducts), data_gate_v (D of the missing cell at the edge: the gate of the data
@@ -27,7 +28,12 @@ let t_sl = -1
 let t_m2 = -1
 let t_stb = -1
 meas tran t_sl when v(xt.slb12_2)=$vhs rise=1
-meas tran t_m2 when v(match2)=$vhs fall=1
+* MATCH2 is measured only if it fell: a search that leaves it high is a wrong vector, counted in
+* errors, and not a failed measure
+let m2min = vecmin(v(match2))
+if m2min < vhalf
+  meas tran t_m2 when v(match2)=$vhs fall=1
+end
 meas tran t_stb when v(xt.stb_g)=$vhs fall=1
 if t_sl < 0
   echo "search: SLB12 at entry 2 never rose"
@@ -37,9 +43,10 @@ if t_stb < 0
   echo "search: STB never fell at the sense amplifiers"
   set fail = 1
 end
+set nodelay = 0
 if t_m2 < t_sl
   echo "search: MATCH2 never fell after the search-line edge"
-  set fail = 1
+  set nodelay = 1
 end
 let delay_ns = (t_m2 - t_sl)*1e9
 * LEVELS AT THE SEARCH-LINE EDGE
@@ -109,7 +116,9 @@ foreach k 0 1 2 3
   let errors = errors + mean(abs(dd)*w2)*length(dd)
 end
 if $fail = 0
-  echo "delay_ns = $&delay_ns"
+  if $nodelay = 0
+    echo "delay_ns = $&delay_ns"
+  end
   echo "errors = $&errors"
   echo "compare_gate_v = $&compare_gate_v"
   echo "data_gate_v = $&data_gate_v"
