@@ -13,8 +13,8 @@ XNB_PE NB SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XNB_NS NB SB NB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XNA_NS
 XNB_NE NB1 SEN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rests off with VDD across when S = 0
 * OUTPUT INVERTERS: both outputs rest low, so the pull-ups rest off
-XSL_P SL NA VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hvt 4/0.25: 0.05 pA off at ss_cold against 0.30 at 2/0.15; SEN to SL at 50 % in 0.21 ns into ~15 fF at ss_cold
+XSL_P SL NA VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt 2/0.35: 0.03 to 0.6 pA off over the corners; its gate is NA, which every search charges, so it is no wider than the SL edge needs
 XSL_N SL NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rests on; the fall ends the search, off the delay path
-XSLB_P SLB NB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSL_P
+XSLB_P SLB NB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSL_P
 XSLB_N SLB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSL_N
 .ends sl_driver
