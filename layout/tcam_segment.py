@@ -75,7 +75,7 @@ CELL = [
 MODE = [
     ("gap", EDGE), ("ptap", "VSS"), ("gap", TAP_GAP),
     ("dev", "BLS", "n", 4000, ["VSS", (("M0", "M0"), 150), "VGND"]), ("gap", GAP),
-    ("dev", "BPS", "n", 4000, ["VSS", (("SL", "BYP"), 150), "VGND"]), ("gap", GAP),
+    ("dev", "BPS", "n", 1000, ["VSS", (("SL", "BYP"), 150), "VGND"]), ("gap", GAP),
     ("dev", "BME", "n", 4000, ["VSS", (("SLB", "MODE_EN_N"), 150), "VGND"]), ("gap", GAP),
     ("dev", "DIO", "n", 420, ["VSS", (("D", "VGNDG"), 150), "VGND"]), ("riser", ("D", "VGNDG", "VGND")),
     ("ntap", "VDD"), ("gap", TAP_GAP),
