@@ -587,3 +587,109 @@ tree): the all-care bypass gate tied to VDD gave errors = 2 (the boundary VGND h
 searches 3 and 4); the header gate tied to VSS gave errors = 1 (all-X VDDD held at VDD); the data
 device NDB's gate tied to VSS in every cell gave MATCH = 1 on searches 2 and 4, the miss measures
 failed and no figures were printed (the run fails).
+
+## Boundary VGND after a search (benches/vgnd_recovery.sp)
+
+When BYP falls at the end of a search, the search bypass XBPS of seg_mode turns off and leaves part
+of its channel charge and its gate-to-drain coupling on VGND; in a boundary segment nothing then
+holds VGND, so it sits below VSS (the mask write that turns M_LSB off does the same through XBLS).
+Below VSS the diode-connected footer is a device with Vgs = 0, and VGND comes back only through the
+subthreshold current of the off bypass devices (gate at VSS, source now VGND) and the stacks'
+leakage from the precharged match line, a few pA into some 60 fF: milliseconds at tt, a fifth of a
+second at ss_cold. Until then each care stack's search device has VSS - VGND of gate-source voltage.
+
+### The deck
+
+benches/vgnd_recovery.sp, run outside CI (it takes 2 to 9 min a corner). One boundary segment
+(mask 11110000, data 00111100) in the segment bench's periphery, started from .ic without uic (so
+VGND starts at its settled idle level), one hit search in the sequencer's steps, then 2 s of idle
+(steps up to 10 ms); two more copies of the segment with VGND forced at the settled level and at the
+undershoot give the idle current against VGND. Run through a scratch configuration,
+build/scratch/seg_vgnd.toml (not in the tree): `include = "signoff/tcam_segment.limits.toml"`, the
+[library] of signoff/tcam_segment.toml, and one [[bench]] (name vgnd_recovery, deck
+benches/vgnd_recovery.sp, cell tcam_segment); `signoff sim build/scratch/seg_vgnd.toml
+vgnd_recovery --corner C --out build/scratch/vg_C`. Extracted segment (signoff extract of the GDS
+that layout/tcam_segment.py writes), deck of 71436b7 plus comment lines; the other widths were run
+in copies of the tree under /tmp with only XBPS changed (cell and MODE list), each drawn, DRC, LVS
+and extraction run there.
+
+The charge on VGND is a few fC, under ngspice's default chgtol (1e-14 C): at ss_cold the first
+form of the deck read -32.0 mV at 100 ps steps, -27.9 mV with breakpoints every 50 ps, and -23.6 mV
+in the long run. The deck sets chgtol = 1e-17; the short run and the long run then agree within
+1 mV at every corner (vgnd_under_mv and vgnd_under2_mv below), and the tt figure moved by 0.1 mV.
+The recovery time is softer: three tt runs of the same netlist gave 6.6, 6.7 and 7.2 ms.
+
+### Results, extracted
+
+vgnd_set_mv is the settled idle level (the operating point); the undershoot is the lowest VGND
+after BYP's fall in the 100 ps run (the long run's in brackets); t_rec is BYP's fall to VGND back
+within 1 mV of the settled level. Supply current: VDD pin and match line of a boundary segment at
+idle, VGND forced at the settled level and at the undershoot; the match line's share (the care
+stacks) in the last column.
+
+| XBPS | corner | settled (mV) | undershoot (mV) | 1 ms after (mV) | t_rec | supply, settled -> undershoot (pA) | stacks (pA) |
+|---|---|---|---|---|---|---|---|
+| 4 um (before) | tt | 3.78 | -33.1 (-33.2) | -14.1 | 7.2 ms | 118.77 -> 119.06 (+0.24 %) | 0.184 -> 0.469 |
+| 4 um (before) | ss_cold | 2.45 | -28.2 (-29.0) | -28.4 | 0.19 s | 5.780 -> 5.787 (+0.13 %) | 0.044 -> 0.051 |
+| 4 um (before) | ff_hot | 5.98 | -38.5 (-38.5) | 5.9 | 0.21 ms | 15779 -> 15794 (+0.10 %) | 9.8 -> 25.2 |
+| 2 um | tt | 4.66 | -22.2 (-22.4) | -9.1 | 7.3 ms | 118.77 -> 118.93 (+0.13 %) | 0.182 -> 0.339 |
+| 2 um | ss_cold | 3.23 | -18.5 (-19.7) | -19.4 | 0.23 s | 5.765 -> 5.769 (+0.07 %) | 0.044 -> 0.048 |
+| 2 um | ff_hot | 6.68 | -26.4 (-26.3) | 6.7 | 0.19 ms | 15779 -> 15788 (+0.06 %) | 9.7 -> 18.5 |
+| 1 um (now) | tt | 5.17 | -13.3 (-13.6) | -3.4 | 5.2 ms | 118.77 -> 118.86 (+0.08 %) | 0.180 -> 0.268 |
+| 1 um (now) | ss_cold | 3.45 | -11.0 (-12.9) | -12.7 | 0.22 s | 5.777 -> 5.779 (+0.03 %) | 0.044 -> 0.046 |
+| 1 um (now) | ff_hot | 7.53 | -15.8 (-15.9) | 7.6 | 0.13 ms | 15779 -> 15784 (+0.03 %) | 9.6 -> 14.6 |
+
+The cost is small: held at the undershoot, the care stacks of a boundary segment leak 1.2 to 2.6
+times their settled current (4 um), but the stacks are under 1 % of the segment's idle current
+(the data cells carry it), so the segment's supply rises by 0.10 to 0.24 % at the worst, for 0.2 ms
+(ff_hot) to 0.2 s (ss_cold) after the last search. The recovery time hardly depends on the width:
+a narrower bypass leaves less charge and also conducts less of it back.
+
+### Attempts
+
+Each on the extracted segment; the segment bench (benches/segment.sp, errors and the boundary
+single miss delay_ns_bnd, SLB to MATCH) in the same tree as the width it judges, `signoff sim
+signoff/tcam_segment.toml segment --corner C --out ...`.
+
+1. XBPS 2 um: undershoot -22.2 / -18.5 / -26.4 mV (tt / ss_cold / ff_hot), a third less. Segment
+   bench errors 0 at all three; delay_ns_bnd at ss_cold 1.414 ns against 1.360 at 4 um (+4 %).
+2. XBPS 1 um (kept, 7a176c9): undershoot -13.3 / -11.0 / -15.8 mV, 60 % less. Segment bench
+   errors 0 at tt, ss_cold and ff_hot; delay_ns_bnd 0.968 / 1.524 / 0.690 ns, +12 % at ss_cold
+   (1.360 at 4 um, same tree); VGND 100 ps before the miss edge -0.31 mV at ss_cold (one 2 ns step
+   after BYP rises, within 20 mV). DRC and LVS clean (`make gds && signoff run
+   signoff/tcam_segment.toml --only drc,lvs,pex`: 3 passed), area unchanged (1928.6 um2: the mode
+   switch's width is set by its columns). The layout fault patch still applies (patch --dry-run
+   in a copy). A narrower device also leaks less, and the settled level rises from 3.8 to 5.2 mV
+   at tt, so the stacks leak less at the settled level too.
+3. A MOS capacitor on VGND (nfet_01v8 4/2, gate on VGND, source, drain and body on VSS, added in a
+   copy of the deck to the 4 um segment, tt): -28.2 mV against -33.1. Near VSS the nfet is in
+   depletion: the swings' ratio puts it near a fifth of VGND's own capacitance for 8 um2 of gate
+   (about 10 fF if VGND has 60 fF, an estimate, not a run); not taken. A capacitor also leaves the recovery
+   time as it is (half the swing, twice the charge to return).
+4. A slower BYP fall (in a copy of the deck BYP driven by a source in place of its kit buffer, 4 um,
+   tt): 100 ps fall -35.7 mV, 1 ns fall -19.6 mV. On a slow fall the channel charge leaves through
+   the still-conducting channel to VSS. BYP's fall ends the search, off the delay path, so a slower
+   fall costs nothing in timing; it is a change in BYP's driver, not in this cell, and is proposed,
+   not made.
+5. A charge-compensating dummy: an nfet with source and drain on VGND, gated by BYP's complement,
+   which takes back the charge as it turns on. The segment has no such signal; in a copy of the deck
+   a kit inv_1 on BYP drove it (tt): with 2 um on the 4 um bypass VGND went from -24.3 mV (before
+   the inverter switched) to +20.6 mV 30 ns later, so about 1.2 um would cancel the 4 um bypass's
+   charge, and the partition is not the textbook half. It needs a new line (BYP_N, from the
+   sequencer or an inverter a segment, whose idle leakage every segment would pay); proposed, not
+   wired. On the 1 um bypass now drawn, the kit's narrowest nfet (0.42/0.15) as the dummy, same deck
+   copy at tt: -11.5 mV before the inverter switched, -0.7 mV 30 ns after BYP's fall.
+
+Not changed: XBLS, the all-care bypass. It switches only on a mask write and carries the all-care
+segment's miss current; the mask write that turns M_LSB off still leaves VGND 37 to 45 mV below
+VSS before the next search (the segment bench's vgnd_idle_mv, 1 um runs, tt ss_cold ff_hot).
+
+### Failures met
+
+- ngspice's `let` takes no unit suffix such as 1m (read as an invalid expression), and a second
+  tran in one control block makes a new plot, so run 1's vectors are gone: the deck carries them
+  across as strings.
+- The shared tree changed under the runs (the search-line driver was resized while they ran), so
+  each width was judged in a copy against a 4 um copy of the same tree.
+- Not done: short tests of the deck's own measures (a known answer for the recovery time and the
+  forced-current difference).
