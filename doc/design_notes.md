@@ -667,7 +667,8 @@ signoff/tcam_segment.toml segment --corner C --out ...`.
    (about 10 fF if VGND has 60 fF, an estimate, not a run); not taken. A capacitor also leaves the recovery
    time as it is (half the swing, twice the charge to return).
 4. A slower BYP fall (in a copy of the deck BYP driven by a source in place of its kit buffer, 4 um,
-   tt): 100 ps fall -35.7 mV, 1 ns fall -19.6 mV. On a slow fall the channel charge leaves through
+   tt): 100 ps fall -35.7 mV, 1 ns fall -19.6 mV; on the 1 um bypass now drawn, 1 ns fall -7.0 mV
+   (-13.3 from the kit buffer). On a slow fall the channel charge leaves through
    the still-conducting channel to VSS. BYP's fall ends the search, off the delay path, so a slower
    fall costs nothing in timing; it is a change in BYP's driver, not in this cell, and is proposed,
    not made.
