@@ -694,3 +694,50 @@ VSS before the next search (the segment bench's vgnd_idle_mv, 1 um runs, tt ss_c
   each width was judged in a copy against a 4 um copy of the same tree.
 - Not done: short tests of the deck's own measures (a known answer for the recovery time and the
   forced-current difference).
+
+## The drawn segment in the tile (extracted)
+
+Every tile bench simulates the drawn segment's extraction (Magic, capacitance only) since the
+segment's layout key went into signoff/onalt.toml (b5301df). Two things had to change first:
+
+- The extracted netlist is flat: a net inside a cell of the segment is named xc4_d, where the
+  schematic flattens to xc4.d, and signoff does not rename the .ic lines, forcing sources and probes
+  of the decks (the first extracted search run stopped on ".ic syntax error" for
+  v(xt.xe0s2.xc0.d)). Fix: tcam_cell gives D and DB as ports, like M and MB, and the segment names
+  them D0..7 and DB0..7, so one name reaches the stored data in the schematic and in the extraction
+  (89b70a6; stack, sense and snm benches rerun at tt with the same figures to the digits they print).
+- The pattern and leakage benches get longer time-outs (60 and 45 min): the extracted pattern took
+  23 min at tt with other runs on the machine, against 12 to 16 min on the schematic.
+
+First runs on the extracted segment (`signoff sim signoff/onalt.toml BENCH --corner C`, cells as
+committed at each step, figures from the extracted segment and the schematic periphery):
+
+| run | corner | figure | schematic before |
+|---|---|---|---|
+| search | tt | delay_ns 0.959, errors 0 | 0.66 |
+| search | ss_cold | delay_ns 1.438, errors 0 | 1.02 |
+| pattern | tt | errors 0, energy_pj 8.782 | 6.72 |
+| leakage (with the sl_driver of attempt 2 below) | sf_hot | ratio 0.715, standby 4.89 nW, split sums 1.012 / 1.014 | 0.719 |
+
+The match line now carries 22 fF of drawn wire a segment (met4) against the 8 fF of the removed
+estimate, and each search line 2.8 fF a segment of its own (met3 over the cell, met2 track, via
+stack) where the estimate had none inside the segment: the search is slower and costs more.
+
+### Search energy on the extracted segment: attempts
+
+The limit is 8 pJ a search at tt, averaged over the pattern. Where the energy goes (from the
+extracted capacitances and the cells, an estimate, not a run): 32 search lines of about 30 fF each
+(four search-device gates, four drawn segments' 2.8 fF, the tile's estimated row wires, the
+driver's drains) and the driver's internal node that each search charges are about half; the
+missing match lines (about 175 fF each with the care bits' mid nodes) a fifth; BYP, SEN, PRE_N and
+STB the rest.
+
+1. sl_driver's output pull-ups, hvt 4/0.25 to hvt 2/0.35 (off-current 0.03 to 0.6 pA over the
+   corners, in the known-here table): their gates are the node NA (NB) that every search charges.
+   pattern tt: energy_pj 8.782 to 8.310 (a560073); search ss_cold: delay_ns 1.438 to 1.562, the SL
+   edge from 10 % to 50 % in 0.30 ns against 0.12 ns.
+2. sl_driver's devices that are never off with voltage across at idle, to minimum width: the NAND
+   pull-ups (0.84 to 0.42 um; one gate is SEN, the drains are on NA) and the output pull-downs
+   (1.0 to 0.42 um; gate on NA, drain on SL; they rest on, and SL's fall ends the search, off the
+   delay path). pattern tt: energy_pj 8.310 to 7.977, errors 0; search ss_cold: delay_ns 1.558.
+   Both runs still had the 4 um search bypass.
