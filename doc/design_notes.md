@@ -660,7 +660,11 @@ signoff/tcam_segment.toml segment --corner C --out ...`.
    signoff/tcam_segment.toml --only drc,lvs,pex`: 3 passed), area unchanged (1928.6 um2: the mode
    switch's width is set by its columns). The layout fault patch still applies (patch --dry-run
    in a copy). A narrower device also leaks less, and the settled level rises from 3.8 to 5.2 mV
-   at tt, so the stacks leak less at the settled level too.
+   at tt, so the stacks leak less at the settled level too. In the tree after 7a176c9 (its GDS
+   written, signoff extract run, the search-line driver as it stood then): segment bench errors 0
+   at tt, ss_cold and ff_hot, delay_ns_bnd 1.007 / 1.610 / 0.710 ns (1.440 at ss_cold at 4 um a
+   few minutes before, the driver possibly not the same); vgnd_recovery undershoot -13.4 / -11.0 /
+   -15.9 mV, t_rec 6.0 ms / 0.21 s / 0.13 ms.
 3. A MOS capacitor on VGND (nfet_01v8 4/2, gate on VGND, source, drain and body on VSS, added in a
    copy of the deck to the 4 um segment, tt): -28.2 mV against -33.1. Near VSS the nfet is in
    depletion: the swings' ratio puts it near a fifth of VGND's own capacitance for 8 um2 of gate
