@@ -346,7 +346,7 @@ BPSA 0 xpsa.l I=1e-3*(0-v(xpsa.l))*max(0,1-time/1e-9)
 * the five control-line buffers with input 0, sizes as in tools/gen_tile.py (PRE_N, BYP, SEN, STB, WE)
 VP_CB p_cb 0 {vdd}
 XPCB1 0 pcb1 p_cb 0 ctrl_buf wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0
-XPCB2 0 pcb2 p_cb 0 ctrl_buf wn1=0.84 wp1=1.68 wn2=4.0 wp2=8.0
+XPCB2 0 pcb2 p_cb 0 ctrl_buf wn1=0.42 wp1=0.84 wn2=0.42 wp2=2.0
 XPCB3 0 pcb3 p_cb 0 ctrl_buf wn1=0.84 wp1=1.68 wn2=3.0 wp2=6.0
 XPCB4 0 pcb4 p_cb 0 ctrl_buf wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0
 XPCB5 0 pcb5 p_cb 0 ctrl_buf wn1=0.84 wp1=1.68 wn2=3.0 wp2=6.0

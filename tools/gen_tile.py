@@ -13,7 +13,7 @@ SEG_UM = 40.0     # a word line or match line crosses one segment in 40 um of me
 # Global control lines and their fan-out buffers: name -> (ctrl_buf parameters, wire um, reason)
 CTRL = {
     "PRE_N": ("wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0", 40.0, "4 ml_sa precharge gates and latch, along the sense column"),
-    "BYP": ("wn1=0.84 wp1=1.68 wn2=4.0 wp2=8.0", 200.0, "16 segment bypass gates (~170 fF with wire)"),
+    "BYP": ("wn1=0.42 wp1=0.84 wn2=0.42 wp2=2.0", 200.0, "16 segment bypass gates at 1 um (~75 fF with wire); the weak pull-down slows BYP's fall, off the delay path, which leaves less of the bypass's channel charge on a boundary VGND"),
     "SEN": ("wn1=0.84 wp1=1.68 wn2=3.0 wp2=6.0", 180.0, "32 sl_driver inputs along the driver row"),
     "STB": ("wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0", 40.0, "4 ml_sa latch enables"),
     "WE": ("wn1=0.84 wp1=1.68 wn2=3.0 wp2=6.0", 180.0, "32 wr_driver inputs along the driver row"),
