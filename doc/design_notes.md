@@ -745,3 +745,19 @@ STB the rest.
    (1.0 to 0.42 um; gate on NA, drain on SL; they rest on, and SL's fall ends the search, off the
    delay path). pattern tt: energy_pj 8.310 to 7.977, errors 0; search ss_cold: delay_ns 1.558.
    Both runs still had the 4 um search bypass.
+3. seg_mode's search bypass XBPS 4 to 1 um (7a176c9, taken for the boundary VGND below VSS, section
+   "Boundary VGND after a search"): 16 fewer 3 um of gate on BYP. pattern tt: energy_pj 7.777,
+   errors 0; pattern ss_cold: errors 0 (energy 5.98 pJ at 1.62 V); both on the earlier BYP buffer.
+   Then BYP's buffer for the lighter line (hvt 2 um pull-up, 0.42 um pull-down, 563bbf1): search
+   tt delay_ns 1.070, ss_cold 1.738, errors 0, the boundary VGND 0.2 mV (ss_cold) and 1.0 mV (tt)
+   below VSS 100 ps before the miss edge. The CI run of the final tree gives the figure that the
+   README reports.
+
+The tile's own wire estimates (tools/gen_tile.py) are left as they were set for a 5 um cell pitch,
+and the drawn segment is 150.6 x 12.8 um at a 17.82 um pitch. Two errors of opposite sign follow,
+neither corrected here: each search and bit line still carries 8 um of estimated met2 for each of
+the four rows it crosses, which the drawn met3 line over each row now also carries (about 4.8 fF a
+line counted twice, some 0.5 pJ a search by the estimate above); and the global lines BYP and SEN
+are estimated at 200 and 180 um, where a tile of drawn segments is about 600 um wide (some 0.6 pJ
+a search short). A floorplan of the whole tile with drawn segments sets both; until then the energy
+figure stands with both errors in it.
