@@ -81,7 +81,8 @@ BYP, SEN, STB, WE (in, from the sequencer), DWL0..3, MWL0..3 word-line requests 
 (match lines high), SEN = WE = BYP = STB = 0, word lines low, MODE_EN = 1. Entry e, segment k is
 the instance XE<e>S<k>; k = 3 holds bits 31..24.
 
-Floorplan behind the wire estimates (schematic, nothing drawn yet): cell pitch 5 um along the
+Floorplan behind the tile's wire estimates, set before the segment was drawn (the drawn segment is
+150.6 x 12.8 um at a 17.82 um cell pitch; design notes, "The drawn segment in the tile"): cell pitch 5 um along the
 word line (a segment 40 um wide), row pitch 8 um; segment 3 on the left beside the word-line
 drivers, segment 0 on the right beside the sense amplifiers; search-line and write drivers above
 entry 0. Metal: met1 and met2 at 0.14 um width, about 0.9 ohm/um and 0.2 fF/um with fringe.
