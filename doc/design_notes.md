@@ -761,3 +761,125 @@ line counted twice, some 0.5 pJ a search by the estimate above); and the global 
 are estimated at 200 and 180 um, where a tile of drawn segments is about 600 um wide (some 0.6 pJ
 a search short). A floorplan of the whole tile with drawn segments sets both; until then the energy
 figure stands with both errors in it.
+
+## Corners, crossings and mismatch
+
+### Crossings (benches/crossings/onalt_crossings.toml, make crossings)
+
+The specification asks each block's shortest bench to run once, outside CI, at the crossings of the
+ranges (1.62 to 1.98 V, 0 to 70 C) that the five corners do not hold. The configuration
+benches/crossings/onalt_crossings.toml runs the stack, sense and search decks of signoff/onalt.toml
+unchanged at fast at low supply and hot (ff_lv_hot: ff, 1.62 V, 70 C, res and cap low), slow-p at
+low supply and cold (sf_lv_cold: sf, 1.62 V, 0 C), slow at high supply and hot (ss_hv_hot: ss, 1.98
+V, 70 C, res and cap high), and typical at both ends (tt_lv_cold: 1.62 V, 0 C; tt_hv_hot: 1.98 V, 70
+C). Its rows hold the limits that the project holds: the search delay (4 ns) and the search's match
+vector (0 errors), the race budget and I_REF's bounds of the stack bench (design review R2, R13:
+margin >= 0, I_pd >= 50 uA, I_pd / I_REF >= 4, I_REF >= 20 x 32 stacks' leakage), and the sense
+bench's trip above the 0.65 VDD that the race budget assumes, its errors and its MATCH changes after
+STB. Run: `signoff sim -j 3 benches/crossings/onalt_crossings.toml stack sense search` (the command
+of `make crossings`), schematic, cells of 85b6d1d, all runs of one call.
+
+| crossing | stack: I_pd | I_REF | race margin | I_pd / I_REF | one care stack idle | sense: trip / VDD | trip to MATCH | errors | after STB | search: delay | errors |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_lv_hot | 137.8 uA | 5.42 uA | +102.6 uA | 25.4 | 1.87 pA | 0.805 | 0.431 ns | 0 | 0 | 0.545 ns | 0 |
+| sf_lv_cold | 152.2 uA | 3.90 uA | +118.5 uA | 39.1 | 0.019 pA | **0.630** | 0.473 ns | 0 | 0 | 0.687 ns | 0 |
+| ss_hv_hot | 169.0 uA | 8.17 uA | +124.4 uA | 20.7 | 1.12 pA | 0.747 | 0.425 ns | 0 | 0 | 0.567 ns | 0 |
+| tt_lv_cold | 134.6 uA | 4.63 uA | +100.2 uA | 29.0 | 0.010 pA | 0.707 | 0.471 ns | 0 | 0 | 0.640 ns | 0 |
+| tt_hv_hot | 196.7 uA | 9.23 uA | +151.1 uA | 21.3 | 1.45 pA | 0.777 | 0.360 ns | 0 | 0 | 0.469 ns | 0 |
+
+(I_REF / 32 stacks' leakage: 90,700 at ff_lv_hot, the least.) Every row is met but one: ml_sa's trip
+is 0.630 VDD (1.021 V) at sf_lv_cold, under the 0.65 VDD of the race budget. At the other crossings
+and at the five corners it is 0.668 VDD or more. Cause: at slow p and cold, the low-Vt sense pfet
+XSP (4/0.35) is weakest against the long pull-down XSN (0.42/2), and 1.62 V leaves it the least
+overdrive. What it costs: the stack bench budgets the swing from VDD to 0.65 VDD; at the true trip
+the swing is 0.370 VDD, C_ML dV / 2 ns = 31.5 uA in place of 29.8, and the margin at that crossing
+is +116.8 uA (by hand from the figures above). The sense works there (0 errors, 0.473 ns) and the
+search too (0.687 ns, 0 errors). One mend was tried in a scratch copy (not in the tree): XSN at L =
+2.5 um gave 0.639 VDD at sf_lv_cold (0.820 at ff_lv_hot, 0.789 at tt_hv_hot) and slowed the
+trip-to-MATCH delay from 0.473 to 0.497 ns; the trip moves too little with the pull-down's length to
+reach 0.65 without a slower sense. ml_sa is left as it is, and the row is listed in signoff/pending
+(crossing_sense_trip) with its figure.
+
+With the estimated wire group gone from tcam_segment (85b6d1d), the search is faster than in the
+table of the section "Search bench" (ss_cold 1.019 ns there, on the older netlist).
+
+### Search with mismatch at ss_cold and fs_cold (benches/crossings/onalt_search_mismatch.toml)
+
+The locked search rows carry no samples, so `--samples` does nothing for them in signoff/onalt.toml.
+The configuration benches/crossings/onalt_search_mismatch.toml holds the same limits (delay at most
+4 ns, 0 errors) on every sample at ss_cold and fs_cold (process, supply and temperature as in the
+locked corners), samples = 50 as the hold-margin row has. Schematic, cells of 85b6d1d, fixed seeds 1
+to N (`.option seed=k` in sample k's deck, MC_MM_SWITCH = 1).
+
+Two sets of runs, the same seeds:
+
+| deck | corner | samples (seeds) | delay: least | mean | sigma | worst (seed) | errors |
+|---|---|---|---|---|---|---|---|
+| benches/search.sp as committed before 2c899b1 (table by .ic) | ss_cold | 8 (1 to 8) | 0.795 ns | 0.813 ns | 8.6 ps | 0.821 ns (3) | 0 in every sample |
+| the same | fs_cold | 8 (1 to 8) | 0.631 ns | 0.642 ns | 5.8 ps | 0.649 ns (3) | 0 in every sample |
+| copy with the table as forcing sources (/tmp, not in the tree) | ss_cold | 50 (1 to 50) | 0.790 ns | 0.812 ns | 10.2 ps | 0.835 ns (32) | 0 in every sample |
+| the same | fs_cold | 50 (1 to 50) | 0.623 ns | 0.641 ns | 6.6 ps | 0.653 ns (48) | 0 in every sample |
+
+Nominal (no mismatch), same cells: 0.807 ns at ss_cold, 0.638 ns at fs_cold, 0 errors. The first set
+is the committed bench: `signoff sim benches/crossings/onalt_search_mismatch.toml search --corner C
+--samples 15 -j 1 --out build/signoff/onalt_search_mismatch_C`, one call a corner; at 7 to 8 min a
+sample, 8 samples a corner had finished when the calls were stopped (sample 9 was cut), 16 of the
+100 runs that the row's 50 samples at two corners ask. The second set is the same configuration in a
+copy of the tree whose search deck includes benches/ic/lpm4_final_push_xt.spice in place of the .ic
+file (`--corner ss_cold,fs_cold --samples 50 -j 3`, about 1.1 min a run): all 100 runs, every sample
+met both rows. For seeds 1 to 8 the two decks agree within 1.35 ps at ss_cold and 0.57 ps at
+fs_cold. No wrong match vector in any sample. The 50-sample figures are therefore from a deck that
+is not the committed one: the boundary VGND starts from the operating point (below 1 mV) in place of
+0.2 V, which BYP removes 2 ns before the search-line edge in both.
+
+Where a search run's time goes (log lines of the two nominal runs above, time-stamped by a 3 s poll
+of run.log, machine shared with other runs): at fs_cold the deck was written at 23:13:08, ngspice
+reached the solver ("Using KLU") at 23:13:40, gave up the direct operating point and began dynamic
+gmin stepping at 23:17:05, printed the initial transient solution at 23:19:57 and ended at 23:20:33:
+0.5 min of parsing and expansion, 6.3 min of operating point, 0.6 min of transient (ss_cold: 7.4 min
+in all, alike). The operating point pays for the table's 1,060 .ic nodes (the cost found for the
+leakage bench, section "Leakage bench"). A copy of the deck with the same table as forcing sources
+(benches/ic/lpm4_final_push_xt.spice in place of benches/ic/lpm4_final_on_xt.spice, /tmp, not in the
+tree) ran the same ss_cold search in 1 min 08 s (about 20 s to the solver, 6 s of operating point,
+33 s of transient), with delay_ns 0.807412 against 0.807415 and 0 errors; its boundary VGND starts
+at its operating-point level (0.08 mV) in place of the .ic's 200 mV, since the forcing file holds
+only the stored nodes. Memory is the same (2.7 GB resident), so it is not the .ic; the kit's device
+subcircuits hold 48 binned .model cards each, which ngspice expands for every instance (a likely
+cause, not measured). The earlier note that about 5 min of a search run is expansion does not hold
+for these runs.
+
+### Planted circuit fault (tests/cases/faults/circuit_precharge_gate.patch)
+
+The fault: ml_sa's precharge device XPRE with its gate on PNB (the inverted PRE_N that switches
+I_REF and the sense header) in place of PRE_N. The match line is then left unprecharged while PRE_N
+is low and held up by the 3 um pfet during evaluation. [[fault]] circuit_precharge_gate in
+signoff/onalt.toml names the row search_errors (search.errors at most 0), added for it: the bench
+printed the figure before, and no row held it. In a patched copy of the tree (/tmp, patch -p1),
+`signoff sim signoff/onalt.toml search --schematic --corner ff_hot`: errors = 1 (MATCH2 still high
+100 ps before STB falls; the entries with several missing bits were still pulled through the trip),
+delay_ns not printed, so the row search_errors is missed. ml_sa is not part of the drawn segment, so
+the patch reaches the tile with the extracted segment too.
+
+First candidate, not kept: seg_mode's search bypass XBPS gated by MODE_EN_N in place of BYP, which
+leaves a boundary segment on its diode footer during a search. In a patched copy, the stack bench
+gave I_pd at ML = 0.65 VDD of 5.1 uA at tt (I_REF 7.1 uA), 0.43 uA at ss_cold (I_REF 4.1 uA) and
+21.0 uA at ff_hot (I_REF 10.3 uA), and the ML of copy A never reached 0.65 VDD; the search bench
+gave MATCH2 stuck at 1 at tt, but at ff_hot a delay of 1.158 ns and 0 errors (boundary VGND 330 mV
+at the search-line edge): the 0.42/0.15 diode footer alone carries a single miss there. It would
+have been caught at some corners only, and since the tile benches simulate the extracted segment
+(b5301df), a patch of cells/seg_mode.spice no longer reaches the segment's mode switch in those
+runs.
+
+Failure met: the search bench printed no figures when MATCH2 never fell (the measure of its edge
+failed and the bench stopped), so the wrong vector that the fault makes read as a failed run, which
+signoff does not count as a catch. Fix: the fall of MATCH2 is measured only if MATCH2 went below
+VDD/2; errors is printed in either case, delay_ns only when measured. The clean deck gives the same
+figures as before (ss_cold 0.807415 ns and 0 errors, fs_cold 0.637812 ns and 0 errors, cells of
+85b6d1d).
+
+Not done: signoff's own fault run. `signoff run signoff/onalt.toml --only faults -j 1` was started
+once, on the tree of 4b6cdc5 with the first candidate, and stopped by hand: the patched copy's
+search runs stopped in ngspice at the table's .ic (".ic syntax error" after "IC on non-existent
+node" for nodes such as xt.xe0s0.m0, which the extracted segment does not name), and the fault check
+also runs the clean copy's rows (its pattern bench at ss_cold had started), far more than the five
+search runs the fault itself needs. The pending row fault_circuit stays until signoff has judged it.
