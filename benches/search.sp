@@ -1,6 +1,8 @@
-ONALT search bench: the whole tile, test table from .ic, one search with a single miss in a boundary segment
-* The final test table (two /16, the /20, the /24; tools/tcam_table.py, state final, mode on) is set
-* by .ic. Key 172.16.0.9 misses entry 2 (172.16.16.0/20) in bit 12 alone, its last care bit, in its
+ONALT search bench: the whole tile, test table from forcing sources, one search with a single miss in a boundary segment
+* The final test table (two /16, the /20, the /24; tools/tcam_table.py, state final, mode on) is
+* held at the operating point by forcing sources that fall to zero by 1 ns (tools/ic_push.py, as in
+* the leakage bench): .ic on the table's 1,060 stored nodes cost about 6 of a run's 7 minutes of
+* operating point; the rails of gated and boundary segments start at their operating-point levels. Key 172.16.0.9 misses entry 2 (172.16.16.0/20) in bit 12 alone, its last care bit, in its
 * boundary segment 1; entries 0, 1 and 3 miss in several bits: the expected vector is 0000.
 * One search in the sequencer's steps, 2 ns a step from 2 ns: (0) BYP up, S = key; (1) PRE_N, SEN,
 * STB up; (2, 3) evaluate; (4) STB down; (5) SEN down; (6) PRE_N and BYP down; then 4 ns idle.
@@ -15,7 +17,6 @@ ONALT search bench: the whole tile, test table from .ic, one search with a singl
 * same node 100 ps before SLB12 reaches 10 % of VDD: what BYP left before the miss current) and
 * vgnd_b_idle_mv (the same node just before BYP rises).
 .option klu
-.param vddd_x=0.2 vgnd_x=0.2 vgnd_b=0.2
 .control
 set num_threads=1
 save v(vdd) v(xt.slb12_2) v(match0) v(match1) v(match2) v(match3) v(xt.stb_g) v(xt.xe2s1.vgnd) v(xt.xe2s1.d4) v(xt.ml2)
@@ -130,7 +131,7 @@ else
 end
 .endc
 .include cells/tcam_tile.spice
-.include benches/ic/lpm4_final_on_xt.spice
+.include benches/ic/lpm4_final_push_xt.spice
 VDD vdd 0 {vdd}
 VB vb 0 {vdd}
 * SEQUENCE: one search, 100 ps edges
