@@ -883,3 +883,21 @@ search runs stopped in ngspice at the table's .ic (".ic syntax error" after "IC 
 node" for nodes such as xt.xe0s0.m0, which the extracted segment does not name), and the fault check
 also runs the clean copy's rows (its pattern bench at ss_cold had started), far more than the five
 search runs the fault itself needs. The pending row fault_circuit stays until signoff has judged it.
+
+### Crossings again on the tree of 8eec13f
+
+`make crossings` run again after the cells changed (1 um search bypass, its BYP buffer, sl_driver at
+minimum widths), schematic, tree of 8eec13f; it exits 2, since one row is missed:
+
+| crossing | stack: I_pd | I_REF | race margin | I_pd / I_REF | sense: trip / VDD | trip to MATCH | errors | after STB | search: delay | errors |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_lv_hot | 114.6 uA | 5.42 uA | +79.4 uA | 21.1 | 0.805 | 0.451 ns | 0 | 0 | 0.627 ns | 0 |
+| sf_lv_cold | 127.0 uA | 3.90 uA | +93.3 uA | 32.6 | **0.630** | 0.495 ns | 0 | 0 | 0.797 ns | 0 |
+| ss_hv_hot | 140.5 uA | 8.17 uA | +96.0 uA | 17.2 | 0.747 | 0.446 ns | 0 | 0 | 0.641 ns | 0 |
+| tt_lv_cold | 111.8 uA | 4.63 uA | +77.4 uA | 24.1 | 0.707 | 0.495 ns | 0 | 0 | 0.749 ns | 0 |
+| tt_hv_hot | 164.4 uA | 9.23 uA | +118.8 uA | 17.8 | 0.777 | 0.376 ns | 0 | 0 | 0.528 ns | 0 |
+
+One care stack's idle leakage and I_REF over 32 stacks' leakage are as in the first run (least
+90,700 at ff_lv_hot). The same row, the sense trip at sf_lv_cold, is the only one missed; the search
+is 0.08 to 0.11 ns slower than on the cells of 85b6d1d. The mismatch runs above were not repeated on
+these cells.
