@@ -901,3 +901,9 @@ One care stack's idle leakage and I_REF over 32 stacks' leakage are as in the fi
 90,700 at ff_lv_hot). The same row, the sense trip at sf_lv_cold, is the only one missed; the search
 is 0.08 to 0.11 ns slower than on the cells of 85b6d1d. The mismatch runs above were not repeated on
 these cells.
+
+The planted fault on the tree of 8eec13f, with the drawn segment's extraction (layout key of
+signoff/onalt.toml, GDS from `make gds` in the copy): `signoff sim signoff/onalt.toml search --corner
+tt` in a patched copy gave errors = 1 (MATCH2 high at the strobe), delay_ns not printed; the row
+search_errors is missed. The table's .ic reached the extracted segment's nodes in that run (no "IC on
+non-existent node").
