@@ -712,6 +712,12 @@ segment's layout key went into signoff/onalt.toml (b5301df). Two things had to c
   (89b70a6; stack, sense and snm benches rerun at tt with the same figures to the digits they print).
 - The pattern and leakage benches get longer time-outs (60 and 45 min): the extracted pattern took
   23 min at tt with other runs on the machine, against 12 to 16 min on the schematic.
+- The search bench holds the table with the forcing sources of tools/ic_push.py in place of .ic
+  (5ca55ca), after the crossings work above showed that its operating point took about 6 of a run's
+  7 minutes: tt 1.0716 ns and ss_cold 1.7403 ns against 1.0696 and 1.7381 ns with .ic, 0 errors,
+  extracted segment, about 2.5 min a run with other runs on the machine. The rails of gated and
+  boundary segments now start at their operating-point levels (vgnd_b_idle_mv 1.8 mV at tt, was the
+  .ic's 200 mV); BYP grounds the boundary VGND before the search-line edge in both.
 
 First runs on the extracted segment (`signoff sim signoff/onalt.toml BENCH --corner C`, cells as
 committed at each step, figures from the extracted segment and the schematic periphery):
