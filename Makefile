@@ -67,7 +67,7 @@ sim: vvp program
 # corners do not hold (benches/crossings/onalt_crossings.toml, the project's limits); prints every
 # run's figures and each row, met or missed.
 CROSSINGS := benches/crossings/onalt_crossings.toml
-crossings:
+crossings: gds
 	signoff sim -j 3 $(CROSSINGS) stack sense search
 
 pytest:

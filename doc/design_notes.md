@@ -809,6 +809,10 @@ reach 0.65 without a slower sense. ml_sa is left as it is, and the row is listed
 With the estimated wire group gone from tcam_segment (85b6d1d), the search is faster than in the
 table of the section "Search bench" (ss_cold 1.019 ns there, on the older netlist).
 
+Both configurations under benches/crossings/ later got the drawn segment's layout key, as
+signoff/onalt.toml has, and `make crossings` builds the GDS first; the figures above are from the
+schematic runs named, before that.
+
 ### Search with mismatch at ss_cold and fs_cold (benches/crossings/onalt_search_mismatch.toml)
 
 The locked search rows carry no samples, so `--samples` does nothing for them in signoff/onalt.toml.
