@@ -811,7 +811,20 @@ table of the section "Search bench" (ss_cold 1.019 ns there, on the older netlis
 
 Both configurations under benches/crossings/ later got the drawn segment's layout key, as
 signoff/onalt.toml has, and `make crossings` builds the GDS first; the figures above are from the
-schematic runs named, before that.
+schematic runs named, before that. The crossings then ran again on the tree of d7eac00 (the
+extracted segment with the 1 um bypass, the resized sl_driver and BYP buffer, the search bench on
+forcing sources), `signoff sim -j 1 benches/crossings/onalt_crossings.toml stack sense search`:
+
+| crossing | stack: race margin | I_pd / I_REF | sense: trip / VDD | errors | search: delay (extracted segment) | errors |
+|---|---|---|---|---|---|---|
+| ff_lv_hot | +79.4 uA | 21.1 | 0.805 | 0 | 1.070 ns | 0 |
+| sf_lv_cold | +93.3 uA | 32.6 | **0.630** | 0 | 1.416 ns | 0 |
+| ss_hv_hot | +96.0 uA | 17.2 | 0.747 | 0 | 1.135 ns | 0 |
+| tt_lv_cold | +77.4 uA | 24.1 | 0.707 | 0 | 1.356 ns | 0 |
+| tt_hv_hot | +118.8 uA | 17.8 | 0.777 | 0 | 0.916 ns | 0 |
+
+Every row met but the sense trip at sf_lv_cold, as before (the stack and sense benches do not use
+the segment). The command exits 1 for that row.
 
 ### Search with mismatch at ss_cold and fs_cold (benches/crossings/onalt_search_mismatch.toml)
 
