@@ -855,6 +855,19 @@ fs_cold. No wrong match vector in any sample. The 50-sample figures are therefor
 is not the committed one: the boundary VGND starts from the operating point (below 1 mV) in place of
 0.2 V, which BYP removes 2 ns before the search-line edge in both.
 
+A third set, on the tree of d7eac00 (the committed search bench on forcing sources, the extracted
+segment with the 1 um bypass): `signoff sim -j 1 benches/crossings/onalt_search_mismatch.toml search
+--corner ss_cold,fs_cold --samples 10 --out build/signoff/mm_ext`, seeds 1 to 10, 20 of the 100 runs
+that 50 samples at two corners ask (time: the whole CI run was on the machine at once):
+
+| corner | samples | delay: least | mean | sigma | worst (seed) | errors |
+|---|---|---|---|---|---|---|
+| ss_cold | 10 | 1.699 ns | 1.747 ns | 21.5 ps | 1.783 ns (7) | 0 in every sample |
+| fs_cold | 10 | 1.269 ns | 1.305 ns | 16.3 ps | 1.328 ns (7) | 0 in every sample |
+
+Nominal on the same tree (CI run): 1.740 ns at ss_cold, 1.303 ns at fs_cold. The remaining 40
+samples a corner were not run on the extracted segment.
+
 Where a search run's time goes (log lines of the two nominal runs above, time-stamped by a 3 s poll
 of run.log, machine shared with other runs): at fs_cold the deck was written at 23:13:08, ngspice
 reached the solver ("Using KLU") at 23:13:40, gave up the direct operating point and began dynamic
