@@ -47,33 +47,49 @@ states and sequences in blocks.md, design notes, design review).
 
 ## Results
 
-All figures are from the schematic (estimated wires; no segment is drawn yet), each from the run
-named, with the cells as committed. Worst corner over the corners each row is set at.
+Figures from the whole CI run of b36eacd (`bash .ci/run` in a fresh clone, empty HOME; 00:39 to
+01:38, 59 min on this machine's 8 cores, `signoff run -j 3`), unless a row names another run. The
+tile's rows simulate the drawn segment's extraction (capacitance only; Magic's netlist is in each
+run's cells.spice) inside the schematic periphery and the tile's estimated wires between segments:
+"extracted segment" below. signoff's own table calls these figures "schematic", since
+signoff/onalt.toml is of kind models. Worst corner over the corners each row is set at.
 
-| row | limit | figure | worst corner | source | run |
-|---|---|---|---|---|---|
-| function_typical (pattern errors, tt) | 0 | 0 (16 searches, 4 writes) | tt | schematic | `make sim` |
-| function (pattern errors, every corner) | 0 | 0 at all five corners, on the schematic; to run again with the extracted segment once it is drawn (pending item tcam_segment_layout) | - | schematic | `signoff sim signoff/onalt.toml pattern --corner C` |
-| search_delay | <= 4.0 ns (stretch 2.5) | 1.02 ns (tt 0.66, ff_hot 0.49, fs_cold 0.79, sf_hot 0.85) | ss_cold | schematic | `signoff sim signoff/onalt.toml search --corner C` |
-| leakage_ratio | <= 0.85 (stretch 0.75) | 0.719 (tt 0.639, ss_cold 0.677, fs_cold 0.626, ff_hot 0.627) | sf_hot | schematic | `signoff sim signoff/onalt.toml leakage --corner C` |
-| standby_power | <= 200 nW at tt | 2.24 nW | tt | schematic | `signoff sim signoff/onalt.toml leakage --corner tt` |
-| search_energy | <= 8 pJ at tt | 6.72 pJ a search (write 9.51 pJ apart) | tt | schematic | `make sim` |
-| mask_hold_snm | >= 120 mV, worst of 50 samples | 538 mV (tt 655, ss_cold 580, fs_cold 640, ff_hot 693) | sf_hot | schematic, mismatch | `signoff sim signoff/onalt.toml snm --corner C` (50 samples) |
-| model_delay_agreement | <= 15 % | not built (stage 3) | - | - | - |
-| sequencer_bench | 0 failures | 0 | - | Icarus, RTL | `signoff run signoff/onalt.toml` |
-| sequencer_route, setup and hold slack | 0 / >= 0 / >= 0 | not built (stage 3) | - | - | - |
+| row | limit | figure (worst) | worst corner | other corners | source | run |
+|---|---|---|---|---|---|---|
+| function_typical (pattern errors, tt) | 0 | 0 (16 searches, 4 writes) | tt | - | extracted segment | CI run of b36eacd |
+| function (pattern errors, every corner) | 0 | 0 | all | 0 at each of the five | extracted segment | CI run of b36eacd |
+| search_delay | <= 4.0 ns (stretch 2.5) | 1.740 ns | ss_cold | tt 1.072, ff_hot 0.752, fs_cold 1.303, sf_hot 1.401 | extracted segment | CI run of b36eacd |
+| search_errors (the project's row) | 0 | 0 | all | 0 at each of the five | extracted segment | CI run of b36eacd |
+| leakage_ratio | <= 0.85 (stretch 0.75) | 0.714 | sf_hot | tt 0.636, ff_hot 0.627, fs_cold 0.625; ss_cold 0.667 from the bench's first pass, whose run the second pass voided (signoff/pending) | extracted segment | CI run of b36eacd |
+| standby_power | <= 200 nW at tt | 2.21 nW | tt | - | extracted segment | CI run of b36eacd |
+| search_energy | <= 8 pJ at tt | 7.71 pJ a search (write 17.9 pJ apart) | tt | - | extracted segment | CI run of b36eacd |
+| mask_hold_snm | >= 120 mV, worst of 50 samples | 538 mV (sample 28) | sf_hot | tt 655, ss_cold 580, fs_cold 639, ff_hot 693 | schematic cell, mismatch | CI run of b36eacd |
+| segment_function (signoff/tcam_segment.toml) | 0 | 0 | all | 0 at tt, ss_cold, ff_hot | extracted segment | CI run of b36eacd |
+| tcam_segment DRC, LVS | 0 errors, match | 0 (KLayout, Magic), match (142 devices); 1,928.6 um2 | - | - | layout | CI run of b36eacd |
+| model_delay_agreement | <= 15 % | not built (stage 3) | - | - | - | - |
+| sequencer_bench | 0 failures | 0 | - | - | Icarus, RTL | CI run of b36eacd |
+| sequencer_route, setup and hold slack | 0 / >= 0 / >= 0 | not built (stage 3) | - | - | - | - |
+
+That CI run ended SIGNOFF PASS for signoff/tcam_segment.toml and SIGNOFF FAIL for
+signoff/onalt.toml on one run: the leakage bench at ss_cold, whose second pass (gmin 10 times lower,
+design review R1) found no operating point on the extracted segment, so every leakage row had no
+value there. Those rows now stand in signoff/pending with that reason; the run was not repeated.
+The planted circuit fault (ml_sa's precharge gate on PNB) was caught at all five corners and the
+planted layout fault (NDB's gate on DB) by LVS.
+
+Outside CI (design notes, "Corners, crossings and mismatch"): `make crossings` (stack, sense and
+search at ff 1.62 V 70 C, sf 1.62 V 0 C, ss 1.98 V 70 C and tt at both ends) meets every row but
+ml_sa's trip at sf 1.62 V 0 C (0.630 VDD against the race budget's 0.65; listed in signoff/pending);
+the search with fixed-seed mismatch gave no wrong vector in 100 samples on the schematic and 20 on
+the extracted segment, worst 1.783 ns at ss_cold.
 
 The leakage split at sf_hot, the worst corner of the ratio (pA, mode control on / held off): data
-cells 2019 / 3207, mask cells 403 / 403, search stacks 262 / 274, periphery 402 / 406 (leakage bench,
-schematic; the other corners are in doc/design_notes.md). The comparison is the NOR-type form (17T),
-taken because no XOR cell's N7 met both the race and its leakage budget at sf_hot.
+cells 2009 / 3207, mask cells 403 / 403, search stacks 251 / 274, periphery 388 / 392 (leakage bench,
+extracted segment, CI run of b36eacd; the schematic's split at the other corners is in
+doc/design_notes.md).
 
-CI wall time: 49 min (19:53:51 to 20:42:50) for `bash .ci/run` in a fresh clone with an empty HOME,
-on this machine's 8 cores, `signoff run -j 3` taking 2,927 s of it; over the 30-minute aim. The
-pattern takes 12 to 16 min a corner and a leakage run needs about 5.4 GB, so three runs go at once.
-That run ended SIGNOFF FAIL on two items mended after it started (a pending row for the function
-row, which the schematic meets at every corner, and the leakage bench's rail_dev_mv, now judged as
-printed); every other row passed or stood in signoff/pending.
+The drawn segment is 150.6 x 12.8 um (cell pitch 17.82 um) against the 40 x 8 um behind the tile's
+wire estimates, which are left as they were (design notes, "The drawn segment in the tile").
 
 ## Set-up
 
