@@ -943,3 +943,21 @@ signoff/onalt.toml, GDS from `make gds` in the copy): `signoff sim signoff/onalt
 tt` in a patched copy gave errors = 1 (MATCH2 high at the strobe), delay_ns not printed; the row
 search_errors is missed. The table's .ic reached the extracted segment's nodes in that run (no "IC on
 non-existent node").
+
+### Leakage bench at ss_cold on the extracted segment: the second pass finds no operating point
+
+In the CI run of b36eacd the leakage bench at ss_cold printed its first pass (gmin 1e-16: ratio
+0.6667, standby 0.105 nW, split sums 1.035 and 1.021, rail_dev_mv 5e-6) and then stopped in its second
+pass (gmin 1e-17, the move of the ratio that design review R1 asks for): direct operating point,
+dynamic and true gmin stepping and source stepping failed, then "Transient op failed, timestep too
+small". The first pass had also needed the transient fallback. ngspice's error voids the run, so
+every leakage row had no value at ss_cold; the other four corners met every row (gmin move at most
+0.022 %, at fs_cold). Cause, not yet shown: with the extracted segment's capacitors, the floating
+nodes of the gated rails at ss_cold (leakage conductances near 1e-15 S) leave the matrix near
+singular at 1e-17 S. The rows stand in signoff/pending at ss_cold.
+
+Attempts:
+1. Resume the first pass at the lower gmin in place of a second operating point (stop at 1 s,
+   `option gmin=1e-17`, resume): a one-node test deck (1 fA into a diode floored by gmin, /tmp)
+   showed that ngspice keeps the old gmin after `resume` (the node stayed at 1 mV where 10 mV was
+   due), so the move would read zero whatever the floor did. Not used.
