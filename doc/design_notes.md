@@ -961,3 +961,8 @@ Attempts:
    `option gmin=1e-17`, resume): a one-node test deck (1 fA into a diode floored by gmin, /tmp)
    showed that ngspice keeps the old gmin after `resume` (the node stayed at 1 mV where 10 mV was
    due), so the move would read zero whatever the floor did. Not used.
+2. More gmin and source steps for the second pass (`option gmin=1e-17 gminsteps=100 srcsteps=100`),
+   in a copy of the tree of 7cd4c7b: `signoff sim signoff/onalt.toml leakage --corner ss_cold`
+   failed the same way (first pass ratio 0.666681 again, second pass "Transient op failed, timestep
+   too small"). Not used.
+A third attempt is still to be made and recorded; the bench is unchanged.
