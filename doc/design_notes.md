@@ -965,4 +965,8 @@ Attempts:
    in a copy of the tree of 7cd4c7b: `signoff sim signoff/onalt.toml leakage --corner ss_cold`
    failed the same way (first pass ratio 0.666681 again, second pass "Transient op failed, timestep
    too small"). Not used.
-A third attempt is still to be made and recorded; the bench is unchanged.
+3. Iteration limits for the second pass (`option gmin=1e-17 itl1=1000 itl6=1000`), the same copy and
+   command: the same failure ("Transient op failed, timestep too small"). Not used.
+The bench is unchanged and the seven leakage rows stand in signoff/pending at ss_cold. Not tried
+yet: showing which nodes hold the solve back (ngspice's non-convergence report) and holding the
+floating rails of the gated segments in the second pass as the stored nodes are held.
