@@ -2,8 +2,9 @@ ONALT search bench: the whole tile, test table from forcing sources, one search 
 * The final test table (two /16, the /20, the /24; tools/tcam_table.py, state final, mode on) is
 * held at the operating point by forcing sources that fall to zero by 1 ns (tools/ic_push.py, as in
 * the leakage bench): .ic on the table's 1,060 stored nodes cost about 6 of a run's 7 minutes of
-* operating point; the rails of gated and boundary segments start at their operating-point levels. Key 172.16.0.9 misses entry 2 (172.16.16.0/20) in bit 12 alone, its last care bit, in its
-* boundary segment 1; entries 0, 1 and 3 miss in several bits: the expected vector is 0000.
+* operating point; the rails of gated and boundary segments start at their operating-point levels.
+* Key 172.16.0.9 misses entry 2 (172.16.16.0/20) in bit 12 alone, its last care bit, in its boundary
+* segment 1; entries 0, 1 and 3 miss in several bits: the expected vector is 0000.
 * One search in the sequencer's steps, 2 ns a step from 2 ns: (0) BYP up, S = key; (1) PRE_N, SEN,
 * STB up; (2, 3) evaluate; (4) STB down; (5) SEN down; (6) PRE_N and BYP down; then 4 ns idle.
 * Every tile input comes from a PWL source through a kit buffer on a bench supply of its own.

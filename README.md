@@ -80,8 +80,9 @@ planted layout fault (NDB's gate on DB) by LVS.
 Outside CI (design notes, "Corners, crossings and mismatch"): `make crossings` (stack, sense and
 search at ff 1.62 V 70 C, sf 1.62 V 0 C, ss 1.98 V 70 C and tt at both ends) meets every row but
 ml_sa's trip at sf 1.62 V 0 C (0.630 VDD against the race budget's 0.65; listed in signoff/pending);
-the search with fixed-seed mismatch gave no wrong vector in 100 samples on the schematic and 20 on
-the extracted segment, worst 1.783 ns at ss_cold.
+the search with fixed-seed mismatch gave no wrong vector in 100 samples on the schematic (a copy of
+the bench on forcing sources, cells of 85b6d1d) and 20 on the extracted segment (tree of d7eac00),
+worst 1.783 ns at ss_cold; 50 samples a corner were not run on the extracted segment.
 
 The leakage split at sf_hot, the worst corner of the ratio (pA, mode control on / held off): data
 cells 2009 / 3207, mask cells 403 / 403, search stacks 251 / 274, periphery 388 / 392 (leakage bench,
