@@ -9,127 +9,21 @@ ONALT search bench: the whole tile, test table from forcing sources, one search 
 * STB up; (2, 3) evaluate; (4) STB down; (5) SEN down; (6) PRE_N and BYP down; then 4 ns idle.
 * Every tile input comes from a PWL source through a kit buffer on a bench supply of its own.
 * The sense latches start holding MATCH = 1, so each expected 0 has to be made by this search.
-* Prints delay_ns (SLB12 at entry 2 crossing VDD/2 to MATCH2 crossing VDD/2; not printed if MATCH2
-* never falls after that edge, which errors counts), errors (wrong MATCH
-* bits sampled 100 ps before STB falls at the sense amplifiers, plus every MATCH crossing of VDD/2
-* after that fall), compare_gate_v (SLB12 at entry 2, 1 ns after its edge: the gate of the compare
-* device that conducts), data_gate_v (D of the missing cell at the edge: the gate of the data
-* device in series with it), vgnd_b_mv (entry 2's boundary VGND at the edge), vgnd_b_pre_mv (the
-* same node 100 ps before SLB12 reaches 10 % of VDD: what BYP left before the miss current) and
-* vgnd_b_idle_mv (the same node just before BYP rises).
+* Prints, from benches/search_figures.inc: delay_ns (SLB12 at entry 2 crossing VDD/2 to MATCH2's
+* first fall through VDD/2 after it; not printed if MATCH2 never falls after that edge, which errors
+* counts), errors (wrong MATCH bits sampled 100 ps before STB falls at the sense amplifiers, a bit
+* between 10 and 90 % of VDD counted wrong, plus every MATCH crossing of VDD/2 after that fall),
+* compare_gate_v (SLB12 at entry 2, 1 ns after its edge: the gate of the compare device that
+* conducts), data_gate_v (D of the missing cell at the edge: the gate of the data device in series
+* with it), vgnd_b_mv (entry 2's boundary VGND at the edge), vgnd_b_pre_mv (the same node 100 ps
+* before SLB12 reaches 10 % of VDD: what BYP left before the miss current) and vgnd_b_idle_mv (the
+* same node just before BYP rises). A measure that fails prints a line and none of these.
 .option klu
 .control
 set num_threads=1
 save v(vdd) v(xt.slb12_2) v(match0) v(match1) v(match2) v(match3) v(xt.stb_g) v(xt.xe2s1.vgnd) v(xt.xe2s1.d4) v(xt.ml2)
 tran 100p 18n
-set fail = 0
-let vhalf = v(vdd)[0]/2
-let v10 = v(vdd)[0]/10
-set vhs = "$&vhalf"
-let t_sl = -1
-let t_m2 = -1
-let t_stb = -1
-meas tran t_sl when v(xt.slb12_2)=$vhs rise=1
-* MATCH2 is measured only if it fell: a search that leaves it high is a wrong vector, counted in
-* errors, and not a failed measure
-let m2min = vecmin(v(match2))
-if m2min < vhalf
-  meas tran t_m2 when v(match2)=$vhs fall=1
-end
-meas tran t_stb when v(xt.stb_g)=$vhs fall=1
-if t_sl < 0
-  echo "search: SLB12 at entry 2 never rose"
-  set fail = 1
-end
-if t_stb < 0
-  echo "search: STB never fell at the sense amplifiers"
-  set fail = 1
-end
-set nodelay = 0
-if t_m2 < t_sl
-  echo "search: MATCH2 never fell after the search-line edge"
-  set nodelay = 1
-end
-let delay_ns = (t_m2 - t_sl)*1e9
-* LEVELS AT THE SEARCH-LINE EDGE
-let t_sl10 = -1
-meas tran t_sl10 when v(xt.slb12_2)=$&v10 rise=1
-if t_sl10 < 0
-  set fail = 1
-end
-let t_pre = t_sl10 - 100p
-set tpres = "$&t_pre"
-let t_sl1 = t_sl + 1n
-set tsls = "$&t_sl"
-set tsl1s = "$&t_sl1"
-let compare_gate_v = -1
-let data_gate_v = -1
-let vgnd_b = -1
-let vgnd_i = -1
-let vgnd_p = -1
-meas tran compare_gate_v find v(xt.slb12_2) at=$tsl1s
-meas tran data_gate_v find v(xt.xe2s1.d4) at=$tsls
-meas tran vgnd_b find v(xt.xe2s1.vgnd) at=$tsls
-meas tran vgnd_i find v(xt.xe2s1.vgnd) at=1.9n
-meas tran vgnd_p find v(xt.xe2s1.vgnd) at=$tpres
-if compare_gate_v < -0.5
-  set fail = 1
-end
-if data_gate_v < -0.5
-  set fail = 1
-end
-if vgnd_b < -0.5
-  set fail = 1
-end
-if vgnd_i < -0.5
-  set fail = 1
-end
-if vgnd_p < -0.5
-  set fail = 1
-end
-let vgnd_b_mv = vgnd_b*1e3
-let vgnd_b_idle_mv = vgnd_i*1e3
-let vgnd_b_pre_mv = vgnd_p*1e3
-* MATCH VECTOR 100 PS BEFORE STB FALLS; EXPECTED MATCH3..MATCH0 = 0000
-let t_s = t_stb - 100p
-set tss = "$&t_s"
-let errors = 0
-let expect = vector(4)*0
-foreach k 0 1 2 3
-  let mk = -1
-  meas tran mk find v(match$k) at=$tss
-  if mk < -0.5
-    echo "search: MATCH$k not sampled"
-    set fail = 1
-  end
-  let bit = mk gt vhalf
-  if bit ne expect[$k]
-    let errors = errors + 1
-  end
-* every crossing of VDD/2 after STB falls
-  let bm = v(match$k) gt vhalf
-  let win = time gt t_stb
-  let nm1 = length(bm) - 1
-  let nm2 = length(bm) - 2
-  set nm1s = "$&nm1"
-  set nm2s = "$&nm2"
-  let dd = bm[1,$nm1s] - bm[0,$nm2s]
-  let w2 = win[1,$nm1s]
-  let errors = errors + mean(abs(dd)*w2)*length(dd)
-end
-if $fail = 0
-  if $nodelay = 0
-    echo "delay_ns = $&delay_ns"
-  end
-  echo "errors = $&errors"
-  echo "compare_gate_v = $&compare_gate_v"
-  echo "data_gate_v = $&data_gate_v"
-  echo "vgnd_b_mv = $&vgnd_b_mv"
-  echo "vgnd_b_pre_mv = $&vgnd_b_pre_mv"
-  echo "vgnd_b_idle_mv = $&vgnd_b_idle_mv"
-else
-  echo "search: a measure failed, no figures printed"
-end
+.include search_figures.inc
 .endc
 .include cells/tcam_tile.spice
 .include benches/ic/lpm4_final_push_xt.spice
