@@ -16,11 +16,13 @@ ONALT segment bench: one tcam_segment written and searched in its three modes th
 *  search 5 at 174 ns: key 00111100 (the old data), hit;  search 6 at 190 ns: key 10111100, hit
 * MATCH is the latch output of ml_sa, sampled 100 ps before STB falls at its pin; the latch starts at
 * MATCH = 0, so the first hit has to raise it, and the outcomes alternate up to search 5.
-* errors counts: wrong MATCH samples over the six searches; MATCH crossings of VDD/2 from each STB
-* fall to the next STB rise (or the end); VDDD under 0.9 VDD at the data word-line rise of writes 1
-* and 2 or at the strobes of searches 1 to 4 (all-care and boundary); an all-care VGND more than 2 mV
-* from VSS at idle; a boundary VGND within 0.5 mV of VSS at idle (clamped, where the mode releases
-* it); an all-X VDDD within 5 mV of VDD at search 6's strobe (still held by the header).
+* The figures come from benches/segment_figures.inc; a measure that fails prints a line and none of
+* them. errors counts: wrong MATCH samples over the six searches (a sample between 10 and 90 % of
+* VDD counted wrong); MATCH crossings of VDD/2 from each STB fall to the next STB rise (or the end);
+* VDDD under 0.9 VDD at the data word-line rise of writes 1 and 2 or at the strobes of searches 1 to
+* 4 (all-care and boundary); an all-care VGND more than 2 mV from VSS at idle; a boundary VGND within
+* 0.5 mV of VSS at idle (clamped, where the mode releases it); an all-X VDDD within 5 mV of VDD at
+* search 6's strobe (still held by the header).
 * Also prints vddd_wake_v (VDDD as write 1's data word line rises), vddd_care_min_v (the lowest of
 * the care-mode VDDD samples), vgnd_care_idle_mv (all-care VGND at 53.5 ns), vgnd_idle_mv and
 * vgnd_idle4_mv (boundary VGND at 105.5 and 121.5 ns, before the BYP rise of searches 3 and 4),
@@ -33,231 +35,7 @@ ONALT segment bench: one tcam_segment written and searched in its three modes th
 set num_threads=1
 save v(vdd) v(match) v(ml) v(stb) v(dwl) v(slb0) v(slb4) v(xdut.vddd) v(xdut.vgnd)
 tran 100p 208n
-set fail = 0
-let vv = v(vdd)[0]
-let vhalf = vv/2
-set vhs = "$&vhalf"
-let errors = 0
-* STROBES: STB at the sense amplifier's pin, six searches
-let tsf = vector(6)*0 - 1
-let tsr = vector(6)*0 - 1
-foreach k 1 2 3 4 5 6
-  let tf = -1
-  let tr = -1
-  meas tran tf when v(stb)=$vhs fall=$k
-  meas tran tr when v(stb)=$vhs rise=$k
-  if tf < 0
-    echo "segment: STB fall $k not found"
-    set fail = 1
-  end
-  if tr < 0
-    echo "segment: STB rise $k not found"
-    set fail = 1
-  end
-  let kk = $k - 1
-  set kks = "$&kk"
-  let tsf[$kks] = tf
-  let tsr[$kks] = tr
-end
-* MATCH 100 PS BEFORE EACH STB FALL; EXPECTED 1 0 1 0 1 1
-let expect = vector(6)*0
-let expect[0] = 1
-let expect[2] = 1
-let expect[4] = 1
-let expect[5] = 1
-let bm = v(match) gt vhalf
-let nm1 = length(bm) - 1
-let nm2 = length(bm) - 2
-set nm1s = "$&nm1"
-set nm2s = "$&nm2"
-let dd = bm[1,$nm1s] - bm[0,$nm2s]
-foreach k 0 1 2 3 4 5
-  let ts = tsf[$k] - 100p
-  set tss = "$&ts"
-  let mk = -1
-  meas tran mk find v(match) at=$tss
-  if mk < -0.5
-    echo "segment: MATCH not sampled at search $k"
-    set fail = 1
-  end
-  let bit = mk gt vhalf
-  let kp = $k + 1
-  if bit ne expect[$k]
-    echo "segment: search $&kp gave MATCH $&bit"
-    let errors = errors + 1
-  end
-* MATCH crossings of VDD/2 from this STB fall to the next STB rise (or the end)
-  let tend = time[length(time) - 1] + 1n
-  if $k < 5
-    let kn = $k + 1
-    set kns = "$&kn"
-    let tend = tsr[$kns]
-  end
-  let win = (time gt tsf[$k]) and (time lt tend)
-  let w2 = win[1,$nm1s]
-  let nmove = mean(abs(dd)*w2)*length(dd)
-  if nmove > 0
-    echo "segment: MATCH moved $&nmove times after the STB fall of search $&kp"
-  end
-  let errors = errors + nmove
-end
-* DATA RAIL UP IN ALL-CARE AND BOUNDARY: at the data word-line rise of writes 1 and 2 and at the
-* strobes of searches 1 to 4
-let vddd_care_min_v = 10
-let vddd_wake_v = -1
-foreach k 1 2
-  let td = -1
-  meas tran td when v(dwl)=$vhs rise=$k
-  if td < 0
-    echo "segment: data word line rise $k not found"
-    set fail = 1
-  end
-  set tds = "$&td"
-  let vd = -1
-  meas tran vd find v(xdut.vddd) at=$tds
-  if $k = 1
-    let vddd_wake_v = vd
-  end
-  if vd lt vddd_care_min_v
-    let vddd_care_min_v = vd
-  end
-end
-foreach k 0 1 2 3
-  let ts = tsf[$k] - 100p
-  set tss = "$&ts"
-  let vd = -1
-  meas tran vd find v(xdut.vddd) at=$tss
-  if vd lt vddd_care_min_v
-    let vddd_care_min_v = vd
-  end
-end
-if vddd_care_min_v < 0
-  set fail = 1
-end
-if vddd_care_min_v < 0.9*vv
-  echo "segment: VDDD fell to $&vddd_care_min_v V in a care mode"
-  let errors = errors + 1
-end
-* SEARCH GROUND AT IDLE: held at VSS in all-care (before search 2's BYP rises, 53.5 ns); released in
-* boundary (before searches 3 and 4, 105.5 and 121.5 ns): a clamped node sits microvolts from VSS, a
-* released one wherever the last gate edges and the leakage left it
-let vg_c = -1
-let vg_b3 = -1
-let vg_b4 = -1
-meas tran vg_c find v(xdut.vgnd) at=53.5n
-meas tran vg_b3 find v(xdut.vgnd) at=105.5n
-meas tran vg_b4 find v(xdut.vgnd) at=121.5n
-if vg_c = -1
-  set fail = 1
-end
-if vg_b3 = -1
-  set fail = 1
-end
-if vg_b4 = -1
-  set fail = 1
-end
-let vgnd_care_idle_mv = vg_c*1e3
-let vgnd_idle_mv = vg_b3*1e3
-let vgnd_idle4_mv = vg_b4*1e3
-if abs(vgnd_care_idle_mv) > 2
-  echo "segment: all-care VGND not held at VSS"
-  let errors = errors + 1
-end
-if abs(vgnd_idle_mv) < 0.5
-  echo "segment: boundary VGND held at VSS before search 3"
-  let errors = errors + 1
-end
-if abs(vgnd_idle4_mv) < 0.5
-  echo "segment: boundary VGND held at VSS before search 4"
-  let errors = errors + 1
-end
-* DATA RAIL CUT IN ALL-X: no longer held at VDD at search 6's strobe
-let ts = tsf[5] - 100p
-set tss = "$&ts"
-let vddd_x_v = -1
-meas tran vddd_x_v find v(xdut.vddd) at=$tss
-if vddd_x_v < 0
-  set fail = 1
-end
-let vddd_x_dev_mv = (vddd_x_v - vv)*1e3
-if abs(vddd_x_dev_mv) < 5
-  echo "segment: all-X VDDD still held at VDD"
-  let errors = errors + 1
-end
-* MISSES: the missing cell's SLB at VDD/2 to ML and to MATCH at VDD/2; boundary VGND before that edge
-let t_sl2 = -1
-let t_ml2 = -1
-let t_m2 = -1
-let t_sl4 = -1
-let t_ml4 = -1
-let t_m4 = -1
-meas tran t_sl2 when v(slb0)=$vhs rise=1 td=54n
-meas tran t_ml2 when v(ml)=$vhs fall=1 td=54n
-meas tran t_m2 when v(match)=$vhs fall=1 td=54n
-meas tran t_sl4 when v(slb4)=$vhs rise=1 td=122n
-meas tran t_ml4 when v(ml)=$vhs fall=1 td=122n
-meas tran t_m4 when v(match)=$vhs fall=1 td=122n
-if t_sl2 < 0
-  echo "segment: SLB0 did not rise in search 2"
-  set fail = 1
-end
-if t_sl4 < 0
-  echo "segment: SLB4 did not rise in search 4"
-  set fail = 1
-end
-if t_ml2 < t_sl2
-  echo "segment: the match line did not fall after SLB0 in search 2"
-  set fail = 1
-end
-if t_ml4 < t_sl4
-  echo "segment: the match line did not fall after SLB4 in search 4"
-  set fail = 1
-end
-if t_m2 < t_sl2
-  echo "segment: MATCH did not fall after SLB0 in search 2"
-  set fail = 1
-end
-if t_m4 < t_sl4
-  echo "segment: MATCH did not fall after SLB4 in search 4"
-  set fail = 1
-end
-let ml_fall_ns_care = (t_ml2 - t_sl2)*1e9
-let ml_fall_ns_bnd = (t_ml4 - t_sl4)*1e9
-let delay_ns_care = (t_m2 - t_sl2)*1e9
-let delay_ns_bnd = (t_m4 - t_sl4)*1e9
-* boundary VGND 100 ps before SLB4 reaches 10 % of VDD: what BYP left before the miss current
-let v10 = vv/10
-set v10s = "$&v10"
-let t_sl4a = -1
-meas tran t_sl4a when v(slb4)=$v10s rise=1 td=122n
-if t_sl4a < 0
-  set fail = 1
-end
-let t_pre = t_sl4a - 100p
-set tpres = "$&t_pre"
-let vg_e = -1
-meas tran vg_e find v(xdut.vgnd) at=$tpres
-if vg_e = -1
-  set fail = 1
-end
-let vgnd_pre_mv = vg_e*1e3
-if $fail = 0
-  echo "errors = $&errors"
-  echo "vddd_wake_v = $&vddd_wake_v"
-  echo "vddd_care_min_v = $&vddd_care_min_v"
-  echo "vgnd_care_idle_mv = $&vgnd_care_idle_mv"
-  echo "vgnd_idle_mv = $&vgnd_idle_mv"
-  echo "vgnd_idle4_mv = $&vgnd_idle4_mv"
-  echo "vgnd_pre_mv = $&vgnd_pre_mv"
-  echo "vddd_x_v = $&vddd_x_v"
-  echo "vddd_x_dev_mv = $&vddd_x_dev_mv"
-  echo "ml_fall_ns_care = $&ml_fall_ns_care"
-  echo "ml_fall_ns_bnd = $&ml_fall_ns_bnd"
-  echo "delay_ns_care = $&delay_ns_care"
-  echo "delay_ns_bnd = $&delay_ns_bnd"
-else
-  echo "segment: a measure failed, no figures printed"
-end
+.include segment_figures.inc
 .endc
 .include cells/sl_driver.spice
 .include cells/wr_driver.spice
