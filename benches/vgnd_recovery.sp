@@ -6,8 +6,11 @@ ONALT boundary ground after a search: the undershoot below VSS when BYP falls, i
 * segments (XL1 to XL3) that load the match line, the word lines and BYP. One hit search (key
 * 00110011) follows the sequencer's steps (doc/blocks.md), 2 ns a step: BYP rises at 2 ns, PRE_N, SEN
 * and STB at 4 ns, STB falls at 10, SEN at 12, PRE_N and BYP at 14 ns. Then the segment stays idle.
+* The figures come from benches/vgnd_figures.inc, read after each run; a measure that fails prints a
+* line and none of them.
 * Run 1 (tran 100p 45n): vgnd_under_mv, the lowest VGND from BYP's fall at the segment's pin to the
-* end; vgnd_30ns_mv, VGND 30 ns after that fall; match_v, MATCH before STB falls (the hit).
+* end; vgnd_30ns_mv, VGND 30 ns after that fall; match_v, MATCH before STB falls (the hit, above 90 %
+* of VDD).
 * Run 2 (the same search, then 2 s of idle with steps up to 10 ms): vgnd_under2_mv, the lowest VGND
 * after BYP's fall; t_rec_s, from BYP's fall to VGND back within 1 mV of vgnd_set_mv; vgnd_1us_mv to
 * vgnd_1s_mv, VGND 1 us to 1 s after the fall; vgnd_end_mv at the end; drift_mv, the largest distance
@@ -26,138 +29,14 @@ ONALT boundary ground after a search: the undershoot below VSS when BYP falls, i
 set num_threads=1
 save v(vdd) v(byp) v(stb) v(match) v(xdut.vgnd) i(vdds) i(vmls) i(vdduu) i(vmlu)
 save v(xdut.m0) v(xdut.m4) v(xdut.mb0) v(xdut.mb4) v(xdut.d0) v(xdut.d2) v(xdut.db0) v(xdut.db2)
-set fail = 0
-* RUN 1: THE SEARCH AND 30 NS AFTER IT, 100 PS STEPS
+* RUN 1: THE SEARCH AND 30 NS AFTER IT, 100 PS STEPS; its figures set the forced copies' VGND
 tran 100p 45n
-let vv = v(vdd)[0]
-let vhalf = vv/2
-set vhs = "$&vhalf"
-let vset = v(xdut.vgnd)[0]
-let tbf = -1
-meas tran tbf when v(byp)=$vhs fall=1
-if tbf < 0
-  echo "vgnd_recovery: BYP fall not found in run 1"
-  set fail = 1
-end
-let tstbf = -1
-meas tran tstbf when v(stb)=$vhs fall=1
-if tstbf < 0
-  echo "vgnd_recovery: STB fall not found"
-  set fail = 1
-end
-let ts = tstbf - 100p
-set tss = "$&ts"
-let match_v = -1
-meas tran match_v find v(match) at=$tss
-if match_v < vhalf
-  echo "vgnd_recovery: the hit search gave MATCH = $&match_v V"
-  set fail = 1
-end
-let after = time ge tbf
-let vmin = vecmin(v(xdut.vgnd)*after + 10*(1 - after))
-let t30 = tbf + 30n
-set t30s = "$&t30"
-let v30 = -10
-meas tran v30 find v(xdut.vgnd) at=$t30s
-if v30 < -1
-  set fail = 1
-end
-let vgnd_set_mv = vset*1e3
-let vgnd_under_mv = vmin*1e3
-let vgnd_30ns_mv = v30*1e3
-* run 1's figures as strings: run 2 makes a new current plot
-set vv_s = "$&vv"
-set vset_s = "$&vset"
-set vmin_s = "$&vmin"
-set m1_s = "$&vgnd_under_mv"
-set m2_s = "$&vgnd_30ns_mv"
-set m3_s = "$&match_v"
-* FORCED COPIES: VGND at the settled level and at the undershoot
-alter vgs dc = $&vset
-alter vgu dc = $&vmin
+set vgnd_run = 1
+.include vgnd_figures.inc
 * RUN 2: THE SAME SEARCH, THEN 2 S OF IDLE
 tran 100p 2 0 10m
-let vv = $vv_s
-let vset = $vset_s
-let vhalf = vv/2
-set vhs = "$&vhalf"
-let tbf2 = -1
-meas tran tbf2 when v(byp)=$vhs fall=1
-if tbf2 < 0
-  echo "vgnd_recovery: BYP fall not found in run 2"
-  set fail = 1
-end
-let after2 = time ge tbf2
-let vmin2 = vecmin(v(xdut.vgnd)*after2 + 10*(1 - after2))
-let vgnd_under2_mv = vmin2*1e3
-let vtarget = vset - 1e-3
-set vts = "$&vtarget"
-let t_rec_s = 0
-if vmin2 < vtarget
-  let trc = -1
-  meas tran trc when v(xdut.vgnd)=$vts rise=1 td=$&tbf2
-  if trc < 0
-    echo "vgnd_recovery: VGND not back within 1 mV of its settled level by the end of the run"
-    set fail = 1
-  end
-  let t_rec_s = trc - tbf2
-end
-* VGND at decades after the fall
-compose tdec values 1e-6 1e-5 1e-4 1e-3 1e-2 1e-1 1
-let kd = 0
-foreach d 1us 10us 100us 1ms 10ms 100ms 1s
-  let td = tbf2 + tdec[$&kd]
-  let kd = kd + 1
-  set tds = "$&td"
-  let vd = -10
-  meas tran vd find v(xdut.vgnd) at=$tds
-  if vd < -1
-    echo "vgnd_recovery: VGND not found $d after the fall"
-    set fail = 1
-  end
-  let vd_mv = vd*1e3
-  echo "vgnd_{$d}_mv = $&vd_mv"
-end
-let nend = length(time) - 1
-let vgnd_end_mv = v(xdut.vgnd)[nend]*1e3
-* STORED NODES AT THE END: distance from the rail each should hold
-let drift = abs(v(xdut.m0)[nend])
-let drift = drift + (abs(vv - v(xdut.m4)[nend]) - drift)*(abs(vv - v(xdut.m4)[nend]) gt drift)
-let drift = drift + (abs(vv - v(xdut.mb0)[nend]) - drift)*(abs(vv - v(xdut.mb0)[nend]) gt drift)
-let drift = drift + (abs(v(xdut.mb4)[nend]) - drift)*(abs(v(xdut.mb4)[nend]) gt drift)
-let drift = drift + (abs(v(xdut.d0)[nend]) - drift)*(abs(v(xdut.d0)[nend]) gt drift)
-let drift = drift + (abs(vv - v(xdut.d2)[nend]) - drift)*(abs(vv - v(xdut.d2)[nend]) gt drift)
-let drift = drift + (abs(vv - v(xdut.db0)[nend]) - drift)*(abs(vv - v(xdut.db0)[nend]) gt drift)
-let drift = drift + (abs(v(xdut.db2)[nend]) - drift)*(abs(v(xdut.db2)[nend]) gt drift)
-let drift_mv = drift*1e3
-* IDLE CURRENT OF THE FORCED COPIES AT THE END
-let i_set_pa = -(i(vdds)[nend] + i(vmls)[nend])*1e12
-let i_under_pa = -(i(vdduu)[nend] + i(vmlu)[nend])*1e12
-let i_ml_set_pa = -i(vmls)[nend]*1e12
-let i_ml_under_pa = -i(vmlu)[nend]*1e12
-if i_set_pa le 0
-  echo "vgnd_recovery: no supply current in the forced copy"
-  set fail = 1
-end
-if $fail = 0
-  let i_cost = i_under_pa/i_set_pa
-  let vgnd_set_mv = vset*1e3
-  echo "vgnd_set_mv = $&vgnd_set_mv"
-  echo "vgnd_under_mv = $m1_s"
-  echo "vgnd_under2_mv = $&vgnd_under2_mv"
-  echo "vgnd_30ns_mv = $m2_s"
-  echo "t_rec_s = $&t_rec_s"
-  echo "vgnd_end_mv = $&vgnd_end_mv"
-  echo "drift_mv = $&drift_mv"
-  echo "match_v = $m3_s"
-  echo "i_set_pa = $&i_set_pa"
-  echo "i_under_pa = $&i_under_pa"
-  echo "i_ml_set_pa = $&i_ml_set_pa"
-  echo "i_ml_under_pa = $&i_ml_under_pa"
-  echo "i_cost = $&i_cost"
-else
-  echo "vgnd_recovery: a measure failed, no figures printed"
-end
+set vgnd_run = 2
+.include vgnd_figures.inc
 .endc
 .include cells/sl_driver.spice
 .include cells/wr_driver.spice
