@@ -970,3 +970,98 @@ Attempts:
 The bench is unchanged and the seven leakage rows stand in signoff/pending at ss_cold. Not tried
 yet: showing which nodes hold the solve back (ngspice's non-convergence report) and holding the
 floating rails of the gated segments in the second pass as the stored nodes are held.
+
+## Figures of the search, segment and boundary-ground benches
+
+The measures of benches/search.sp, benches/segment.sp and benches/vgnd_recovery.sp moved into
+benches/search_figures.inc, benches/segment_figures.inc and benches/vgnd_figures.inc, which each
+bench includes in its .control after its transient, as the pattern bench does (the boundary-ground
+bench includes its file after each of its two runs, with vgnd_run set to 1 or 2; run 1's part sets
+the forced copies' VGND). Each include has a known-answer deck in tests/cases/ (search_figures_known.sp,
+segment_figures_known.sp, vgnd_figures_known.sp: a source on each node name that the figures read,
+so a source left out leaves no such node) and a test file (tests/test_search_figures.py,
+test_segment_figures.py, test_vgnd_figures.py). The tests hold:
+
+- the known answers of every printed figure (relative 1e-4), with values chosen so that a factor
+  of 2, a rise taken for a fall, a sign or a neighbouring node or time gives another answer (for
+  example the search deck's VGND ramps 20 mV/ns through the edge: 23 mV 100 ps before SLB12's 10 %
+  point, 25 mV at it, 29 mV at the VDD/2 edge);
+- every worst or lowest pick in more than one order: the segment's lowest care VDDD at write 1,
+  write 2 or search 3's sample; the boundary ground's undershoot in the first or the second dip
+  after BYP's fall (and a deeper dip before the fall that must not count); the largest stored-node
+  drift on the first or the last node, above or below its rail; VGND checks of both signs;
+- edges that never come or stop between levels (SLB12 at 0.5 V, a sixth strobe that never falls,
+  BYP stopping at 1.2 V, a match line stopping at 1.2 V) and each source left out: no figure
+  printed, and the line "a measure failed, no figures printed";
+- deliberate test bugs, each a text swap that the test applies to a copy of the include (a rise
+  for a fall, a sign, a factor of 2, 2 ns for 1 ns, a wrong node, a window the wrong way, the
+  first point for the last, the forced copies swapped): the known answers catch every one.
+
+117 tests, 10.6 s (`python3 -m pytest -q tests/test_search_figures.py tests/test_segment_figures.py
+tests/test_vgnd_figures.py`); `make pytest` passed with them (206 tests). ngspice's echo prints the
+vgnd_* lines as name=value with no spaces (seen, cause not looked into); signoff and the tests read
+both forms. The boundary-ground section's "not done: short tests of the deck's own measures" is met
+by tests/test_vgnd_figures.py.
+
+### Measures that were wrong, and their fixes
+
+Before: the inline measures of 3e46c57, copied by hand into an include in /tmp (not in the tree)
+and run on the same known-answer decks with the same source swaps; after: the includes now in the
+tree. Known-answer decks only (sources, no circuit).
+
+- Measures named as figures. `meas` prints each measure, and signoff reads every "name = number"
+  line: compare_gate_v and data_gate_v (search), vddd_x_v (segment) and match_v (boundary ground)
+  were measured under their figure's name, so they stood in a run that printed "no figures" (the
+  search deck with STB never falling: before, compare_gate_v = 1.593 and data_gate_v = 1.75 in the
+  log; after, neither). Every measure now goes into a name of its own.
+- Search: MATCH2's fall was the first anywhere, so a glitch across VDD/2 before the search-line
+  edge hid the delay (MATCH2 dipping at 3.0 to 3.5 ns, falling at 4.6 ns: before, no delay_ns and
+  "MATCH2 never fell after the search-line edge"; after, delay_ns = 0.35). It is now the first fall
+  after the edge.
+- Search and segment: a MATCH sampled between levels was read by its side of VDD/2. Now a sample
+  between 10 and 90 % of VDD is a wrong bit. Search, MATCH1 held at 0.6 V: errors 3 before, 4 after;
+  segment, MATCH at 1.2 V at search 1's sample (expects 1) or at 0.6 V at search 2's (expects 0):
+  errors 4 before, 5 after.
+- Segment: the miss edges were the first after 54 and 122 ns, whatever search they came in. Search
+  4's MATCH never falling (it falls at 203 ns instead): before, delay_ns_bnd = 78.9 printed; after,
+  no figures ("MATCH did not fall after SLB4 in search 4"). The match line never falling in search
+  2: before, ml_fall_ns_care = 68.5 (search 4's fall); after, no figures. Each edge must now come
+  before the STB fall of its own search.
+- Segment: the data word-line rises were the first and second anywhere, so with write 2's pulse
+  missing the second was write 3's (166 ns, all-X): before, figures printed with vddd_care_min_v =
+  1.7 (1.66 with the pulse); after, no figures ("data word line rise 2 not found"). Write 1's rise
+  must now come before search 1 (38 ns), write 2's from 70 ns and before search 3 (106 ns).
+- Segment: one message numbered the searches from 0 ("MATCH not sampled at search 5" for the
+  sixth); now from 1.
+- Boundary ground: the seven decade figures (vgnd_1us_mv to vgnd_1s_mv) were printed inside their
+  loop, before the failure check, so a failed run (STB never falling, or VGND not back by the end)
+  printed them beside "no figures printed"; now they are printed with the others.
+- Boundary ground: the hit only had to read above VDD/2 (MATCH stopping at 1.2 V: before, every
+  figure printed, match_v = 1.2); it must now read above 0.9 VDD (after: no figures).
+- Boundary ground: the copy forced at the undershoot was not checked to draw current (its load
+  reversed: before, i_under_pa = -67 and i_cost = -0.583 printed; after, no figures).
+- Boundary ground: a stored node missing from the run was left out of drift_mv (d2 removed: before,
+  drift_mv = 4 against 7 with it; after, no figures).
+
+### The benches at tt before and after
+
+Extracted segment (the GDS of layout/tcam_segment.py of 7a176c9), tt, each bench run on the tree of
+3e46c57 before and after its commit (be0a20a search, 781af7e segment, a41fe06 boundary ground); the
+printed figures are the same line for line in each pair:
+
+- `signoff sim signoff/onalt.toml search --corner tt --out build/m1/search_before` (and
+  `search_after`): delay_ns 1.07164, errors 0, compare_gate_v 1.79891, data_gate_v 1.81001,
+  vgnd_b_mv 38.8634, vgnd_b_pre_mv -1.04135, vgnd_b_idle_mv 1.81196.
+- `signoff sim signoff/tcam_segment.toml segment --corner tt --out build/m1/segment_before` (and
+  `segment_after`): errors 0, vddd_wake_v 1.816, vddd_care_min_v 1.79167, vgnd_care_idle_mv
+  0.00278495, vgnd_idle_mv -38.9036, vgnd_idle4_mv -13.2052, vgnd_pre_mv -0.754628, vddd_x_v
+  1.74769, vddd_x_dev_mv -52.308, ml_fall_ns_care 0.8852, ml_fall_ns_bnd 1.0337, delay_ns_care
+  0.9065, delay_ns_bnd 1.0066.
+- `signoff sim build/scratch/seg_vgnd.toml vgnd_recovery --corner tt --out build/m1/vgnd_before`
+  (and `vgnd_after`): vgnd_set_mv 5.16636, vgnd_under_mv -13.352, vgnd_under2_mv -13.3522,
+  vgnd_30ns_mv -12.6495, t_rec_s 0.00597174, vgnd_1us_mv -12.9571, vgnd_10us_mv -12.5528,
+  vgnd_100us_mv -10.2, vgnd_1ms_mv -3.35206, vgnd_10ms_mv 5.31402, vgnd_100ms_mv 5.16784,
+  vgnd_1s_mv 5.16647, vgnd_end_mv 5.16483, drift_mv 0.000849021, match_v 1.8, i_set_pa 118.782,
+  i_under_pa 118.87, i_ml_set_pa 0.180042, i_ml_under_pa 0.267817, i_cost 1.00074.
+
+The other corners were not run after the change.
