@@ -1045,9 +1045,9 @@ tree. Known-answer decks only (sources, no circuit).
 
 ### The benches at tt before and after
 
-Extracted segment (the GDS of layout/tcam_segment.py of 7a176c9), tt, each bench run on the tree of
-3e46c57 before and after its commit (be0a20a search, 781af7e segment, a41fe06 boundary ground); the
-printed figures are the same line for line in each pair:
+Extracted segment (the GDS of layout/tcam_segment.py of 7a176c9), tt. Before: the tree of 3e46c57;
+after: the same tree with the bench's new files, as then committed (be0a20a search, 781af7e segment,
+a41fe06 boundary ground). The printed figures are the same line for line in each pair:
 
 - `signoff sim signoff/onalt.toml search --corner tt --out build/m1/search_before` (and
   `search_after`): delay_ns 1.07164, errors 0, compare_gate_v 1.79891, data_gate_v 1.81001,
