@@ -7,36 +7,17 @@ ONALT stack bench: one cell's search stack against ml_sa's reference, 105 fF mat
 *  C: ml_sa in evaluation with its ML held at 0.65 VDD by a source: I_REF, the only current into it.
 *  D: a care cell at rest in an all-care segment (VGND on true ground), ML held at VDD: the idle
 *     leakage of one care stack (gmin and abstol 1e-15, read at its operating point's level).
-* Prints compare_gate_v (SLB at B's cell 1 ns after its edge: the gate level of the compare device
-* that conducts), ipd_ua, iref_ua, ml_fall_ns (A: SLB at 50 % to ML at 0.65 VDD), need_ua
+* Prints, from benches/stack_figures.inc: compare_gate_v (SLB at B's cell 1 ns after its edge: the
+* gate level of the compare device that conducts), ipd_ua, iref_ua, ml_fall_ns (A: SLB at 50 % to
+* the ML's first fall through 0.65 VDD after it; not printed if the ML does not fall), need_ua
 * (C_ML dV_trip / 2 ns), race_margin_ua (I_pd - I_REF - need_ua, >= 0), ipd_over_iref (>= 4 at
 * fs_cold), stack_leak_pa (D) and iref_over_leak32 (I_REF over the leakage of 32 stacks, >= 20).
+* Currents are read at 4.9 ns. A measure that fails prints a line and none of these.
 .option gmin=1e-15 abstol=1e-15
 .control
 set num_threads=1
 tran 5p 5n
-meas tran t_sl when v(slba)='vdd/2' rise=1 td=1n
-meas tran t_ml when v(mla)='0.65*vdd' fall=1 td=1n
-meas tran compare_gate_v find v(slbb) at=2.6n
-meas tran ipd_a find i(vmlb) at=4.9n
-meas tran iref_a find i(vmlc) at=4.9n
-meas tran leak_a find i(vmld) at=4.9n
-let ipd_ua = -ipd_a*1e6
-let iref_ua = iref_a*1e6
-let ml_fall_ns = (t_ml - t_sl)*1e9
-let need_ua = 105e-15*0.35*v(vdd)[0]/2e-9*1e6
-let race_margin_ua = ipd_ua - iref_ua - need_ua
-let ipd_over_iref = ipd_ua/iref_ua
-let stack_leak_pa = -leak_a*1e12
-let iref_over_leak32 = iref_ua*1e6/(32*stack_leak_pa)
-echo "ipd_ua = $&ipd_ua"
-echo "iref_ua = $&iref_ua"
-echo "ml_fall_ns = $&ml_fall_ns"
-echo "need_ua = $&need_ua"
-echo "race_margin_ua = $&race_margin_ua"
-echo "ipd_over_iref = $&ipd_over_iref"
-echo "stack_leak_pa = $&stack_leak_pa"
-echo "iref_over_leak32 = $&iref_over_leak32"
+.include stack_figures.inc
 .endc
 .param vdd=1.8
 VDD vdd 0 {vdd}
