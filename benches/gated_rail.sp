@@ -5,9 +5,11 @@ ONALT gated rail bench: an all-X and a boundary tcam_segment at idle, the settle
 * the mask nodes held by .ic (gmin and abstol 1e-15, design review R1; a plain .op let the mask cell sit
 * between its states at ss_cold); it is taken again at ngspice's default gmin (1e-12 S), which
 * whole-tile transients use.
-* Prints vddd_x_v (VDDD of XS), data_x_v (D and DB of cell 0; every cell is alike), vgnd_x_v (VGND of
-* XS), vgnd_b_v (VGND of XB), vddd_x_gmin12_v, idle_pa (XS's supply current at the settled point) and
-* drift_mv (VDDD's move over the 10 ns after it).
+* Prints, from benches/gated_rail_figures.inc: vddd_x_v (VDDD of XS), data_x_v and datab_x_v (D and
+* DB of cell 0; every cell is alike), vgnd_x_v (VGND of XS), vgnd_b_v (VGND of XB), mask_low_v (M7 of
+* XS, which must sit below 10 % of VDD), idle_pa (XS's supply current at the settled point) and
+* drift_mv (VDDD's move over the 10 ns after it); after the second run vddd_x_gmin12_v and
+* data_x_gmin12_v. A measure that fails prints a line and none of its run's figures.
 .option gmin=1e-15 abstol=1e-15
 .param vdd=1.8
 VDD vdd 0 {vdd}
@@ -24,29 +26,13 @@ XB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 men
 .ic v(xb.db0)={vdd} v(xb.db1)={vdd} v(xb.db2)={vdd} v(xb.db3)={vdd} v(xb.db4)=0 v(xb.db5)={vdd}
 .ic v(xb.db6)={vdd} v(xb.db7)={vdd}
 .control
+set num_threads=1
 tran 1n 10n
-let vddd_x_v = v(xs.vddd)[0]
-let data_x_v = v(xs.d0)[0]
-let datab_x_v = v(xs.db0)[0]
-let vgnd_x_v = v(xs.vgnd)[0]
-let vgnd_b_v = v(xb.vgnd)[0]
-let mask_low_v = v(xs.m7)[0]
-let idle_pa = -i(vxs)[0]*1e12
-let n = length(time) - 1
-let drift_mv = (v(xs.vddd)[n] - v(xs.vddd)[0])*1e3
-echo "vddd_x_v = $&vddd_x_v"
-echo "data_x_v = $&data_x_v"
-echo "datab_x_v = $&datab_x_v"
-echo "vgnd_x_v = $&vgnd_x_v"
-echo "vgnd_b_v = $&vgnd_b_v"
-echo "mask_low_v = $&mask_low_v"
-echo "idle_pa = $&idle_pa"
-echo "drift_mv = $&drift_mv"
+set gr_run = 1
+.include gated_rail_figures.inc
 option gmin=1e-12
 tran 1n 10n
-let vddd_x_gmin12_v = v(xs.vddd)[0]
-let data_x_gmin12_v = v(xs.d0)[0]
-echo "vddd_x_gmin12_v = $&vddd_x_gmin12_v"
-echo "data_x_gmin12_v = $&data_x_gmin12_v"
+set gr_run = 2
+.include gated_rail_figures.inc
 .endc
 .end
