@@ -19,7 +19,8 @@ ONALT leakage bench: two whole tiles with the test table, mode control on and he
 * their wells, mask cells; ML: stacks), and each periphery block at rest. Data cells include their
 * n-wells (on VDD, not gated): xr_well_pa is that part in XR. Their currents times the counts of the
 * table are printed beside the whole-tile totals (*_sum_ratio, 1 when the split accounts for the tile).
-* Pass 1 at gmin = 1e-16 and abstol = 1e-15 for 1 s (steps up to 10 ms); pass 2 the same at gmin = 1e-17.
+* Pass 1 at gmin = 1e-16 and abstol = 1e-15 for 1 s (steps up to 10 ms); pass 2 the same at gmin = 1e-17
+* (its transient fallback for the operating point in 1 ns steps).
 * Prints ratio (XT over XR), standby_nw (XT's supply current x VDD), xt_pa, xr_pa, the split of each
 * tile (data, mask, stack, periph, sum_ratio; xr_well_pa), the periphery by block type for one tile
 * (p_*_pa), data_share (XR's data cells over XR's total), vddd_x_mv, vgnd_x_mv (the six all-X segments, mean),
@@ -172,8 +173,13 @@ echo "drift_span_ms = $&drift_span_ms"
 echo "rail_dev_mv = $&rail_dev_mv"
 set ratio1 = "$&ratio"
 set errs1 = "$&errs1"
-* PASS 2: 10x lower gmin, the same start
+* PASS 2: 10x lower gmin, the same start. Where the operating point needs ngspice's transient
+* fallback, that fallback runs 1 ns steps for 10 us: with its default 100 ns steps it failed at
+* ss_cold on the extracted segment after pass 1 (timestep too small), with 1 ns steps it converged
+* (design notes). The fallback acts only where the direct solve, gmin stepping and source stepping
+* have all failed.
 option gmin=1e-17
+optran 1 1 1 1n 10u 0
 tran 10m 1 0 10m
 let n2 = length(time)
 let ratio_lowgmin = vdt#branch[n2-1]/vdr#branch[n2-1]

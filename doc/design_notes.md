@@ -967,9 +967,26 @@ Attempts:
    too small"). Not used.
 3. Iteration limits for the second pass (`option gmin=1e-17 itl1=1000 itl6=1000`), the same copy and
    command: the same failure ("Transient op failed, timestep too small"). Not used.
-The bench is unchanged and the seven leakage rows stand in signoff/pending at ss_cold. Not tried
-yet: showing which nodes hold the solve back (ngspice's non-convergence report) and holding the
-floating rails of the gated segments in the second pass as the stored nodes are held.
+After these three the seven leakage rows stood in signoff/pending at ss_cold. Further attempts, each a
+copy of the deck that `signoff sim signoff/onalt.toml leakage --corner ss_cold --out /tmp/lk4` wrote
+from the tree of 3e46c57 (extracted segment), run by ngspice alone in /tmp; the copy of that command's
+own run failed its second pass as in CI (first pass ratio 0.666681):
+4. The second pass's transient fallback for the operating point (ngspice's optran, by default 100 ns
+   steps for 10 us) in 1 ns steps for 10 us (`optran 1 1 1 1n 10u 0` before the second `tran`): both
+   passes ran to the end (37 min wall with five other simulations sharing the machine). Ratio 0.666681
+   and 0.660994, gmin move 0.853 % (limit 1 %), state errors 0, rail_dev_mv 5.1e-6, vgnd_b_mv 3.89,
+   split sums 1.035 and 1.021. Used: benches/leakage.sp now sets this fallback for its second pass.
+Probes that did not converge, run while attempt 4 ran, each the same deck: 100 ns steps for 1 ms
+(`optran 1 1 1 100n 1m 0`): timestep too small; `reset` before the second pass, so that it starts
+afresh: the same; the second pass's analysis alone in a fresh ngspice with its full 1 s (no first
+pass): the direct solve converged, then the transient stopped at 0.76 ns with "singular matrix"
+warnings and timestep too small, the same with the state-check sources (tools/ic_push.py) removed,
+with Sparse 1.3 in place of KLU, and with pivtol 1e-21. A fresh second pass of only 20 ms in 1 ns
+fallback steps converged in each of three fallback settings. Cause, not shown: at gmin 1e-17 the
+matrix of the two tiles at ss_cold (junction and off-device conductances down to ~1e-17 S beside the
+1 mS forcing sources) is near singular in the first transient steps; a start from a fallback of fine
+steps gets past them. The gmin move at ss_cold is now 0.853 %, closer to its 1 % limit than at the
+other corners (0.022 % at most in the CI run of b36eacd).
 
 ## Figures of the search, segment and boundary-ground benches
 
