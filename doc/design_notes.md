@@ -981,11 +981,13 @@ Probes that did not converge, run while attempt 4 ran, each the same deck: 100 n
 afresh: the same; the second pass's analysis alone in a fresh ngspice with its full 1 s (no first
 pass): the direct solve converged, then the transient stopped at 0.76 ns with "singular matrix"
 warnings and timestep too small, the same with the state-check sources (tools/ic_push.py) removed,
-with Sparse 1.3 in place of KLU, and with pivtol 1e-21. A fresh second pass of only 20 ms in 1 ns
-fallback steps converged in each of three fallback settings. Cause, not shown: at gmin 1e-17 the
-matrix of the two tiles at ss_cold (junction and off-device conductances down to ~1e-17 S beside the
-1 mS forcing sources) is near singular in the first transient steps; a start from a fallback of fine
-steps gets past them. The gmin move at ss_cold is now 0.853 %, closer to its 1 % limit than at the
+with Sparse 1.3 in place of KLU, and with pivtol 1e-21; and a fresh second pass of 20 ms that goes
+straight to the fallback (1 ns steps for 10 us or 1 us, or 100 ns steps for 1 ms): the fallback
+converged each time, and the transient then stopped at 0.98 ns, where the forcing sources reach zero
+current (singular matrix, timestep too small). Cause, not shown: at gmin 1e-17 the matrix of the two
+tiles at ss_cold (junction and off-device conductances down to ~1e-17 S beside the 1 mS forcing
+sources) is near singular around the forcing sources' release; the start that attempt 4 gives gets
+past it, the others did not. The gmin move at ss_cold is now 0.853 %, closer to its 1 % limit than at the
 other corners (0.022 % at most in the CI run of b36eacd).
 
 ## Figures of the search, segment and boundary-ground benches
