@@ -1084,3 +1084,96 @@ a41fe06 boundary ground). The printed figures are the same line for line in each
   i_under_pa 118.87, i_ml_set_pa 0.180042, i_ml_under_pa 0.267817, i_cost 1.00074.
 
 The other corners were not run after the change.
+
+## Figures of the stack, sense and gated-rail benches
+
+The measures of benches/stack.sp, benches/sense.sp and benches/gated_rail.sp moved into
+benches/stack_figures.inc, benches/sense_figures.inc and benches/gated_rail_figures.inc, which each
+bench includes in its .control after its analysis, as the search bench does. The sense bench
+includes its file after the DC sweep (sense_run = 1: trip and I_REF) and after the transient
+(sense_run = 2); the gated-rail bench after its run at gmin 1e-15 (gr_run = 1) and after its run at
+gmin 1e-12 (gr_run = 2). Each include has a known-answer deck in tests/cases/
+(stack_figures_known.sp, sense_figures_known.sp, gated_rail_figures_known.sp: a source on each node
+name that the figures read, current sources on the held lines and supplies, the same analyses as
+the bench; the sense deck's sense output is a behavioural source of the swept ML) and a test file
+(tests/test_stack_figures.py, test_sense_figures.py, test_gated_rail_figures.py). The tests hold:
+
+- the known answer of every printed figure (relative 1e-4), with values chosen so that a factor of
+  2, a rise taken for a fall, a sign, another node or another time gives another answer (for
+  example the stack deck's SLB at B reads 1.593 V 1 ns after its own edge, 1.575 V 1 ns after A's
+  and 1.557 V at 2.6 ns; each held line's current ramps, so 4.8 ns reads another current than
+  4.9 ns; the sense deck's I_REF comes through 200 kohm, 7 uA at the 1.2 V trip and 8.5 uA at VDD/2);
+- the sense bench's standby pick (the larger idle copy) in both orders; its errors by side and
+  between levels on each side of VDD/2, in searches 2 and 3, counted once;
+- edges that never come or stop between levels (SLB at A or B, A's match line stopping at 1.3 V or
+  falling only before the search-line edge, STB falling twice or outside its search, the miss's ML
+  or MATCH falling only in search 3, the sense output never falling, stopping at 0.7 V or starting
+  at 1.2 V, XS's mask node at 0.62 V or at VDD), currents of the wrong sign, and each source left
+  out: no figure printed and the line "a measure failed, no figures printed" (for the gated rail,
+  no figures of that run; a stack whose match line does not fall after the edge prints every
+  figure but ml_fall_ns, as a lost race);
+- deliberate test bugs, each a text swap that a test applies to a copy of the include (18 in the
+  stack's, 22 in the sense's, 12 in the gated rail's): the known answers catch every one.
+
+123 tests, 6.1 s (`python3 -m pytest -q tests/test_stack_figures.py tests/test_sense_figures.py
+tests/test_gated_rail_figures.py`); `make pytest` passed with them (329 tests, 29 s).
+
+### Measures that were wrong, and their fixes
+
+Before: the inline measures of 10cebc8, copied by hand into files in /tmp (not in the tree) and run
+on the same known-answer decks with the same source swaps; after: the includes now in the tree.
+Known-answer decks only (sources, no circuit).
+
+- Stack: A's match-line fall was the first after 1 ns, whatever the search-line edge. A dip of the
+  line to 0.9 V at 1.3 ns, before SLB's edge at 1.7 ns: before, ml_fall_ns = -0.43; after, 0.5 (the
+  fall after the edge). It is now the first fall after SLB's edge.
+- Stack: compare_gate_v was read at a fixed 2.6 ns, where the deck's header says 1 ns after B's
+  edge: before 1.557, after 1.593 (the deck's B edge at 1.8 ns). In the bench at tt, B's edge is at
+  1.712 ns and both read 1.8 V. It was also measured under its figure's name; now slbb_1ns_at.
+- Stack: no failure check. SLB at A left out: before, "ml_fall_ns = " printed empty beside every
+  other figure; B's pull-down current left out: before, ipd_ua = -0, race_margin_ua = -40.675
+  printed. After: no figures (a current into B's or D's line, or out of C's, fails too).
+- Sense: the trip was the sense output's first crossing of VDD/2 either way; it is now its fall,
+  and the output must start above 90 % of VDD and end below 10 % in the sweep.
+- Sense: trip_v was measured under its figure's name, so a failed run printed it (STB never
+  falling: before, "trip_v = 1.2" from the measure beside "no figures printed"); now trip_at.
+- Sense: the miss's ML and MATCH falls were the first after 20 ns, whatever search they came in.
+  The ML falling only in search 3: before, delay_ns = -15.6 printed; MATCH falling only in search 3:
+  before, delay_ns = 15.9 and errors = 3 printed. After: no figures (each fall must come before the
+  miss's STB fall).
+- Sense: MATCH was sampled at fixed times (9.9, 25.9, 41.9 ns) and read by its side of VDD/2. It is
+  now sampled 100 ps before each STB fall, each fall checked to lie in its own search, and a sample
+  between 10 and 90 % of VDD is wrong: MATCH at 1.2 V at search 3's sample: before errors = 1,
+  after 2.
+- Sense: an idle copy drawing no supply current passed, and the standby figure came from the other
+  copy (C1's load left out: before, standby_pa = 0.5 printed). After: no figures.
+- Gated rail: no failure check. XS's mask node at 0.62 V (between its states, as the first .op left
+  it at ss_cold): before, every figure printed with mask_low_v = 0.62; XS's supply current left
+  out: idle_pa = -0; XB's VGND left out: "vgnd_b_v=" empty beside the others; the second run
+  missing: vddd_x_gmin12_v = 0.09 and data_x_gmin12_v = 0.02, run 1's levels. After: none of that
+  run's figures (the mask node must sit below 10 % of VDD; the second run must be a new plot).
+
+### The benches at tt before and after
+
+Before: the tree of 10cebc8; after: the same tree with each bench's new files, as then committed
+(11b6846 stack, 9e9dc48 sense, 8ed05ac gated rail). The printed figures are the same in each pair:
+
+- `signoff sim signoff/onalt.toml stack --corner tt --out build/m2/stack_before` (and
+  `stack_after`), schematic cells: compare_gate_v 1.8, ipd_ua 142.226, iref_ua 7.0572, ml_fall_ns
+  0.603189, need_ua 33.075, race_margin_ua 102.094, ipd_over_iref 20.1533, stack_leak_pa 0.0377545,
+  iref_over_leak32 5.84135e6.
+- `signoff sim signoff/onalt.toml sense --corner tt --out build/m2/sense_before` (and
+  `sense_after`), schematic cells: trip_v 1.32674, trip_frac 0.737077, iref_ua 6.17913, delay_ns
+  0.41315, errors 0, after_stb 0, standby_pa 1.73865. Of the measures (not figures), MATCH at the
+  miss's sample moved from -0.16 uV (25.9 ns) to 0.31 uV (26.055 ns, 100 ps before STB's fall).
+- `signoff sim signoff/onalt.toml gated_rail --corner tt --out build/m2/gated_rail_before` (and
+  `gated_rail_after`), extracted segment (the GDS of layout/tcam_segment.py of 7a176c9): vddd_x_v
+  0.0910806, data_x_v 0.0203206, datab_x_v 0.020321, vgnd_x_v 0.00279483, vgnd_b_v 0.00516634,
+  mask_low_v 0, idle_pa 0.961176, drift_mv -1.12132e-8, vddd_x_gmin12_v 0.398318, data_x_gmin12_v
+  0.194212.
+
+After the change only, `signoff sim -j 2 signoff/onalt.toml stack sense --corner
+ss_cold,ff_hot,fs_cold,sf_hot --out build/m2/stack_sense_corners` printed every figure at each
+corner (race margin +59.7, +145.6, +62.1, +75.1 uA; trip / VDD 0.668, 0.805, 0.784, 0.691; errors
+and after_stb 0 throughout). These corners were not run before the change, and the gated rail ran
+at tt only.
