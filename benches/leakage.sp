@@ -21,13 +21,15 @@ ONALT leakage bench: two whole tiles with the test table, mode control on and he
 * table are printed beside the whole-tile totals (*_sum_ratio, 1 when the split accounts for the tile).
 * Pass 1 at gmin = 1e-16 and abstol = 1e-15 for 1 s (steps up to 10 ms); pass 2 the same at gmin = 1e-17
 * (its transient fallback for the operating point in 1 ns steps).
-* Prints ratio (XT over XR), standby_nw (XT's supply current x VDD), xt_pa, xr_pa, the split of each
-* tile (data, mask, stack, periph, sum_ratio; xr_well_pa), the periphery by block type for one tile
+* Prints, from benches/leakage_figures.inc (read after each pass): ratio (XT over XR), standby_nw
+* (XT's supply current x VDD), xt_pa, xr_pa, the split of each tile (data, mask, stack, periph,
+* sum_ratio; xr_well_pa), the periphery by block type for one tile
 * (p_*_pa), data_share (XR's data cells over XR's total), vddd_x_mv, vgnd_x_mv (the six all-X segments, mean),
 * vgnd_b_mv (the boundary segment: above ground with MODE_EN = 1, R8), drift_mv (largest move of a
 * gated VDDD or VGND of XT over the last ten steps of pass 1, drift_span_ms long), rail_dev_mv
 * (largest distance of a stored node from its rail at the end of pass 1), state_errors (stored nodes
-* of the tiles that ended on the wrong side, both passes), ratio_lowgmin and gmin_move_pct (R1).
+* of the tiles that ended on the wrong side, both passes), ratio_lowgmin and gmin_move_pct (R1). A
+* measure that fails prints a line and none of its pass's figures, and pass 2 none when pass 1 failed.
 .include cells/tcam_tile.spice
 .include benches/ic/lpm4_final_push_xt.spice
 .include benches/ic/lpm4_final_push_xr.spice
@@ -52,127 +54,21 @@ foreach t xt xr
     end
   end
 end
+* LISTS FOR THE FIGURES (benches/leakage_figures.inc): XT's all-X segments and its boundary segment
+* (their rails), every segment (mask nodes), the segments whose data rail is on (data nodes: all but
+* XT's all-X ones), the cells of a segment; each pass ends at 1 s
+set lk_gated = ( xt.xe0s0 xt.xe0s1 xt.xe1s0 xt.xe1s1 xt.xe2s0 xt.xe3s0 )
+set lk_bnd = xt.xe2s1
+set lk_segs = ( xt.xe0s0 xt.xe0s1 xt.xe0s2 xt.xe0s3 xt.xe1s0 xt.xe1s1 xt.xe1s2 xt.xe1s3 xt.xe2s0 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s0 xt.xe3s1 xt.xe3s2 xt.xe3s3
++ xr.xe0s0 xr.xe0s1 xr.xe0s2 xr.xe0s3 xr.xe1s0 xr.xe1s1 xr.xe1s2 xr.xe1s3 xr.xe2s0 xr.xe2s1 xr.xe2s2 xr.xe2s3 xr.xe3s0 xr.xe3s1 xr.xe3s2 xr.xe3s3 )
+set lk_on = ( xt.xe0s2 xt.xe0s3 xt.xe1s2 xt.xe1s3 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s1 xt.xe3s2 xt.xe3s3
++ xr.xe0s0 xr.xe0s1 xr.xe0s2 xr.xe0s3 xr.xe1s0 xr.xe1s1 xr.xe1s2 xr.xe1s3 xr.xe2s0 xr.xe2s1 xr.xe2s2 xr.xe2s3 xr.xe3s0 xr.xe3s1 xr.xe3s2 xr.xe3s3 )
+set lk_cells = ( 0 1 2 3 4 5 6 7 )
+set lk_tstop = 1
 * PASS 1
 tran 10m 1 0 10m
-let n = length(time)
-let vd = v(vdd_t)[0]
-let xt_a = -vdt#branch[n-1]
-let xr_a = -vdr#branch[n-1]
-let ratio = xt_a/xr_a
-let standby_nw = xt_a*vd*1e9
-let xt_pa = xt_a*1e12
-let xr_pa = xr_a*1e12
-* companions, pA
-let cc_d = -vcc_d#branch[n-1]*1e12
-let cc_v = -vcc_v#branch[n-1]*1e12
-let cc_m = -vcc_m#branch[n-1]*1e12
-let cx_d = -vcx_d#branch[n-1]*1e12
-let cx_v = -vcx_v#branch[n-1]*1e12
-let cx_m = -vcx_m#branch[n-1]*1e12
-let mo1 = -vmo1#branch[n-1]*1e12
-let mo0 = -vmo0#branch[n-1]*1e12
-let sa_v = -vsa_v#branch[n-1]*1e12
-let sa_m = -vsa_m#branch[n-1]*1e12
-let sb_v = -vsb_v#branch[n-1]*1e12
-let sb_m = -vsb_m#branch[n-1]*1e12
-let p_sl_pa = -32*vp_sl#branch[n-1]*1e12
-let p_wr_pa = -32*vp_wr#branch[n-1]*1e12
-let p_wl_pa = -8*vp_wl#branch[n-1]*1e12
-let p_sa_pa = -4*vp_sa#branch[n-1]*1e12
-let p_cb_pa = -vp_cb#branch[n-1]*1e12
-let p_mt_pa = -vp_mt#branch[n-1]*1e12
-let p_mr_pa = -vp_mr#branch[n-1]*1e12
-* counts of the table: XT 9 all-care segments (72 care cells), 1 boundary (4 care, 4 X), 6 all-X;
-* XR 76 care cells and 52 X cells, all on VDDD = VDD and VGND = 0
-let xt_data_pa = 72*(cc_d + cc_v - mo1) + 6*(sa_v - 8*mo0) + (sb_v - 4*mo1 - 4*mo0)
-let xt_mask_pa = 76*mo1 + 52*mo0
-let xt_stack_pa = 72*cc_m + 6*sa_m + sb_m
-let xt_periph_pa = p_sl_pa + p_wr_pa + p_wl_pa + p_sa_pa + p_cb_pa + p_mt_pa
-let xr_data_pa = 76*(cc_d + cc_v - mo1) + 52*(cx_d + cx_v - mo0)
-let xr_well_pa = 76*(cc_v - mo1) + 52*(cx_v - mo0)
-let xr_mask_pa = 76*mo1 + 52*mo0
-let xr_stack_pa = 76*cc_m + 52*cx_m
-let xr_periph_pa = p_sl_pa + p_wr_pa + p_wl_pa + p_sa_pa + p_cb_pa + p_mr_pa
-let xt_sum_ratio = (xt_data_pa + xt_mask_pa + xt_stack_pa + xt_periph_pa)/xt_pa
-let xr_sum_ratio = (xr_data_pa + xr_mask_pa + xr_stack_pa + xr_periph_pa)/xr_pa
-let data_share = xr_data_pa/xr_pa
-* rail levels of XT's all-X segments and its boundary segment, and their drift
-let lv_vx = 0
-let lv_gx = 0
-let drift = 0
-foreach s xe0s0 xe0s1 xe1s0 xe1s1 xe2s0 xe3s0
-  let lv_vx = lv_vx + v(xt.{$s}.vddd)[n-1]/6
-  let lv_gx = lv_gx + v(xt.{$s}.vgnd)[n-1]/6
-end
-let lv_gb = v(xt.xe2s1.vgnd)[n-1]
-let n9 = n - 11
-let drift_span_ms = (time[n-1] - time[n9])*1e3
-foreach s xe0s0 xe0s1 xe1s0 xe1s1 xe2s0 xe3s0 xe2s1
-  let x = abs(v(xt.{$s}.vddd)[n-1] - v(xt.{$s}.vddd)[n9])
-  let drift = 0.5*(drift + x + abs(drift - x))
-  let x = abs(v(xt.{$s}.vgnd)[n-1] - v(xt.{$s}.vgnd)[n9])
-  let drift = 0.5*(drift + x + abs(drift - x))
-end
-let vddd_x_mv = lv_vx*1e3
-let vgnd_x_mv = lv_gx*1e3
-let vgnd_b_mv = lv_gb*1e3
-let drift_mv = drift*1e3
-* every stored node near a rail: mask nodes everywhere, data nodes where the rail is on
-let dev = 0
-foreach t xt xr
-  foreach e 0 1 2 3
-    foreach k 0 1 2 3
-      foreach i 0 1 2 3 4 5 6 7
-        let x = 0.5*(vd - abs(2*v({$t}.xe{$e}s{$k}.m{$i})[n-1] - vd))
-        let dev = 0.5*(dev + x + abs(dev - x))
-        let x = 0.5*(vd - abs(2*v({$t}.xe{$e}s{$k}.mb{$i})[n-1] - vd))
-        let dev = 0.5*(dev + x + abs(dev - x))
-      end
-    end
-  end
-end
-foreach s xt.xe0s2 xt.xe0s3 xt.xe1s2 xt.xe1s3 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s1 xt.xe3s2 xt.xe3s3 xr.xe0s0 xr.xe0s1 xr.xe0s2 xr.xe0s3 xr.xe1s0 xr.xe1s1 xr.xe1s2 xr.xe1s3 xr.xe2s0 xr.xe2s1 xr.xe2s2 xr.xe2s3 xr.xe3s0 xr.xe3s1 xr.xe3s2 xr.xe3s3
-  foreach i 0 1 2 3 4 5 6 7
-    let x = 0.5*(vd - abs(2*v({$s}.d{$i})[n-1] - vd))
-    let dev = 0.5*(dev + x + abs(dev - x))
-    let x = 0.5*(vd - abs(2*v({$s}.db{$i})[n-1] - vd))
-    let dev = 0.5*(dev + x + abs(dev - x))
-  end
-end
-let rail_dev_mv = dev*1e3
-* stored nodes on the wrong side at the end (1 mV each on chk_xt and chk_xr, tools/ic_push.py)
-let errs1 = (v(chk_xt)[n-1] + v(chk_xr)[n-1])*1e3
-echo "ratio = $&ratio"
-echo "standby_nw = $&standby_nw"
-echo "xt_pa = $&xt_pa"
-echo "xr_pa = $&xr_pa"
-echo "xt_data_pa = $&xt_data_pa"
-echo "xt_mask_pa = $&xt_mask_pa"
-echo "xt_stack_pa = $&xt_stack_pa"
-echo "xt_periph_pa = $&xt_periph_pa"
-echo "xt_sum_ratio = $&xt_sum_ratio"
-echo "xr_data_pa = $&xr_data_pa"
-echo "xr_well_pa = $&xr_well_pa"
-echo "xr_mask_pa = $&xr_mask_pa"
-echo "xr_stack_pa = $&xr_stack_pa"
-echo "xr_periph_pa = $&xr_periph_pa"
-echo "xr_sum_ratio = $&xr_sum_ratio"
-echo "data_share = $&data_share"
-echo "p_sl_pa = $&p_sl_pa"
-echo "p_wr_pa = $&p_wr_pa"
-echo "p_wl_pa = $&p_wl_pa"
-echo "p_sa_pa = $&p_sa_pa"
-echo "p_cb_pa = $&p_cb_pa"
-echo "p_mode_on_pa = $&p_mt_pa"
-echo "p_mode_off_pa = $&p_mr_pa"
-echo "vddd_x_mv = $&vddd_x_mv"
-echo "vgnd_x_mv = $&vgnd_x_mv"
-echo "vgnd_b_mv = $&vgnd_b_mv"
-echo "drift_mv = $&drift_mv"
-echo "drift_span_ms = $&drift_span_ms"
-echo "rail_dev_mv = $&rail_dev_mv"
-set ratio1 = "$&ratio"
-set errs1 = "$&errs1"
+set lk_pass = 1
+.include leakage_figures.inc
 * PASS 2: 10x lower gmin, the same start. Where the operating point needs ngspice's transient
 * fallback, that fallback runs 1 ns steps for 10 us: with its default 100 ns steps it failed at
 * ss_cold on the extracted segment after pass 1 (timestep too small), with 1 ns steps it converged
@@ -181,13 +77,8 @@ set errs1 = "$&errs1"
 option gmin=1e-17
 optran 1 1 1 1n 10u 0
 tran 10m 1 0 10m
-let n2 = length(time)
-let ratio_lowgmin = vdt#branch[n2-1]/vdr#branch[n2-1]
-let state_errors = $errs1 + (v(chk_xt)[n2-1] + v(chk_xr)[n2-1])*1e3
-echo "state_errors = $&state_errors"
-let gmin_move_pct = abs(ratio_lowgmin/$ratio1 - 1)*100
-echo "ratio_lowgmin = $&ratio_lowgmin"
-echo "gmin_move_pct = $&gmin_move_pct"
+set lk_pass = 2
+.include leakage_figures.inc
 .endc
 .param vdd=1.8
 VB vb 0 {vdd}
