@@ -1177,3 +1177,92 @@ ss_cold,ff_hot,fs_cold,sf_hot --out build/m2/stack_sense_corners` printed every 
 corner (race margin +59.7, +145.6, +62.1, +75.1 uA; trip / VDD 0.668, 0.805, 0.784, 0.691; errors
 and after_stb 0 throughout). These corners were not run before the change, and the gated rail ran
 at tt only.
+
+## Figures of the leakage bench
+
+The measures of benches/leakage.sp moved into benches/leakage_figures.inc, which the bench includes
+in its .control after each pass (lk_pass = 1, then 2), as the other benches do. The include takes
+its node lists from variables that the bench sets whole (lk_gated: XT's six all-X segments; lk_bnd:
+the boundary segment xt.xe2s1; lk_segs: all 32 segments for the mask nodes; lk_on: the 26 segments
+whose data rail is on, for the data nodes; lk_cells: 0 to 7; lk_tstop: each pass's end, 1 s). The
+known-answer deck tests/cases/leakage_figures_known.sp sets short lists (three gated segments, the
+boundary, mask nodes of three segments, data nodes of two, cells 0 and 5) and is current sources on
+voltage sources with the bench's source and node names, two passes of 30 ms on a 1 ms grid (VDD
+1.6 V). tests/test_leakage_figures.py holds:
+
+- the known answer of every figure of both passes (relative 1e-4), with companion currents all
+  different, so that a count, a swapped pair (sl and wr drivers, MODE_EN at 1 and 0, care and X
+  mask cells, XT and XR) or a sign gives another answer; XR's supply at 1.5 V, so that standby_nw
+  read on the wrong supply differs; a gated VDDD that falls from 0.5 V until the last ten steps
+  begin, which must not count in drift_mv;
+- the largest picks in several orders: drift_mv on the first rail (rising), the boundary's VDDD,
+  and the last rail (rising and falling); rail_dev_mv on the first node (above and below VSS), an
+  MB node between, and the last node (under and above VDD); a data node between its levels (0.7 V
+  prints 700 mV, against the row's 100 mV); the gmin move with the ratio lower in pass 2, and a move
+  of 8.1e-5 %, below the printed digits of the ratio;
+- each source and node left out (the 21 supplies, the two state checks, the eight rails, the 20
+  stored nodes): no figures of either pass; a tile's supply, a care mask cell, a wl_driver or the
+  MODE_EN = 0 block of the wrong sign; a state check of 0.5 mV or -1 mV; a pass 1 that stopped at
+  20 ms or never ran; and in pass 2 a supply of the wrong sign, a state check of 4.5 mV, a pass that
+  stopped at 20 ms or made no new plot: no pass-2 figures, pass 1's as known;
+- 44 deliberate test bugs, each a text swap applied to a copy of the include (the ratio upside
+  down, standby of XR or in uW, currents at the first or the one-before-last point, counts of one
+  block type for another, mask counts swapped, a data or well term with its mask cell left in, the
+  mean over a fixed six, VGND read as VDDD, drift over 9 or 11 steps, the last value for the
+  largest, the boundary left out, rail distance signed, data nodes of gated segments read, state
+  checks of XT twice or of pass 2 only, pass 2 reading pass 1's supply, the move absolute or as a
+  fraction or from the printed ratio): the known answers catch every one;
+- that the bench's lists are whole and the table's (all-X and boundary segments read from the
+  mask levels that benches/ic/lpm4_final_push_xt.spice holds), that the bench reads the include
+  after each pass, keeps no measure of its own, and saves every source the include reads.
+
+124 tests, 8.8 s (`python3 -m pytest -q tests/test_leakage_figures.py`); `make pytest` passed
+(453 tests, 33 s), tests/test_leakage_bench.py unchanged among them.
+
+### Measures that were wrong, and their fixes
+
+Before: the inline measures of af7e8fa, run on a full-size copy of the known-answer deck (every
+stored node of both tiles, all seven rails) made in /tmp, not in the tree; after: the include on
+the same deck with the bench's lists. Known-answer decks only (sources, no circuit).
+
+- rail_dev_mv took min(V, VDD - V), so a stored node below VSS or above VDD read as a negative
+  distance and was passed over. A mask node at -2 mV with the others at most 1.2 mV from their
+  rails: before 1.2, after 2.0. It is now the distance from the nearer rail, min(|V|, |VDD - V|).
+- A stored node or gated rail left out of the run was skipped: a missing `let` keeps the old value.
+  A stored node missing: before every figure printed (rail_dev_mv 1.2); after none. A gated VDDD
+  missing: before vddd_x_mv 70.83 (five rails over six) in place of 85; after none.
+- gmin_move_pct divided by pass 1's ratio as echoed, six digits: 1.22817 in place of 1.22824 on
+  the known deck, and 1.61e-5 in place of 8.06e-5 % for a small move. It now reads pass 1's ratio
+  from pass 1's plot at full precision. At tt on the bench: 0.00171924 before, 0.00165036 after.
+- With no second pass (no new plot), pass 2's lines read pass 1's plot again: before state_errors
+  6 (pass 1's checks twice), ratio_lowgmin = pass 1's ratio and gmin_move_pct 6.45e-5, all within
+  their limits; after no pass-2 figures ("no new plot for pass 2"). A pass that stopped before its
+  end is caught too (its last point must be at lk_tstop).
+- A supply of the wrong sign was printed as read: XT's source reversed gave ratio -0.517 (within
+  "at most 0.85"), standby_nw -1.98, xt_sum_ratio -0.80; after no figures (the tiles' supplies,
+  each component of the split and each periphery block must draw current).
+- A companion left out (vp_wl) printed "p_wl_pa = ", "xt_periph_pa = " and the sum ratios empty
+  beside the other figures; a state check at 0.5 mV gave state_errors 14.5, and one left out an
+  empty state_errors. After: no figures (each state check must be a whole, non-negative number of
+  mV).
+
+### Failures met
+
+- ngspice does not expand `{$var}` in an `if` condition: `if i_{$q} > 1e29` never fired, so the
+  first include printed p_wl_pa = 8e30 for a missing source (seen on the full-size deck). The
+  conditions use `$q` now, and the test of each source left out holds it.
+
+### The bench at tt before and after
+
+Extracted segment (the GDS of layout/tcam_segment.py of 7a176c9), tt. Before: the tree of 9c44cce;
+after: the same cells (cells.spice of both runs byte for byte the same) with 558c896's files.
+`signoff sim signoff/onalt.toml leakage --corner tt --out build/m3/leakage_before` (and
+`leakage_after`), 3.5 min each: ratio 0.63646, standby_nw 2.2127, xt_pa 1229.28, xr_pa 1931.43,
+xt_data_pa 1175.15, xt_mask_pa 17.0695, xt_stack_pa 2.79613, xt_periph_pa 37.0834, xt_sum_ratio
+1.0023, xr_data_pa 1879.28, xr_well_pa 147.39, xr_mask_pa 17.0695, xr_stack_pa 2.99351,
+xr_periph_pa 35.2202, xr_sum_ratio 1.00162, data_share 0.972999, p_sl_pa 9.90386, p_wr_pa 14.8836,
+p_wl_pa 1.50185, p_sa_pa 1.89718, p_cb_pa 5.67964, p_mode_on_pa 3.2172, p_mode_off_pa 1.35402,
+vddd_x_mv 82.5433, vgnd_x_mv 2.77364, vgnd_b_mv 5.19152, drift_mv 0.031122, drift_span_ms 97.2,
+rail_dev_mv 0.000857918, state_errors 0, ratio_lowgmin 0.636449 in both; gmin_move_pct 0.00171924
+before and 0.00165036 after (the precision fix above). The other corners were not run after the
+change; rail_dev_mv can differ there if a stored node ends beyond its rail.
