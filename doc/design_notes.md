@@ -443,7 +443,8 @@ most 2 x 6 x 0.03 pA in the whole tile, so the ratio does not depend on it.
 - The rail check at ff_hot (0.10 mV against 100) was read by signoff as a figure missing its
   unit's prefix: rail_dev_mv and gmin_move_pct are listed in the bench's as_printed.
 - `reset` drops the save list and a vector made before a transient is not seen in the next plot: the
-  first pass's ratio is carried to the second as a control variable.
+  first pass's ratio was carried to the second as a control variable (since benches/leakage_figures.inc,
+  the second pass reads it from the first pass's results by name, at full precision).
 - `meas` inside a loop printed each result as a figure: the drift is taken from the vectors.
 
 ## Drawn segment (layout/tcam_segment.py)
@@ -696,8 +697,8 @@ VSS before the next search (the segment bench's vgnd_idle_mv, 1 um runs, tt ss_c
   across as strings.
 - The shared tree changed under the runs (the search-line driver was resized while they ran), so
   each width was judged in a copy against a 4 um copy of the same tree.
-- Not done: short tests of the deck's own measures (a known answer for the recovery time and the
-  forced-current difference).
+- Short tests of the deck's own measures were missing here; they came later with benches/vgnd_figures.inc
+  and tests/test_vgnd_figures.py (section "Figures of the search, segment and boundary-ground benches").
 
 ## The drawn segment in the tile (extracted)
 
