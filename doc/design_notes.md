@@ -1267,3 +1267,40 @@ vddd_x_mv 82.5433, vgnd_x_mv 2.77364, vgnd_b_mv 5.19152, drift_mv 0.031122, drif
 rail_dev_mv 0.000857918, state_errors 0, ratio_lowgmin 0.636449 in both; gmin_move_pct 0.00171924
 before and 0.00165036 after (the precision fix above). The other corners were not run after the
 change; rail_dev_mv can differ there if a stored node ends beyond its rail.
+
+## The sense trip at sf 1.62 V 0 C (crossing_sense_trip): attempts and the mend
+
+The crossing runs left ml_sa's trip at 0.630 VDD at sf_lv_cold (sf, 1.62 V, 0 C), under the 0.65 VDD
+that the race budget assumes (section "Corners, crossings and mismatch"). Attempts, each ml_sa edited
+in a copy of the tree of 8abf62b and `signoff sim -j 3 benches/crossings/onalt_crossings.toml sense
+--corner sf_lv_cold,ff_lv_hot,tt_hv_hot` (schematic ml_sa; the sense bench does not use the segment);
+trip / VDD and the trip-to-MATCH delay at sf_lv_cold (before: 0.630, 0.495 ns):
+
+| attempt | sf_lv_cold trip | delay | ff_lv_hot trip | tt_hv_hot trip |
+|---|---|---|---|---|
+| 1. XSN 0.42/2.5 (the earlier attempt, tree of 85b6d1d) | 0.639 | 0.497 ns | 0.820 | 0.789 |
+| 2a. XSN 0.42/3 | 0.646 | 0.548 ns | 0.831 | 0.799 |
+| 2b. XSN 0.42/4 | 0.657 | 0.598 ns | 0.848 | 0.813 |
+| 3a. XSP 6/0.35 | 0.640 | 0.491 ns | 0.825 | 0.796 |
+| 3b. XSP 8/0.35 | 0.650 | 0.495 ns | 0.840 | 0.810 |
+| 3c. XSP 10/0.35 | 0.658 | 0.502 ns | 0.852 | 0.820 |
+| 3d. XSP 6/0.35 and the sense header XSH at 10 um | 0.641 | 0.481 ns | 0.828 | 0.798 |
+| 4. XSP 8/0.35 and XSN 0.42/2.5 (now) | 0.658 | 0.519 ns | 0.853 | 0.820 |
+
+The trip is set by XSP against XSN: a longer XSN moves it slowly and slows the sense, a wider XSP
+moves it with less delay but adds its gate to the match line. Attempt 4 takes half of each: 0.658 VDD
+with 4 um more of XSP gate than before. What it costs, in the same copy with the extracted segment:
+the stack bench's match-line fall to 0.65 VDD is 0.03 ns slower at each corner (ss_cold 0.822 to
+0.853 ns: the added gate), the sense bench's trip-to-MATCH 0.02 to 0.03 ns slower (ss_cold 0.611 to
+0.640 ns), while the tile's search is a little faster, since the line needs less swing to the higher
+trip (`signoff sim -j 3 signoff/onalt.toml search --corner tt,ss_cold,fs_cold`: 1.043, 1.735 and
+1.258 ns against 1.072, 1.740 and 1.303 ns in the CI run of b36eacd); the trip at the five corners
+is 0.694 (ss_cold) to 0.856 (ff_hot) VDD. The pattern at tt (`signoff sim signoff/onalt.toml pattern
+--corner tt`): 0 errors, search energy 7.80 pJ against 7.71 pJ (limit 8 pJ): the wider XSP's gate on
+each missed line. ml_sa now has XSP 8/0.35 and XSN 0.42/2.5.
+
+The search mismatch at ss_cold on the extracted segment had by then run its 50 samples on the former
+ml_sa (tree of 10cebc8, `signoff sim benches/crossings/onalt_search_mismatch.toml search --samples 50
+-j 2`, seeds 1 to 50): delay least 1.683 ns, mean 1.750 ns, sigma 29 ps, worst 1.824 ns (seed 46), no
+wrong vector in any sample. Its fs_cold half had not started; it was stopped when ml_sa changed.
+
