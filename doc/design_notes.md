@@ -1304,3 +1304,18 @@ ml_sa (tree of 10cebc8, `signoff sim benches/crossings/onalt_search_mismatch.tom
 -j 2`, seeds 1 to 50): delay least 1.683 ns, mean 1.750 ns, sigma 29 ps, worst 1.824 ns (seed 46), no
 wrong vector in any sample. Its fs_cold half had not started; it was stopped when ml_sa changed.
 
+The crossings again with this ml_sa, tree of 71967cc (extracted segment in the search), `signoff sim
+-j 3 benches/crossings/onalt_crossings.toml stack sense search` (the command of `make crossings`); every
+row is met, and crossing_sense_trip leaves signoff/pending:
+
+| crossing | stack: I_pd | I_REF | race margin | I_pd / I_REF | sense: trip / VDD | trip to MATCH | errors | after STB | search: delay | errors |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_lv_hot | 114.6 uA | 5.42 uA | +79.4 uA | 21.1 | 0.853 | 0.477 ns | 0 | 0 | 1.021 ns | 0 |
+| sf_lv_cold | 127.0 uA | 3.91 uA | +93.3 uA | 32.5 | 0.658 | 0.519 ns | 0 | 0 | 1.409 ns | 0 |
+| ss_hv_hot | 140.5 uA | 8.17 uA | +96.0 uA | 17.2 | 0.783 | 0.466 ns | 0 | 0 | 1.100 ns | 0 |
+| tt_lv_cold | 111.8 uA | 4.63 uA | +77.4 uA | 24.1 | 0.739 | 0.519 ns | 0 | 0 | 1.340 ns | 0 |
+| tt_hv_hot | 164.4 uA | 9.23 uA | +118.8 uA | 17.8 | 0.820 | 0.395 ns | 0 | 0 | 0.877 ns | 0 |
+
+I_REF over 32 care stacks' idle leakage: 90,694 at ff_lv_hot, the least. The stack bench's race
+margin is unchanged: it holds its line at 0.65 VDD with a source and reads currents, not ml_sa's gate.
+
