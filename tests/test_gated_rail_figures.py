@@ -1,13 +1,12 @@
 """The gated-rail bench's figures (benches/gated_rail_figures.inc) on signals with known answers (tests/cases/gated_rail_figures_known.sp)."""
 import pathlib
-import re
-import subprocess
 
 import pytest
 
+from known_deck import matches, run_known
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "gated_rail_figures_known.sp"
-INC = ROOT / "benches" / "gated_rail_figures.inc"
 RUN1 = {"vddd_x_v": 0.09, "data_x_v": 0.02, "datab_x_v": 0.025, "vgnd_x_v": 0.0028, "vgnd_b_v": 0.0052,
         "mask_low_v": 0.01, "idle_pa": 0.96, "drift_mv": 0.5}
 RUN2 = {"vddd_x_gmin12_v": 0.4, "data_x_gmin12_v": 0.19}
@@ -16,28 +15,11 @@ M7 = "VM7 xs.m7 0 PWL(0 0.01 10n 0.1)"
 
 
 def run(tmp_path, *swaps, inc_swaps=()):
-    """Runs the known-answer deck with (old, new) swaps in the deck and in a copy of the include;
-    returns ({name: last value printed}, log). ngspice's echo prints some lines as name=value."""
-    inc = INC.read_text()
-    for old, new in inc_swaps:
-        assert old in inc, old
-        inc = inc.replace(old, new)
-    (tmp_path / "figures.inc").write_text(inc)
-    text = DECK.read_text().replace("../../benches/gated_rail_figures.inc", str(tmp_path / "figures.inc"))
-    for old, new in swaps:
-        assert old in text, old
-        text = text.replace(old, new)
-    deck = tmp_path / "known.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    got = {}
-    for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout):
-        got[m[1]] = m[2] if m[2] == "failed" else float(m[2])
-    return got, done.stdout + done.stderr
+    return run_known(tmp_path, "gated_rail", swaps, inc_swaps)
 
 
 def matches_known(got):
-    return all(name in got and got[name] == pytest.approx(value, rel=1e-4) for name, value in KNOWN.items())
+    return matches(got, KNOWN)
 
 
 def no_figures(got, log):

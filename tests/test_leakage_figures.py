@@ -1,9 +1,10 @@
 """The leakage bench's figures (benches/leakage_figures.inc) on signals with known answers (tests/cases/leakage_figures_known.sp)."""
 import pathlib
 import re
-import subprocess
 
 import pytest
+
+from known_deck import matches, run_known
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "leakage_figures_known.sp"
@@ -24,24 +25,7 @@ NO_PASS2 = "leakage: a measure failed, no figures of pass 2 printed"
 
 
 def run(tmp_path, *swaps, inc_swaps=()):
-    """Runs the known-answer deck with (old, new) swaps in the deck and in a copy of the include;
-    returns ({name: last value printed}, log). ngspice's echo prints some lines as name=value."""
-    inc = INC.read_text()
-    for old, new in inc_swaps:
-        assert old in inc, old
-        inc = inc.replace(old, new)
-    (tmp_path / "figures.inc").write_text(inc)
-    text = DECK.read_text().replace("../../benches/leakage_figures.inc", str(tmp_path / "figures.inc"))
-    for old, new in swaps:
-        assert old in text, old
-        text = text.replace(old, new)
-    deck = tmp_path / "known.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    got = {}
-    for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout):
-        got[m[1]] = float(m[2])
-    return got, done.stdout + done.stderr
+    return run_known(tmp_path, "leakage", swaps, inc_swaps)
 
 
 def source_line(name):

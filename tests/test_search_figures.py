@@ -1,41 +1,23 @@
 """The search bench's figures (benches/search_figures.inc) on signals with known answers (tests/cases/search_figures_known.sp)."""
 import pathlib
-import re
-import subprocess
 
 import pytest
 
+from known_deck import matches, run_known
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "search_figures_known.sp"
-INC = ROOT / "benches" / "search_figures.inc"
 FIGURES = ("delay_ns", "errors", "compare_gate_v", "data_gate_v", "vgnd_b_mv", "vgnd_b_pre_mv", "vgnd_b_idle_mv")
 KNOWN = {"delay_ns": 0.35, "errors": 3, "compare_gate_v": 1.593, "data_gate_v": 1.75,
          "vgnd_b_mv": 29.0, "vgnd_b_pre_mv": 23.0, "vgnd_b_idle_mv": 200.0}
 
 
 def run(tmp_path, *swaps, inc_swaps=()):
-    """Runs the known-answer deck with (old, new) line swaps in the deck and in a copy of the include;
-    returns ({name: last value printed}, log). Measures print too: no figure may share their names."""
-    inc = INC.read_text()
-    for old, new in inc_swaps:
-        assert old in inc, old
-        inc = inc.replace(old, new)
-    (tmp_path / "figures.inc").write_text(inc)
-    text = DECK.read_text().replace("../../benches/search_figures.inc", str(tmp_path / "figures.inc"))
-    for old, new in swaps:
-        assert old in text, old
-        text = text.replace(old, new)
-    deck = tmp_path / "known.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    got = {}
-    for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout):
-        got[m[1]] = m[2] if m[2] == "failed" else float(m[2])
-    return got, done.stdout + done.stderr
+    return run_known(tmp_path, "search", swaps, inc_swaps)
 
 
 def matches_known(got):
-    return all(name in got and got[name] == pytest.approx(value, rel=1e-4) for name, value in KNOWN.items())
+    return matches(got, KNOWN)
 
 
 def test_known_answers(tmp_path):

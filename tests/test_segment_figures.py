@@ -1,13 +1,12 @@
 """The segment bench's figures (benches/segment_figures.inc) on signals with known answers (tests/cases/segment_figures_known.sp)."""
 import pathlib
-import re
-import subprocess
 
 import pytest
 
+from known_deck import matches, run_known
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "segment_figures_known.sp"
-INC = ROOT / "benches" / "segment_figures.inc"
 KNOWN = {"errors": 4, "vddd_wake_v": 1.7, "vddd_care_min_v": 1.66, "vgnd_care_idle_mv": 1.75,
          "vgnd_idle_mv": -34.5, "vgnd_idle4_mv": -25.0, "vgnd_pre_mv": 2.6, "vddd_x_v": 1.75,
          "vddd_x_dev_mv": -50.0, "ml_fall_ns_care": 0.3, "ml_fall_ns_bnd": 0.5, "delay_ns_care": 0.6,
@@ -18,28 +17,11 @@ MATCH = "VMATCH match 0 PWL(0 0 41.0n 0 41.2n 1.8 56.7n 1.8 56.9n 0 109.0n 0 109
 
 
 def run(tmp_path, *swaps, inc_swaps=()):
-    """Runs the known-answer deck with (old, new) swaps in the deck and in a copy of the include;
-    returns ({name: last value printed}, log). Measures print too: no figure may share their names."""
-    inc = INC.read_text()
-    for old, new in inc_swaps:
-        assert old in inc, old
-        inc = inc.replace(old, new)
-    (tmp_path / "figures.inc").write_text(inc)
-    text = DECK.read_text().replace("../../benches/segment_figures.inc", str(tmp_path / "figures.inc"))
-    for old, new in swaps:
-        assert old in text, old
-        text = text.replace(old, new)
-    deck = tmp_path / "known.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    got = {}
-    for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout):
-        got[m[1]] = m[2] if m[2] == "failed" else float(m[2])
-    return got, done.stdout + done.stderr
+    return run_known(tmp_path, "segment", swaps, inc_swaps)
 
 
 def matches_known(got):
-    return all(name in got and got[name] == pytest.approx(value, rel=1e-4) for name, value in KNOWN.items())
+    return matches(got, KNOWN)
 
 
 def no_figures(got, log):

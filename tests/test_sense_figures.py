@@ -1,13 +1,12 @@
 """The sense bench's figures (benches/sense_figures.inc) on signals with known answers (tests/cases/sense_figures_known.sp)."""
 import pathlib
-import re
-import subprocess
 
 import pytest
 
+from known_deck import matches, run_known
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "sense_figures_known.sp"
-INC = ROOT / "benches" / "sense_figures.inc"
 KNOWN = {"trip_v": 1.2, "trip_frac": 1.2 / 1.8, "iref_ua": 7.0, "delay_ns": 0.4, "errors": 2, "after_stb": 3,
          "standby_pa": 1.7}
 SO = "BSO xsb.so 0 V = pwl(v(mlb), 0, 1.8, 1.0, 1.8, 1.4, 0, 2.0, 0)"
@@ -19,28 +18,11 @@ IC0 = "IC0 vddc0 0 0.5p"
 
 
 def run(tmp_path, *swaps, inc_swaps=()):
-    """Runs the known-answer deck with (old, new) swaps in the deck and in a copy of the include;
-    returns ({name: last value printed}, log). Measures print too: no figure may share their names."""
-    inc = INC.read_text()
-    for old, new in inc_swaps:
-        assert old in inc, old
-        inc = inc.replace(old, new)
-    (tmp_path / "figures.inc").write_text(inc)
-    text = DECK.read_text().replace("../../benches/sense_figures.inc", str(tmp_path / "figures.inc"))
-    for old, new in swaps:
-        assert old in text, old
-        text = text.replace(old, new)
-    deck = tmp_path / "known.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    got = {}
-    for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout):
-        got[m[1]] = m[2] if m[2] == "failed" else float(m[2])
-    return got, done.stdout + done.stderr
+    return run_known(tmp_path, "sense", swaps, inc_swaps)
 
 
 def matches_known(got):
-    return all(name in got and got[name] == pytest.approx(value, rel=1e-4) for name, value in KNOWN.items())
+    return matches(got, KNOWN)
 
 
 def no_figures(got, log):

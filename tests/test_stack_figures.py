@@ -1,13 +1,12 @@
 """The stack bench's figures (benches/stack_figures.inc) on signals with known answers (tests/cases/stack_figures_known.sp)."""
 import pathlib
-import re
-import subprocess
 
 import pytest
 
+from known_deck import matches, run_known
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "stack_figures_known.sp"
-INC = ROOT / "benches" / "stack_figures.inc"
 KNOWN = {"compare_gate_v": 1.593, "ipd_ua": 148.0, "iref_ua": 7.6, "ml_fall_ns": 0.5, "need_ua": 33.075,
          "race_margin_ua": 107.325, "ipd_over_iref": 148 / 7.6, "stack_leak_pa": 0.054,
          "iref_over_leak32": 7.6e6 / (32 * 0.054)}
@@ -15,28 +14,11 @@ ML_A = "VMLA mla 0 PWL(0 1.8 1.2n 1.8 1.3n 0.9 1.4n 1.8 2.0n 1.8 2.4n 0.54 4.0n 
 
 
 def run(tmp_path, *swaps, inc_swaps=()):
-    """Runs the known-answer deck with (old, new) swaps in the deck and in a copy of the include;
-    returns ({name: last value printed}, log). Measures print too: no figure may share their names."""
-    inc = INC.read_text()
-    for old, new in inc_swaps:
-        assert old in inc, old
-        inc = inc.replace(old, new)
-    (tmp_path / "figures.inc").write_text(inc)
-    text = DECK.read_text().replace("../../benches/stack_figures.inc", str(tmp_path / "figures.inc"))
-    for old, new in swaps:
-        assert old in text, old
-        text = text.replace(old, new)
-    deck = tmp_path / "known.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    got = {}
-    for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout):
-        got[m[1]] = m[2] if m[2] == "failed" else float(m[2])
-    return got, done.stdout + done.stderr
+    return run_known(tmp_path, "stack", swaps, inc_swaps)
 
 
 def matches_known(got):
-    return all(name in got and got[name] == pytest.approx(value, rel=1e-4) for name, value in KNOWN.items())
+    return matches(got, KNOWN)
 
 
 def no_figures(got, log):

@@ -1,13 +1,12 @@
 """The boundary-ground bench's figures (benches/vgnd_figures.inc) on signals with known answers (tests/cases/vgnd_figures_known.sp)."""
 import pathlib
-import re
-import subprocess
 
 import pytest
 
+from known_deck import matches, run_known
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "vgnd_figures_known.sp"
-INC = ROOT / "benches" / "vgnd_figures.inc"
 KNOWN = {"vgnd_set_mv": 5.0, "vgnd_under_mv": -13.0, "vgnd_under2_mv": -15.0, "vgnd_30ns_mv": -11.0,
          "t_rec_s": 8.5e-3, "vgnd_end_mv": 4.7, "drift_mv": 7.0, "match_v": 1.695, "i_set_pa": 115.0,
          "i_under_pa": 133.0, "i_ml_set_pa": 15.0, "i_ml_under_pa": 33.0, "i_cost": 133 / 115,
@@ -17,28 +16,11 @@ AFTER_FALL = "14.0n 0.0001 14.3n -0.013 16n -0.008 18n -0.010 44.05n"
 
 
 def run(tmp_path, *swaps, inc_swaps=()):
-    """Runs the known-answer deck with (old, new) swaps in the deck and in a copy of the include;
-    returns ({name: last value printed}, log). Measures print too: no figure may share their names."""
-    inc = INC.read_text()
-    for old, new in inc_swaps:
-        assert old in inc, old
-        inc = inc.replace(old, new)
-    (tmp_path / "figures.inc").write_text(inc)
-    text = DECK.read_text().replace("../../benches/vgnd_figures.inc", str(tmp_path / "figures.inc"))
-    for old, new in swaps:
-        assert old in text, old
-        text = text.replace(old, new)
-    deck = tmp_path / "known.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    got = {}
-    for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout):
-        got[m[1]] = m[2] if m[2] == "failed" else float(m[2])
-    return got, done.stdout + done.stderr
+    return run_known(tmp_path, "vgnd", swaps, inc_swaps)
 
 
 def matches_known(got):
-    return all(name in got and got[name] == pytest.approx(value, rel=1e-4) for name, value in KNOWN.items())
+    return matches(got, KNOWN)
 
 
 def no_figures(got, log):
