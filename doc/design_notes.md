@@ -1319,3 +1319,17 @@ row is met, and crossing_sense_trip leaves signoff/pending:
 I_REF over 32 care stacks' idle leakage: 90,694 at ff_lv_hot, the least. The stack bench's race
 margin is unchanged: it holds its line at 0.65 VDD with a source and reads currents, not ml_sa's gate.
 
+The search with fixed-seed mismatch on this ml_sa and the extracted segment, tree of 49d05a9 (the
+tree of the CI run in the README), 50 samples at each corner, seeds 1 to 50:
+`signoff sim benches/crossings/onalt_search_mismatch.toml search --corner fs_cold --samples 50 -j 1`
+and the same at ss_cold with -j 4:
+
+| corner | samples | delay: least | mean | sigma | worst (seed) | errors |
+|---|---|---|---|---|---|---|
+| ss_cold | 50 | 1.678 ns | 1.742 ns | 28 ps | 1.815 ns (46) | 0 in every sample |
+| fs_cold | 50 | 1.214 ns | 1.260 ns | 20 ps | 1.306 ns (23) | 0 in every sample |
+
+No wrong vector in any sample: the single miss wins its race against I_REF in every one. The worst
+is 1.815 ns against the 4 ns limit and the 2.5 ns stretch row; seed 46 is also the worst at ss_cold
+with the former ml_sa (1.824 ns).
+
