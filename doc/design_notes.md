@@ -988,8 +988,12 @@ converged each time, and the transient then stopped at 0.98 ns, where the forcin
 current (singular matrix, timestep too small). Cause, not shown: at gmin 1e-17 the matrix of the two
 tiles at ss_cold (junction and off-device conductances down to ~1e-17 S beside the 1 mS forcing
 sources) is near singular around the forcing sources' release; the start that attempt 4 gives gets
-past it, the others did not. The gmin move at ss_cold is now 0.853 %, closer to its 1 % limit than at the
-other corners (0.022 % at most in the CI run of b36eacd).
+past it, the others did not. The gmin move at ss_cold was 0.853 % in that copy, closer to its 1 % limit than at the
+other corners (0.022 % at most in the CI run of b36eacd); in the CI run of 49d05a9 it was 0.242 %
+(ratio 0.676 against 0.667 in the copy: the first pass's operating point also comes from the
+transient fallback at ss_cold, and the two trees' runs settled to slightly different states, each
+with state errors 0). The second pass's fallback in 1 ns steps costs time: the leakage run took
+34 min at ss_cold and 35 min at fs_cold in that CI run, against its 45-minute limit.
 
 ## Figures of the search, segment and boundary-ground benches
 
