@@ -77,9 +77,10 @@ signoff/onalt.toml: every row met but the four of stage 3 (the model and the seq
 which stand in signoff/pending with the parts not built. The leakage bench's operating points at
 the cold corners come from ngspice's transient fallback (signoff notes it); the bench's drift, rail
 and state checks are its guard. The planted circuit fault (ml_sa's precharge gate on PNB) was
-caught at all five corners and the planted layout fault (NDB's gate on DB) by LVS. The CI time is
-over the specification's 30-minute aim: the leakage runs at the cold corners take about 35 min
-each.
+caught at all five corners and the planted layout fault (NDB's gate on DB) by LVS. A second whole CI run, on a fresh clone of
+2dfd885 with nothing else running (06:33 to 07:49, 75 min), gave the same verdicts and figures. The
+CI time is over the specification's 30-minute aim: the leakage runs at the cold corners take about
+35 min each and start after the pattern runs.
 
 Outside CI (design notes, "Corners, crossings and mismatch" and "The sense trip at sf 1.62 V 0 C"):
 `make crossings` (stack, sense and search at ff 1.62 V 70 C, sf 1.62 V 0 C, ss 1.98 V 70 C and tt at
