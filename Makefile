@@ -56,8 +56,10 @@ build/gds/tcam_segment.gds: layout/tcam_segment.py
 	$(KLAYOUT_PYTHON) layout/tcam_segment.py -o $@
 
 # The main job: the pattern at typical, then each search's key, expected and sampled match vector
-# (from the stimulus, in the run's log), then the figures.
-sim: vvp program
+# (from the stimulus, in the run's log), then the figures. It builds all that the bench reads: the
+# stimulus, the case's program and start state, and the drawn segment's GDS, which signoff extracts
+# for the tile (design review R16).
+sim: vvp program gds
 	@mkdir -p $(PATTERN_DIR)
 	signoff sim signoff/onalt.toml pattern --corner tt > $(PATTERN_DIR)/sim_tt.log 2>&1 || { cat $(PATTERN_DIR)/sim_tt.log; exit 1; }
 	@grep -E '^(pattern:|search |write )' $(PATTERN_LOG) || { echo "make sim: no search lines in $(PATTERN_LOG)"; exit 1; }
