@@ -5,8 +5,8 @@ ONALT search bench: the whole tile, test table from forcing sources, one search 
 * operating point; the rails of gated and boundary segments start at their operating-point levels.
 * Key 172.16.0.9 misses entry 2 (172.16.16.0/20) in bit 12 alone, its last care bit, in its boundary
 * segment 1; entries 0, 1 and 3 miss in several bits: the expected vector is 0000.
-* One search in the sequencer's steps, 2 ns a step from 2 ns: (0) BYP up, S = key; (1) PRE_N, SEN,
-* STB up; (2, 3) evaluate; (4) STB down; (5) SEN down; (6) PRE_N and BYP down; then 4 ns idle.
+* One search in the sequencer's steps, 4 ns a step from 2 ns: (0) BYP up, S = key; (1) PRE_N, SEN,
+* STB up (evaluate); (2) STB down; (3) SEN down; (4) PRE_N and BYP down; then 4 ns idle (step 5).
 * Every tile input comes from a PWL source through a kit buffer on a bench supply of its own.
 * The sense latches start holding MATCH = 1, so each expected 0 has to be made by this search.
 * Prints, from benches/search_figures.inc: delay_ns (SLB12 at entry 2 crossing VDD/2 to MATCH2's
@@ -22,7 +22,7 @@ ONALT search bench: the whole tile, test table from forcing sources, one search 
 .control
 set num_threads=1
 save v(vdd) v(xt.slb12_2) v(match0) v(match1) v(match2) v(match3) v(xt.stb_g) v(xt.xe2s1.vgnd) v(xt.xe2s1.d4) v(xt.ml2)
-tran 100p 18n
+tran 100p 22n
 .include search_figures.inc
 .endc
 .include cells/tcam_tile.spice
@@ -32,10 +32,10 @@ VB vb 0 {vdd}
 * SEQUENCE: one search, 100 ps edges
 VS1 s1_in 0 PWL(0 0 2n 0 2.1n {vdd})
 VS0 s0_in 0 0
-VPRE pre_in 0 PWL(0 0 4n 0 4.1n {vdd} 14n {vdd} 14.1n 0)
-VBYP byp_in 0 PWL(0 0 2n 0 2.1n {vdd} 14n {vdd} 14.1n 0)
-VSEN sen_in 0 PWL(0 0 4n 0 4.1n {vdd} 12n {vdd} 12.1n 0)
-VSTB stb_in 0 PWL(0 0 4n 0 4.1n {vdd} 10n {vdd} 10.1n 0)
+VPRE pre_in 0 PWL(0 0 6n 0 6.1n {vdd} 18n {vdd} 18.1n 0)
+VBYP byp_in 0 PWL(0 0 2n 0 2.1n {vdd} 18n {vdd} 18.1n 0)
+VSEN sen_in 0 PWL(0 0 6n 0 6.1n {vdd} 14n {vdd} 14.1n 0)
+VSTB stb_in 0 PWL(0 0 6n 0 6.1n {vdd} 10n {vdd} 10.1n 0)
 VLO lo_in 0 0
 VHI hi_in 0 {vdd}
 * KIT BUFFERS ON THE BENCH SUPPLY: the key, bit by bit (172.16.0.9: bits 0, 3, 20, 26, 27, 29, 31 set)

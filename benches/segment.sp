@@ -5,15 +5,15 @@ ONALT segment bench: one tcam_segment written and searched in its three modes th
 * search lines come from wr_driver and sl_driver, its word lines from wl_driver, its match line goes
 * to ml_sa. Every bench input is a PWL source with 100 ps edges through a kit buffer on the bench
 * supply VB. MODE_EN = 1. XDUT starts all-X (mask 0, data rail collapsed to 0.1 V). Each command
-* follows the sequencer's steps, 2 ns a step (doc/blocks.md); a search starts at the edge after the
-* write's step 17:
+* follows the sequencer's steps, 4 ns a step (doc/blocks.md): a write takes steps 0 to 9 (40 ns), a
+* search steps 0 to 5 (24 ns), and each command starts at the edge after the last one's end:
 *  write 1 at 2 ns: mask 11111111, then data 10100101 (all-care; the mask write wakes the data rail)
-*  search 1 at 38 ns: key 10100101, hit;  search 2 at 54 ns: key 10100100, miss in cell 0 (the LSB)
-*  write 2 at 70 ns: mask 11110000, data 00111100 (boundary: cells 7..4 care)
-*  search 3 at 106 ns: key 00110011, hit (the four X cells all differ)
-*  search 4 at 122 ns: key 00100011, miss in cell 4 alone, the last care cell
-*  write 3 at 138 ns: mask 00000000, data 00111100 (all-X: the header opens)
-*  search 5 at 174 ns: key 00111100 (the old data), hit;  search 6 at 190 ns: key 10111100, hit
+*  search 1 at 42 ns: key 10100101, hit;  search 2 at 66 ns: key 10100100, miss in cell 0 (the LSB)
+*  write 2 at 90 ns: mask 11110000, data 00111100 (boundary: cells 7..4 care)
+*  search 3 at 130 ns: key 00110011, hit (the four X cells all differ)
+*  search 4 at 154 ns: key 00100011, miss in cell 4 alone, the last care cell
+*  write 3 at 178 ns: mask 00000000, data 00111100 (all-X: the header opens)
+*  search 5 at 218 ns: key 00111100 (the old data), hit;  search 6 at 242 ns: key 10111100, hit
 * MATCH is the latch output of ml_sa, sampled 100 ps before STB falls at its pin; the latch starts at
 * MATCH = 0, so the first hit has to raise it, and the outcomes alternate up to search 5.
 * The figures come from benches/segment_figures.inc; a measure that fails prints a line and none of
@@ -24,8 +24,9 @@ ONALT segment bench: one tcam_segment written and searched in its three modes th
 * 0.5 mV of VSS at idle (clamped, where the mode releases it); an all-X VDDD within 5 mV of VDD at
 * search 6's strobe (still held by the header).
 * Also prints vddd_wake_v (VDDD as write 1's data word line rises), vddd_care_min_v (the lowest of
-* the care-mode VDDD samples), vgnd_care_idle_mv (all-care VGND at 53.5 ns), vgnd_idle_mv and
-* vgnd_idle4_mv (boundary VGND at 105.5 and 121.5 ns, before the BYP rise of searches 3 and 4),
+* the care-mode VDDD samples), vgnd_care_idle_mv (all-care VGND at 65.5 ns, before search 2's BYP
+* rise), vgnd_idle_mv and vgnd_idle4_mv (boundary VGND at 129.5 and 153.5 ns, before the BYP rise of
+* searches 3 and 4),
 * vgnd_pre_mv (boundary VGND 100 ps before SLB4 reaches 10 % of VDD in search 4), vddd_x_v and
 * vddd_x_dev_mv (all-X VDDD at search 6's strobe, and its distance from VDD), ml_fall_ns_care and
 * ml_fall_ns_bnd (the missing cell's SLB at VDD/2 to the match line at VDD/2, searches 2 and 4), and
@@ -34,7 +35,13 @@ ONALT segment bench: one tcam_segment written and searched in its three modes th
 .control
 set num_threads=1
 save v(vdd) v(match) v(ml) v(stb) v(dwl) v(slb0) v(slb4) v(xdut.vddd) v(xdut.vgnd)
-tran 100p 208n
+tran 100p 266n
+* the timing above, for the figures: write 2 starts at 90 ns, searches 1 to 4 at 42, 66, 130, 154 ns
+set seg_w2 = "90n"
+set seg_s1 = "42n"
+set seg_s2 = "66n"
+set seg_s3 = "130n"
+set seg_s4 = "154n"
 .include segment_figures.inc
 .endc
 .include cells/sl_driver.spice
@@ -44,29 +51,29 @@ tran 100p 208n
 VDD vdd 0 {vdd}
 VB vb 0 {vdd}
 * SEQUENCE: write word W, key S, and the sequencer's lines, 100 ps edges
-VW0 w0_in 0 PWL(0 0 2n 0 2.1n {vdd} 70n {vdd} 70.1n 0)
-VW1 w1_in 0 PWL(0 0 2n 0 2.1n {vdd} 28n {vdd} 28.1n 0)
-VW2 w2_in 0 PWL(0 0 2n 0 2.1n {vdd} 70n {vdd} 70.1n 0 96n 0 96.1n {vdd} 138n {vdd} 138.1n 0 164n 0 164.1n {vdd})
-VW3 w3_in 0 PWL(0 0 2n 0 2.1n {vdd} 28n {vdd} 28.1n 0 96n 0 96.1n {vdd} 138n {vdd} 138.1n 0 164n 0 164.1n {vdd})
-VW4 w4_in 0 PWL(0 0 2n 0 2.1n {vdd} 28n {vdd} 28.1n 0 70n 0 70.1n {vdd} 138n {vdd} 138.1n 0 164n 0 164.1n {vdd})
-VW5 w5_in 0 PWL(0 0 2n 0 2.1n {vdd} 138n {vdd} 138.1n 0 164n 0 164.1n {vdd})
-VW6 w6_in 0 PWL(0 0 2n 0 2.1n {vdd} 28n {vdd} 28.1n 0 70n 0 70.1n {vdd} 96n {vdd} 96.1n 0)
-VW7 w7_in 0 PWL(0 0 2n 0 2.1n {vdd} 96n {vdd} 96.1n 0)
-VS0 s0_in 0 PWL(0 0 38n 0 38.1n {vdd} 54n {vdd} 54.1n 0 106n 0 106.1n {vdd} 174n {vdd} 174.1n 0)
-VS1 s1_in 0 PWL(0 0 106n 0 106.1n {vdd} 174n {vdd} 174.1n 0)
-VS2 s2_in 0 PWL(0 0 38n 0 38.1n {vdd} 106n {vdd} 106.1n 0 174n 0 174.1n {vdd})
-VS3 s3_in 0 PWL(0 0 174n 0 174.1n {vdd})
-VS4 s4_in 0 PWL(0 0 106n 0 106.1n {vdd} 122n {vdd} 122.1n 0 174n 0 174.1n {vdd})
-VS5 s5_in 0 PWL(0 0 38n 0 38.1n {vdd})
+VW0 w0_in 0 PWL(0 0 2n 0 2.1n {vdd} 90n {vdd} 90.1n 0)
+VW1 w1_in 0 PWL(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0)
+VW2 w2_in 0 PWL(0 0 2n 0 2.1n {vdd} 90n {vdd} 90.1n 0 114n 0 114.1n {vdd} 178n {vdd} 178.1n 0 202n 0 202.1n {vdd})
+VW3 w3_in 0 PWL(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0 114n 0 114.1n {vdd} 178n {vdd} 178.1n 0 202n 0 202.1n {vdd})
+VW4 w4_in 0 PWL(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0 90n 0 90.1n {vdd} 178n {vdd} 178.1n 0 202n 0 202.1n {vdd})
+VW5 w5_in 0 PWL(0 0 2n 0 2.1n {vdd} 178n {vdd} 178.1n 0 202n 0 202.1n {vdd})
+VW6 w6_in 0 PWL(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0 90n 0 90.1n {vdd} 114n {vdd} 114.1n 0)
+VW7 w7_in 0 PWL(0 0 2n 0 2.1n {vdd} 114n {vdd} 114.1n 0)
+VS0 s0_in 0 PWL(0 0 42n 0 42.1n {vdd} 66n {vdd} 66.1n 0 130n 0 130.1n {vdd} 218n {vdd} 218.1n 0)
+VS1 s1_in 0 PWL(0 0 130n 0 130.1n {vdd} 218n {vdd} 218.1n 0)
+VS2 s2_in 0 PWL(0 0 42n 0 42.1n {vdd} 130n {vdd} 130.1n 0 218n 0 218.1n {vdd})
+VS3 s3_in 0 PWL(0 0 218n 0 218.1n {vdd})
+VS4 s4_in 0 PWL(0 0 130n 0 130.1n {vdd} 154n {vdd} 154.1n 0 218n 0 218.1n {vdd})
+VS5 s5_in 0 PWL(0 0 42n 0 42.1n {vdd})
 VS6 s6_in 0 0
-VS7 s7_in 0 PWL(0 0 38n 0 38.1n {vdd} 106n {vdd} 106.1n 0 190n 0 190.1n {vdd})
-VWE we_in 0 PWL(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0 28n 0 28.1n {vdd} 36n {vdd} 36.1n 0 70n 0 70.1n {vdd} 78n {vdd} 78.1n 0 96n 0 96.1n {vdd} 104n {vdd} 104.1n 0 138n 0 138.1n {vdd} 146n {vdd} 146.1n 0 164n 0 164.1n {vdd} 172n {vdd} 172.1n 0)
-VMWL mwl_in 0 PWL(0 0 4n 0 4.1n {vdd} 8n {vdd} 8.1n 0 72n 0 72.1n {vdd} 76n {vdd} 76.1n 0 140n 0 140.1n {vdd} 144n {vdd} 144.1n 0)
-VDWL dwl_in 0 PWL(0 0 30n 0 30.1n {vdd} 34n {vdd} 34.1n 0 98n 0 98.1n {vdd} 102n {vdd} 102.1n 0 166n 0 166.1n {vdd} 170n {vdd} 170.1n 0)
-VBYP byp_in 0 PWL(0 0 38n 0 38.1n {vdd} 50n {vdd} 50.1n 0 54n 0 54.1n {vdd} 66n {vdd} 66.1n 0 106n 0 106.1n {vdd} 118n {vdd} 118.1n 0 122n 0 122.1n {vdd} 134n {vdd} 134.1n 0 174n 0 174.1n {vdd} 186n {vdd} 186.1n 0 190n 0 190.1n {vdd} 202n {vdd} 202.1n 0)
-VPRE pre_in 0 PWL(0 0 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 108n 0 108.1n {vdd} 118n {vdd} 118.1n 0 124n 0 124.1n {vdd} 134n {vdd} 134.1n 0 176n 0 176.1n {vdd} 186n {vdd} 186.1n 0 192n 0 192.1n {vdd} 202n {vdd} 202.1n 0)
-VSEN sen_in 0 PWL(0 0 40n 0 40.1n {vdd} 48n {vdd} 48.1n 0 56n 0 56.1n {vdd} 64n {vdd} 64.1n 0 108n 0 108.1n {vdd} 116n {vdd} 116.1n 0 124n 0 124.1n {vdd} 132n {vdd} 132.1n 0 176n 0 176.1n {vdd} 184n {vdd} 184.1n 0 192n 0 192.1n {vdd} 200n {vdd} 200.1n 0)
-VSTB stb_in 0 PWL(0 0 40n 0 40.1n {vdd} 46n {vdd} 46.1n 0 56n 0 56.1n {vdd} 62n {vdd} 62.1n 0 108n 0 108.1n {vdd} 114n {vdd} 114.1n 0 124n 0 124.1n {vdd} 130n {vdd} 130.1n 0 176n 0 176.1n {vdd} 182n {vdd} 182.1n 0 192n 0 192.1n {vdd} 198n {vdd} 198.1n 0)
+VS7 s7_in 0 PWL(0 0 42n 0 42.1n {vdd} 130n {vdd} 130.1n 0 242n 0 242.1n {vdd})
+VWE we_in 0 PWL(0 0 2n 0 2.1n {vdd} 14n {vdd} 14.1n 0 26n 0 26.1n {vdd} 38n {vdd} 38.1n 0 90n 0 90.1n {vdd} 102n {vdd} 102.1n 0 114n 0 114.1n {vdd} 126n {vdd} 126.1n 0 178n 0 178.1n {vdd} 190n {vdd} 190.1n 0 202n 0 202.1n {vdd} 214n {vdd} 214.1n 0)
+VMWL mwl_in 0 PWL(0 0 6n 0 6.1n {vdd} 10n {vdd} 10.1n 0 94n 0 94.1n {vdd} 98n {vdd} 98.1n 0 182n 0 182.1n {vdd} 186n {vdd} 186.1n 0)
+VDWL dwl_in 0 PWL(0 0 30n 0 30.1n {vdd} 34n {vdd} 34.1n 0 118n 0 118.1n {vdd} 122n {vdd} 122.1n 0 206n 0 206.1n {vdd} 210n {vdd} 210.1n 0)
+VBYP byp_in 0 PWL(0 0 42n 0 42.1n {vdd} 58n {vdd} 58.1n 0 66n 0 66.1n {vdd} 82n {vdd} 82.1n 0 130n 0 130.1n {vdd} 146n {vdd} 146.1n 0 154n 0 154.1n {vdd} 170n {vdd} 170.1n 0 218n 0 218.1n {vdd} 234n {vdd} 234.1n 0 242n 0 242.1n {vdd} 258n {vdd} 258.1n 0)
+VPRE pre_in 0 PWL(0 0 46n 0 46.1n {vdd} 58n {vdd} 58.1n 0 70n 0 70.1n {vdd} 82n {vdd} 82.1n 0 134n 0 134.1n {vdd} 146n {vdd} 146.1n 0 158n 0 158.1n {vdd} 170n {vdd} 170.1n 0 222n 0 222.1n {vdd} 234n {vdd} 234.1n 0 246n 0 246.1n {vdd} 258n {vdd} 258.1n 0)
+VSEN sen_in 0 PWL(0 0 46n 0 46.1n {vdd} 54n {vdd} 54.1n 0 70n 0 70.1n {vdd} 78n {vdd} 78.1n 0 134n 0 134.1n {vdd} 142n {vdd} 142.1n 0 158n 0 158.1n {vdd} 166n {vdd} 166.1n 0 222n 0 222.1n {vdd} 230n {vdd} 230.1n 0 246n 0 246.1n {vdd} 254n {vdd} 254.1n 0)
+VSTB stb_in 0 PWL(0 0 46n 0 46.1n {vdd} 50n {vdd} 50.1n 0 70n 0 70.1n {vdd} 74n {vdd} 74.1n 0 134n 0 134.1n {vdd} 138n {vdd} 138.1n 0 158n 0 158.1n {vdd} 162n {vdd} 162.1n 0 222n 0 222.1n {vdd} 226n {vdd} 226.1n 0 246n 0 246.1n {vdd} 250n {vdd} 250.1n 0)
 VLO lo_in 0 0
 VHI hi_in 0 {vdd}
 * KIT BUFFERS ON THE BENCH SUPPLY

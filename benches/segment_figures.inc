@@ -2,13 +2,18 @@
 * tests/cases/segment_figures_known.sp runs it on signals with known answers).
 * Needs: v(vdd); STB at the sense amplifier's pin (stb), six strobes; MATCH (the latch output,
 * expected 1 0 1 0 1 1); the match line (ml); the data word line (dwl), two rises; SLB0 (search 2's
-* missing cell, after 54 ns) and SLB4 (search 4's, after 122 ns); the segment's VDDD and VGND
-* (xdut.vddd, xdut.vgnd). Fixed sample times follow the bench's sequence: all-care idle at 53.5 ns,
-* boundary idle at 105.5 and 121.5 ns.
+* missing cell) and SLB4 (search 4's); the segment's VDDD and VGND (xdut.vddd, xdut.vgnd); and the
+* deck's timing, as variables with a unit (set before the include): seg_w2, the start (step 0) of
+* write 2, and seg_s1 to seg_s4, the starts of searches 1 to 4. Idle levels are sampled 0.5 ns
+* before a search starts: all-care before search 2, boundary before searches 3 and 4.
 * Each measure goes into a name of its own: ngspice prints every measure, so a figure's name must
 * come only from the lines at the end, which a failed measure stops.
 
 set fail = 0
+if ($?seg_w2 = 0) or ($?seg_s1 = 0) or ($?seg_s2 = 0) or ($?seg_s3 = 0) or ($?seg_s4 = 0)
+  echo "segment: the deck sets no write or search starts"
+  set fail = 1
+end
 let vv = -1
 let vv = v(vdd)[0]
 if vv le 0
@@ -88,19 +93,19 @@ foreach k 0 1 2 3 4 5
   let errors = errors + nmove
 end
 
-* DATA RAIL UP IN ALL-CARE AND BOUNDARY: at the data word-line rise of write 1 (before search 1, at
-* 38 ns) and of write 2 (from 70 ns, before search 3 at 106 ns), and at the strobes of searches 1 to
-* 4; the lowest of these samples under 0.9 VDD is one error
+* DATA RAIL UP IN ALL-CARE AND BOUNDARY: at the data word-line rise of write 1 (before search 1) and
+* of write 2 (after write 2 starts, before search 3), and at the strobes of searches 1 to 4; the
+* lowest of these samples under 0.9 VDD is one error
 let vddd_wake_v = -1
 let t_dwl1 = -1
 let t_dwl2 = -1
 meas tran t_dwl1 when v(dwl)=$&vhalf rise=1
-meas tran t_dwl2 when v(dwl)=$&vhalf rise=1 td=70n
-if (t_dwl1 < 0) or (t_dwl1 > 38e-9)
+meas tran t_dwl2 when v(dwl)=$&vhalf rise=1 td=$seg_w2
+if (t_dwl1 < 0) or (t_dwl1 > $seg_s1)
   echo "segment: data word line rise 1 not found"
   set fail = 1
 end
-if (t_dwl2 < 0) or (t_dwl2 > 106e-9)
+if (t_dwl2 < 0) or (t_dwl2 > $seg_s3)
   echo "segment: data word line rise 2 not found"
   set fail = 1
 end
@@ -129,15 +134,18 @@ if vddd_care_min_v < 0.9*vv
   let errors = errors + 1
 end
 
-* SEARCH GROUND AT IDLE: held at VSS in all-care (before search 2's BYP rises, 53.5 ns); released in
-* boundary (before searches 3 and 4, 105.5 and 121.5 ns): a clamped node sits microvolts from VSS, a
-* released one wherever the last gate edges and the leakage left it
+* SEARCH GROUND AT IDLE: held at VSS in all-care (0.5 ns before search 2's BYP rises); released in
+* boundary (0.5 ns before searches 3 and 4): a clamped node sits microvolts from VSS, a released one
+* wherever the last gate edges and the leakage left it
 let vg_c = -1
 let vg_b3 = -1
 let vg_b4 = -1
-meas tran vg_c find v(xdut.vgnd) at=53.5n
-meas tran vg_b3 find v(xdut.vgnd) at=105.5n
-meas tran vg_b4 find v(xdut.vgnd) at=121.5n
+let t_idle_c = $seg_s2 - 0.5n
+let t_idle_b3 = $seg_s3 - 0.5n
+let t_idle_b4 = $seg_s4 - 0.5n
+meas tran vg_c find v(xdut.vgnd) at=$&t_idle_c
+meas tran vg_b3 find v(xdut.vgnd) at=$&t_idle_b3
+meas tran vg_b4 find v(xdut.vgnd) at=$&t_idle_b4
 if vg_c = -1
   set fail = 1
 end
@@ -177,20 +185,20 @@ if abs(vddd_x_dev_mv) < 5
   let errors = errors + 1
 end
 
-* MISSES: the missing cell's SLB at VDD/2 to ML and to MATCH at VDD/2 (search 2: SLB0 after 54 ns;
-* search 4: SLB4 after 122 ns), each before the STB fall of its search
+* MISSES: the missing cell's SLB at VDD/2 to ML and to MATCH at VDD/2 (search 2: SLB0; search 4:
+* SLB4; each after its search starts), each before the STB fall of its search
 let t_sl2 = -1
 let t_ml2 = -1
 let t_m2 = -1
 let t_sl4 = -1
 let t_ml4 = -1
 let t_m4 = -1
-meas tran t_sl2 when v(slb0)=$&vhalf rise=1 td=54n
-meas tran t_ml2 when v(ml)=$&vhalf fall=1 td=54n
-meas tran t_m2 when v(match)=$&vhalf fall=1 td=54n
-meas tran t_sl4 when v(slb4)=$&vhalf rise=1 td=122n
-meas tran t_ml4 when v(ml)=$&vhalf fall=1 td=122n
-meas tran t_m4 when v(match)=$&vhalf fall=1 td=122n
+meas tran t_sl2 when v(slb0)=$&vhalf rise=1 td=$seg_s2
+meas tran t_ml2 when v(ml)=$&vhalf fall=1 td=$seg_s2
+meas tran t_m2 when v(match)=$&vhalf fall=1 td=$seg_s2
+meas tran t_sl4 when v(slb4)=$&vhalf rise=1 td=$seg_s4
+meas tran t_ml4 when v(ml)=$&vhalf fall=1 td=$seg_s4
+meas tran t_m4 when v(match)=$&vhalf fall=1 td=$seg_s4
 * each edge belongs to its search only if it comes before that search's STB fall
 let tsf2 = tsf[1]
 let tsf4 = tsf[3]
@@ -227,7 +235,7 @@ let delay_ns_bnd = (t_m4 - t_sl4)*1e9
 * current
 let v10 = vv/10
 let t_sl4a = -1
-meas tran t_sl4a when v(slb4)=$&v10 rise=1 td=122n
+meas tran t_sl4a when v(slb4)=$&v10 rise=1 td=$seg_s4
 if t_sl4a < 0
   set fail = 1
 end

@@ -1,6 +1,6 @@
 ONALT sense bench: ml_sa alone on 105 fF of match line, pulled down by one cell's search stack
 * Copies of ml_sa, all on the corner's supply, their inputs through kit buffers on a bench supply:
-*  A: three searches in the sequencer's steps (2 ns a step): a match (S = 1), a single miss
+*  A: three searches in the sequencer's steps (4 ns a step): a match (S = 1), a single miss
 *     (S = 0: SLB rises) through a tcam_cell stack in a boundary segment (M_LSB = 0, BYP pulsed),
 *     and a match again (MATCH must rise).
 *  B: evaluating (PRE_N = 1), ML forced by a source and swept: trip and I_REF at the trip.
@@ -20,18 +20,26 @@ dc vmlb 0 2.0 5m
 set sense_run = 1
 .include sense_figures.inc
 * SEARCHES AND STANDBY: copies A, C1, C0
-tran 10p 56n
+tran 10p 78n
+* the timing below, for the figures: searches 2 and 3 start (step 0) at 26 and 50 ns; the idle
+* copies' current is read over the last 8 ns, after search 3
+set sense_s2 = "26n"
+set sense_s3 = "50n"
+set sense_idle_from = "70n"
+set sense_idle_to = "78n"
 set sense_run = 2
 .include sense_figures.inc
 .endc
 VDD vdd 0 {vdd}
 VB vb 0 {vdd}
-* SEQUENCE (A): match search, steps 0 to 6 from 2 ns; miss search from 18 ns; match from 34 ns. 100 ps edges.
-VPRE pre_in 0 PWL(0 0 4n 0 4.1n {vdd} 14n {vdd} 14.1n 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0)
-VSTB stb_in 0 PWL(0 0 4n 0 4.1n {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 42n {vdd} 42.1n 0)
-VSEN sen_in 0 PWL(0 0 4n 0 4.1n {vdd} 12n {vdd} 12.1n 0 20n 0 20.1n {vdd} 28n {vdd} 28.1n 0 36n 0 36.1n {vdd} 44n {vdd} 44.1n 0)
-VBYP byp_in 0 PWL(0 0 2n 0 2.1n {vdd} 14n {vdd} 14.1n 0 18n 0 18.1n {vdd} 30n {vdd} 30.1n 0 34n 0 34.1n {vdd} 46n {vdd} 46.1n 0)
-VS s_in 0 PWL(0 {vdd} 16n {vdd} 16.1n 0 32n 0 32.1n {vdd})
+* SEQUENCE (A): match search, steps 0 to 4 from 2 ns (4 ns a step: (0) BYP up; (1) PRE_N, SEN, STB
+* up; (2) STB down; (3) SEN down; (4) PRE_N and BYP down; (5) idle); miss search from 26 ns; match
+* from 50 ns; S changes in the idle step before each. 100 ps edges.
+VPRE pre_in 0 PWL(0 0 6n 0 6.1n {vdd} 18n {vdd} 18.1n 0 30n 0 30.1n {vdd} 42n {vdd} 42.1n 0 54n 0 54.1n {vdd} 66n {vdd} 66.1n 0)
+VSTB stb_in 0 PWL(0 0 6n 0 6.1n {vdd} 10n {vdd} 10.1n 0 30n 0 30.1n {vdd} 34n {vdd} 34.1n 0 54n 0 54.1n {vdd} 58n {vdd} 58.1n 0)
+VSEN sen_in 0 PWL(0 0 6n 0 6.1n {vdd} 14n {vdd} 14.1n 0 30n 0 30.1n {vdd} 38n {vdd} 38.1n 0 54n 0 54.1n {vdd} 62n {vdd} 62.1n 0)
+VBYP byp_in 0 PWL(0 0 2n 0 2.1n {vdd} 18n {vdd} 18.1n 0 26n 0 26.1n {vdd} 42n {vdd} 42.1n 0 50n 0 50.1n {vdd} 66n {vdd} 66.1n 0)
+VS s_in 0 PWL(0 {vdd} 22n {vdd} 22.1n 0 46n 0 46.1n {vdd})
 XBPRE pre_in 0 0 vb vb pre sky130_fd_sc_hd__buf_2
 XBSTB stb_in 0 0 vb vb stb sky130_fd_sc_hd__buf_2
 XBSEN sen_in 0 0 vb vb sen sky130_fd_sc_hd__buf_2

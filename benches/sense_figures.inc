@@ -4,9 +4,10 @@
 * answers).
 * Needs, run 1 (ML of copy B swept upward by its source vmlb): v(vdd); copy B's sense output
 * (xsb.so); the branch current of vmlb (I_REF flows into the source). Run 2: v(vdd); STB (stb),
-* falling once in each search (before 18 ns, 18 to 34 ns, after 34 ns); copy A's match line (mla)
-* and MATCH (matcha), expected 1 0 1, the miss being search 2 (evaluation from 20 ns); the idle
-* copies' supply sources vddc1 and vddc0.
+* falling once in each search; copy A's match line (mla) and MATCH (matcha), expected 1 0 1, the
+* miss being search 2; the idle copies' supply sources vddc1 and vddc0; and the deck's timing, as
+* variables with a unit (set before the transient): sense_s2 and sense_s3, the starts (step 0) of
+* searches 2 and 3, and sense_idle_from, sense_idle_to, the window of the idle copies' current.
 * Each measure goes into a name of its own: ngspice prints every measure, so a figure's name must
 * come only from the lines at the end, which a failed measure stops.
 
@@ -56,6 +57,10 @@ end
 
 if $sense_run = 2
 * RUN 2: SEARCHES AND STANDBY
+  if ($?sense_s2 = 0) or ($?sense_s3 = 0) or ($?sense_idle_from = 0) or ($?sense_idle_to = 0)
+    echo "sense: the deck sets no search starts or idle window"
+    set fail = 1
+  end
   let vv = $vvs
   let vhalf = vv/2
   let vtrip = $trips
@@ -67,25 +72,25 @@ if $sense_run = 2
   meas tran t_stb1 when v(stb)=$&vhalf fall=1
   meas tran t_stb2 when v(stb)=$&vhalf fall=2
   meas tran t_stb3 when v(stb)=$&vhalf fall=3
-  if (t_stb1 le 0) or (t_stb1 ge 18n)
+  if (t_stb1 le 0) or (t_stb1 ge $sense_s2)
     echo "sense: STB fall 1 not found in search 1"
     set fail = 1
   end
-  if (t_stb2 le 18n) or (t_stb2 ge 34n)
+  if (t_stb2 le $sense_s2) or (t_stb2 ge $sense_s3)
     echo "sense: STB fall 2 not found in search 2"
     set fail = 1
   end
-  if t_stb3 le 34n
+  if t_stb3 le $sense_s3
     echo "sense: STB fall 3 not found in search 3"
     set fail = 1
   end
 
 * THE MISS (search 2): the ML's first fall through the trip and MATCH's first fall through VDD/2
-* after 20 ns, each before STB falls
+* after search 2 starts, each before STB falls
   let t_ml = -1
   let t_match = -1
-  meas tran t_ml when v(mla)=$&vtrip fall=1 td=20n
-  meas tran t_match when v(matcha)=$&vhalf fall=1 td=20n
+  meas tran t_ml when v(mla)=$&vtrip fall=1 td=$sense_s2
+  meas tran t_match when v(matcha)=$&vhalf fall=1 td=$sense_s2
   if (t_ml le 0) or (t_ml ge t_stb2)
     echo "sense: the miss never pulled the ML through the trip before STB fell"
     set fail = 1
@@ -119,7 +124,7 @@ if $sense_run = 2
 
 * MATCH CHANGES AFTER STB FALLS: crossings of VDD/2 from each STB fall to the next search's step 0
   let bm = v(matcha) gt vhalf
-  let win = ((time gt t_stb1) and (time lt 18n)) or ((time gt t_stb2) and (time lt 34n)) or (time gt t_stb3)
+  let win = ((time gt t_stb1) and (time lt $sense_s2)) or ((time gt t_stb2) and (time lt $sense_s3)) or (time gt t_stb3)
   let nm1 = length(bm) - 1
   let nm2 = length(bm) - 2
   set nm1s = "$&nm1"
@@ -128,11 +133,11 @@ if $sense_run = 2
   let w2 = win[1,$nm1s]
   let after_stb = mean(abs(d)*w2)*length(d)
 
-* STANDBY: the larger supply current of the idle copies over the run's last 8 ns
+* STANDBY: the larger supply current of the idle copies over the deck's idle window
   let isb1 = 1
   let isb0 = 1
-  meas tran isb1 avg i(vddc1) from=48n to=56n
-  meas tran isb0 avg i(vddc0) from=48n to=56n
+  meas tran isb1 avg i(vddc1) from=$sense_idle_from to=$sense_idle_to
+  meas tran isb0 avg i(vddc0) from=$sense_idle_from to=$sense_idle_to
   if isb1 ge 0
     echo "sense: no supply current into idle copy C1"
     set fail = 1

@@ -137,13 +137,13 @@ BUGS = {
     "strobe_rise_for_fall": ("v(stb)=$&vhalf fall=$k", "v(stb)=$&vhalf rise=$k"),
     "sample_after_the_fall": ("let ts = tsf[$k] - 100p\n  let mk", "let ts = tsf[$k] + 100p\n  let mk"),
     "crossings_to_the_end": ("(time gt tsf[$k]) and (time lt tend)", "(time gt tsf[$k])"),
-    "dwl_fall_for_rise": ("v(dwl)=$&vhalf rise=1 td=70n", "v(dwl)=$&vhalf fall=1 td=70n"),
+    "dwl_fall_for_rise": ("v(dwl)=$&vhalf rise=1 td=$seg_w2", "v(dwl)=$&vhalf fall=1 td=$seg_w2"),
     "highest_for_lowest": ("if vd lt vddd_care_min_v\n    let vddd_care_min_v = vd\n  end\nend\nif",
                            "if vd gt vddd_care_min_v\n    let vddd_care_min_v = vd\n  end\nend\nif"),
-    "idle_vgnd_wrong_time": ("at=105.5n", "at=106.5n"),
+    "idle_vgnd_wrong_time": ("let t_idle_b3 = $seg_s3 - 0.5n", "let t_idle_b3 = $seg_s3 + 0.5n"),
     "all_x_dev_sign": ("(vddd_x_v - vv)*1e3", "(vv - vddd_x_v)*1e3"),
-    "ml_rise_for_fall": ("v(ml)=$&vhalf fall=1 td=122n", "v(ml)=$&vhalf rise=1 td=122n"),
-    "slb4_without_td": ("v(slb4)=$&vhalf rise=1 td=122n", "v(slb4)=$&vhalf rise=1"),
+    "ml_rise_for_fall": ("v(ml)=$&vhalf fall=1 td=$seg_s4", "v(ml)=$&vhalf rise=1 td=$seg_s4"),
+    "slb4_without_td": ("v(slb4)=$&vhalf rise=1 td=$seg_s4", "v(slb4)=$&vhalf rise=1"),
     "care_delay_half": ("(t_m2 - t_sl2)*1e9", "(t_m2 - t_sl2)*0.5e9"),
     "pre_without_100p": ("t_pre = t_sl4a - 100p", "t_pre = t_sl4a"),
     "pre_at_half": ("v(slb4)=$&v10 rise=1", "v(slb4)=$&vhalf rise=1"),
@@ -154,3 +154,10 @@ BUGS = {
 def test_a_deliberate_bug_in_a_copy_is_caught(tmp_path, bug):
     got, _ = run(tmp_path, inc_swaps=[BUGS[bug]])
     assert not matches_known(got)
+
+
+@pytest.mark.parametrize("name", ["seg_w2", "seg_s1", "seg_s2", "seg_s3", "seg_s4"])
+def test_a_timing_variable_left_out_prints_no_figures(tmp_path, name):
+    line = next(line for line in DECK.read_text().split("\n") if line.startswith(f"set {name} = "))
+    got, log = run(tmp_path, (line + "\n", ""))
+    assert not any(figure in got for figure in KNOWN), log

@@ -119,7 +119,7 @@ BUGS = {
     "trip_frac_upside_down": ("let trip_frac = trip_at/vv", "let trip_frac = vv/trip_at"),
     "ml_rise_for_fall": ("v(mla)=$&vtrip fall=1", "v(mla)=$&vtrip rise=1"),
     "ml_at_vdd_half": ("v(mla)=$&vtrip fall=1", "v(mla)=$&vhalf fall=1"),
-    "ml_from_2ns": ("v(mla)=$&vtrip fall=1 td=20n", "v(mla)=$&vtrip fall=1 td=2n"),
+    "ml_from_2ns": ("v(mla)=$&vtrip fall=1 td=$sense_s2", "v(mla)=$&vtrip fall=1 td=2n"),
     "match_rise_for_fall": ("v(matcha)=$&vhalf fall=1", "v(matcha)=$&vhalf rise=1"),
     "delay_sign": ("(t_match - t_ml)*1e9", "(t_ml - t_match)*1e9"),
     "stb_rise_for_fall": ("v(stb)=$&vhalf fall=1", "v(stb)=$&vhalf rise=1"),
@@ -128,11 +128,11 @@ BUGS = {
     "expect_match_in_the_miss": ("and (m2 gt vhalf))", "and (m2 lt vhalf))"),
     "expect_a_miss_in_search_1": ("and (m1 lt vhalf))", "and (m1 gt vhalf))"),
     "between_levels_not_counted": (" + (abs(m3 - vhalf) lt mid)", ""),
-    "crossings_before_stb": ("((time gt t_stb1) and (time lt 18n))", "((time lt t_stb1) and (time gt 2n))"),
+    "crossings_before_stb": ("((time gt t_stb1) and (time lt $sense_s2))", "((time lt t_stb1) and (time gt 2n))"),
     "last_window_to_the_end_missed": ("or (time gt t_stb3)", "or (time lt 0)"),
     "standby_the_smaller": ("if -isb0*1e12 > standby_pa", "if -isb0*1e12 < standby_pa"),
-    "standby_at_the_end": ("avg i(vddc1) from=48n to=56n", "find i(vddc1) at=56n"),
-    "standby_from_40ns": ("avg i(vddc1) from=48n to=56n", "avg i(vddc1) from=40n to=56n"),
+    "standby_at_the_end": ("avg i(vddc1) from=$sense_idle_from to=$sense_idle_to", "find i(vddc1) at=56n"),
+    "standby_from_40ns": ("avg i(vddc1) from=$sense_idle_from to=$sense_idle_to", "avg i(vddc1) from=40n to=56n"),
     "standby_sign": ("let standby_pa = -isb1*1e12", "let standby_pa = isb1*1e12"),
 }
 
@@ -144,3 +144,10 @@ def test_a_deliberate_bug_in_a_copy_is_caught(tmp_path, bug):
         inc_swaps.append(("  let vhalf = vv/2\n  let so_first", "  let vhalf = vv/2\n  let vtrip65 = 0.65*vv\n  let so_first"))
     got, _ = run(tmp_path, inc_swaps=inc_swaps)
     assert not matches_known(got)
+
+
+@pytest.mark.parametrize("name", ["sense_s2", "sense_s3", "sense_idle_from", "sense_idle_to"])
+def test_a_timing_variable_left_out_prints_no_figures(tmp_path, name):
+    line = next(line for line in DECK.read_text().split("\n") if line.startswith(f"set {name} = "))
+    got, log = run(tmp_path, (line + "\n", ""))
+    assert not any(figure in got for figure in KNOWN), log

@@ -29,6 +29,12 @@ VVGND xdut.vgnd 0 PWL(0 0 40n 0 41n 0.0005 61n 0.0025 70n 0 72n -0.04 100n -0.04
 .control
 set num_threads=1
 tran 10p 208n
+* the known answers' timing: write 2 starts at 70 ns, searches 1 to 4 at 38, 54, 106 and 122 ns
+set seg_w2 = "70n"
+set seg_s1 = "38n"
+set seg_s2 = "54n"
+set seg_s3 = "106n"
+set seg_s4 = "122n"
 .include ../../benches/segment_figures.inc
 .endc
 .end

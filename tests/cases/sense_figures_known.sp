@@ -34,6 +34,12 @@ dc vmlb 0 2.0 5m
 set sense_run = 1
 .include ../../benches/sense_figures.inc
 tran 10p 56n
+* the known answers' timing: searches 2 and 3 start at 18 and 34 ns, the idle window 48 to 56 ns
+* (quoted: a number set unquoted comes back rounded and moved the idle average by 3e-4)
+set sense_s2 = "18n"
+set sense_s3 = "34n"
+set sense_idle_from = "48n"
+set sense_idle_to = "56n"
 set sense_run = 2
 .include ../../benches/sense_figures.inc
 .endc
