@@ -4,11 +4,11 @@ ONALT boundary ground after a search: the undershoot below VSS when BYP falls, i
 * level (vgnd_set_mv). The periphery is the segment bench's: one write and one search-line driver a
 * bit, the entry's word-line drivers, ml_sa, kit buffers on the bench supply VB, and three all-care
 * segments (XL1 to XL3) that load the match line, the word lines and BYP. One hit search (key
-* 00110011) follows the sequencer's steps (doc/blocks.md), 2 ns a step: BYP rises at 2 ns, PRE_N, SEN
-* and STB at 4 ns, STB falls at 10, SEN at 12, PRE_N and BYP at 14 ns. Then the segment stays idle.
+* 00110011) follows the sequencer's steps (doc/blocks.md), 4 ns a step: BYP rises at 2 ns, PRE_N, SEN
+* and STB at 6 ns, STB falls at 10, SEN at 14, PRE_N and BYP at 18 ns. Then the segment stays idle.
 * The figures come from benches/vgnd_figures.inc, read after each run; a measure that fails prints a
 * line and none of them.
-* Run 1 (tran 100p 45n): vgnd_under_mv, the lowest VGND from BYP's fall at the segment's pin to the
+* Run 1 (tran 100p 50n): vgnd_under_mv, the lowest VGND from BYP's fall at the segment's pin to the
 * end; vgnd_30ns_mv, VGND 30 ns after that fall; match_v, MATCH before STB falls (the hit, above 90 %
 * of VDD).
 * Run 2 (the same search, then 2 s of idle with steps up to 10 ms): vgnd_under2_mv, the lowest VGND
@@ -30,7 +30,7 @@ set num_threads=1
 save v(vdd) v(byp) v(stb) v(match) v(xdut.vgnd) i(vdds) i(vmls) i(vdduu) i(vmlu)
 save v(xdut.m0) v(xdut.m4) v(xdut.mb0) v(xdut.mb4) v(xdut.d0) v(xdut.d2) v(xdut.db0) v(xdut.db2)
 * RUN 1: THE SEARCH AND 30 NS AFTER IT, 100 PS STEPS; its figures set the forced copies' VGND
-tran 100p 45n
+tran 100p 50n
 set vgnd_run = 1
 .include vgnd_figures.inc
 * RUN 2: THE SAME SEARCH, THEN 2 S OF IDLE
@@ -49,10 +49,10 @@ VS0 s0_in 0 PWL(0 0 2n 0 2.1n {vdd})
 VS1 s1_in 0 PWL(0 0 2n 0 2.1n {vdd})
 VS4 s4_in 0 PWL(0 0 2n 0 2.1n {vdd})
 VS5 s5_in 0 PWL(0 0 2n 0 2.1n {vdd})
-VBYP byp_in 0 PWL(0 0 2n 0 2.1n {vdd} 14n {vdd} 14.1n 0)
-VPRE pre_in 0 PWL(0 0 4n 0 4.1n {vdd} 14n {vdd} 14.1n 0)
-VSEN sen_in 0 PWL(0 0 4n 0 4.1n {vdd} 12n {vdd} 12.1n 0)
-VSTB stb_in 0 PWL(0 0 4n 0 4.1n {vdd} 10n {vdd} 10.1n 0)
+VBYP byp_in 0 PWL(0 0 2n 0 2.1n {vdd} 18n {vdd} 18.1n 0)
+VPRE pre_in 0 PWL(0 0 6n 0 6.1n {vdd} 18n {vdd} 18.1n 0)
+VSEN sen_in 0 PWL(0 0 6n 0 6.1n {vdd} 14n {vdd} 14.1n 0)
+VSTB stb_in 0 PWL(0 0 6n 0 6.1n {vdd} 10n {vdd} 10.1n 0)
 VLO lo_in 0 0
 VHI hi_in 0 {vdd}
 * KIT BUFFERS ON THE BENCH SUPPLY
