@@ -14,7 +14,7 @@ module seq_tb;
 
     tcam_seq dut (.*);
 
-    always #1 clk = ~clk;   // 2 ns period
+    always #2 clk = ~clk;   // 4 ns period (one step), rising edges at 2, 6, 10 ns ...
 
     int failures = 0;
     bit finished = 0;
@@ -29,7 +29,7 @@ module seq_tb;
 
     // ---------------------------------------------------------------- rule checks on every step
     // Sampled at the falling edge, the middle of a step.
-    logic        p_we;
+    logic        p_we, p_pre_n, p_sen, p_stb;
     logic [31:0] p_w;
     logic [3:0]  p_dwl, p_mwl;
     int          mwl_len, dwl_len, since_mwl;
@@ -55,16 +55,16 @@ module seq_tb;
             // Pulse lengths and the rail-wake wait.
             if (mwl != 4'd0) mwl_len++;
             else begin
-                if (mwl_len != 0 && mwl_len != 2) fail($sformatf("MWL pulse of %0d steps", mwl_len));
+                if (mwl_len != 0 && mwl_len != 1) fail($sformatf("MWL pulse of %0d steps", mwl_len));
                 if (mwl_len != 0) since_mwl = 0;
                 mwl_len = 0;
             end
             if (dwl != 4'd0) begin
-                if (dwl_len == 0 && since_mwl < 10)
-                    fail($sformatf("DWL %0d steps after MWL fell (>= 10 needed)", since_mwl));
+                if (dwl_len == 0 && since_mwl < 5)
+                    fail($sformatf("DWL %0d steps after MWL fell (>= 5, 20 ns, needed)", since_mwl));
                 dwl_len++;
             end else begin
-                if (dwl_len != 0 && dwl_len != 2) fail($sformatf("DWL pulse of %0d steps", dwl_len));
+                if (dwl_len != 0 && dwl_len != 1) fail($sformatf("DWL pulse of %0d steps", dwl_len));
                 dwl_len = 0;
             end
             if (mwl == 4'd0) since_mwl++;
@@ -72,14 +72,20 @@ module seq_tb;
             if (we && (byp || sen || stb || pre_n)) fail("search control during a write");
             if (stb && !(pre_n && sen)) fail("STB without PRE_N and SEN");
             if (sen && !byp) fail("SEN without BYP");
+            if (sen && !pre_n) fail("SEN without PRE_N");
+            // Design review R5: STB falls a full step before SEN, SEN a full step before PRE_N.
+            if (p_stb && !stb && p_sen && !sen) fail("STB and SEN fell on one edge");
+            if (p_stb && !stb && !p_sen) fail("STB fell after SEN");
+            if (p_sen && !sen && p_pre_n && !pre_n) fail("SEN and PRE_N fell on one edge");
+            if (p_pre_n && !pre_n && (p_stb || stb)) fail("STB high in the step before PRE_N fell");
             if (search_busy && write_busy) fail("search and write busy together");
         end
-        p_we = we; p_w = w; p_dwl = dwl; p_mwl = mwl;
+        p_we = we; p_w = w; p_dwl = dwl; p_mwl = mwl; p_pre_n = pre_n; p_sen = sen; p_stb = stb;
     end
 
-    // Outputs change only at a rising clock edge (2 ns period, edges at odd ns: 1, 3, 5, ...).
+    // Outputs change only at a rising clock edge (4 ns period, edges at 2, 6, 10 ns ...).
     // $realtime is in ns (the timescale's unit).
-    always @(outs) if (checking && rst_n && (longint'($realtime * 1000.0) % 2000) != 1000)
+    always @(outs) if (checking && rst_n && (longint'($realtime * 1000.0) % 4000) != 2000)
         fail($sformatf("output changed away from a rising clock edge (%b)", outs));
 
     // ---------------------------------------------------------------- helpers
@@ -92,51 +98,56 @@ module seq_tb;
         cmd_valid = 1'b0; cmd_write = 1'bx; cmd_entry = 2'bx; cmd_key = 32'bx; cmd_mask = 32'bx;
     endtask
 
-    // Expected {pre_n, byp, sen, stb, we} at each search step; index 7 = first idle step.
-    // Packed: entry k at bits [5k+4:5k].
-    localparam logic [39:0] SRCH_TAB = {
-        5'b00000,   // 7: idle
-        5'b00000,   // 6: PRE_N, BYP down
-        5'b11000,   // 5: SEN down
-        5'b11100,   // 4: STB down
-        5'b11110,   // 3: evaluate
-        5'b11110,   // 2: evaluate
-        5'b11110,   // 1: PRE_N, SEN, STB up
-        5'b01000};  // 0: BYP up
+    // Expected {pre_n, byp, sen, stb, we, search_busy, ready} in the capture step (index 0), then at
+    // search steps 0 to 5 (index 1 to 6), then in the first idle step (index 7).
+    // Packed: entry k at bits [7k+6:7k].
+    localparam logic [55:0] SRCH_TAB = {
+        7'b0000001,   // idle
+        7'b0000001,   // 5: idle, ready
+        7'b0000011,   // 4: PRE_N, BYP down; ready (a command taken at the next edge starts at edge 6)
+        7'b1100010,   // 3: SEN down
+        7'b1110010,   // 2: STB down
+        7'b1111010,   // 1: PRE_N, SEN, STB up
+        7'b0100010,   // 0: BYP up, S = key
+        7'b0000000};  // capture
 
     task automatic check_search(input logic [31:0] key);
-        // Called right after the command was taken (step 0 running).
+        // Called right after the command was taken (the capture step running).
         for (int k = 0; k <= 7; k++) begin
             @(negedge clk);
-            if ({pre_n, byp, sen, stb, we} !== SRCH_TAB[5*k +: 5])
-                fail($sformatf("search step %0d: {pre_n,byp,sen,stb,we} = %b, expected %b",
-                               k, {pre_n, byp, sen, stb, we}, SRCH_TAB[5*k +: 5]));
-            if (s !== key) fail($sformatf("search step %0d: S = %h, expected %h", k, s, key));
-            if (dwl !== 4'd0 || mwl !== 4'd0) fail($sformatf("search step %0d: word line high", k));
-            if (search_busy !== (k <= 6)) fail($sformatf("search step %0d: search_busy = %b", k, search_busy));
-            if (ready !== (k == 7)) fail($sformatf("search step %0d: ready = %b", k, ready));
+            if ({pre_n, byp, sen, stb, we, search_busy, ready} !== SRCH_TAB[7*k +: 7])
+                fail($sformatf("search step %0d: {pre_n,byp,sen,stb,we,search_busy,ready} = %b, expected %b",
+                               k - 1, {pre_n, byp, sen, stb, we, search_busy, ready}, SRCH_TAB[7*k +: 7]));
+            if (k >= 1 && s !== key) fail($sformatf("search step %0d: S = %h, expected %h", k - 1, s, key));
+            if (dwl !== 4'd0 || mwl !== 4'd0) fail($sformatf("search step %0d: word line high", k - 1));
+            if (write_busy !== 1'b0) fail($sformatf("search step %0d: write_busy up", k - 1));
         end
     endtask
 
+    // Steps of a write: index 0 = capture, index k+1 = step k (0 to 9), index 11 = first idle step.
     task automatic check_write(input logic [1:0] e, input logic [31:0] data, input logic [31:0] mask);
         logic [3:0] onehot;
         onehot = 4'b0001 << e;
-        for (int k = 0; k <= 18; k++) begin
-            logic        exp_we;
+        for (int i = 0; i <= 11; i++) begin
+            int          k;
+            logic        exp_we, exp_busy, exp_ready;
             logic [3:0]  exp_mwl, exp_dwl;
             logic [31:0] exp_w;
+            k = i - 1;
             @(negedge clk);
-            exp_we  = (k <= 3) || (k >= 13 && k <= 16);
-            exp_mwl = (k == 1 || k == 2) ? onehot : 4'd0;
-            exp_dwl = (k == 14 || k == 15) ? onehot : 4'd0;
-            exp_w   = (k <= 12) ? mask : data;
+            exp_we    = (k >= 0 && k <= 2) || (k >= 6 && k <= 8);
+            exp_mwl   = (k == 1) ? onehot : 4'd0;
+            exp_dwl   = (k == 7) ? onehot : 4'd0;
+            exp_w     = (k <= 5) ? mask : data;
+            exp_busy  = (k >= 0 && k <= 9);
+            exp_ready = (k >= 8);
             if (we !== exp_we)   fail($sformatf("write step %0d: WE = %b", k, we));
             if (mwl !== exp_mwl) fail($sformatf("write step %0d: MWL = %b, expected %b", k, mwl, exp_mwl));
             if (dwl !== exp_dwl) fail($sformatf("write step %0d: DWL = %b, expected %b", k, dwl, exp_dwl));
-            if (w !== exp_w)     fail($sformatf("write step %0d: W = %h, expected %h", k, w, exp_w));
-            if ({pre_n, byp, sen, stb} !== 4'b0000) fail($sformatf("write step %0d: search control up", k));
-            if (write_busy !== (k <= 17)) fail($sformatf("write step %0d: write_busy = %b", k, write_busy));
-            if (ready !== (k >= 17)) fail($sformatf("write step %0d: ready = %b", k, ready));
+            if (k >= 0 && w !== exp_w) fail($sformatf("write step %0d: W = %h, expected %h", k, w, exp_w));
+            if ({pre_n, byp, sen, stb, search_busy} !== 5'b00000) fail($sformatf("write step %0d: search control up", k));
+            if (write_busy !== exp_busy) fail($sformatf("write step %0d: write_busy = %b", k, write_busy));
+            if (ready !== exp_ready) fail($sformatf("write step %0d: ready = %b", k, ready));
         end
     endtask
 
@@ -178,20 +189,40 @@ module seq_tb;
         issue(1'b1, 2'd3, 32'h0A01_0000, 32'hFFFF_0000);
         check_write(2'd3, 32'h0A01_0000, 32'hFFFF_0000);
 
-        // 5. Back pressure: valid held during a search; the second search follows at once.
+        // 5. Back pressure and repetition: valid held during a search; the second search is taken
+        // at the edge that starts step 5 of the first, and its step 0 comes 6 steps after the first's.
         @(negedge clk);
         cmd_valid = 1'b1; cmd_write = 1'b0; cmd_key = 32'hAC10_1000; cmd_mask = 32'h0;
-        @(posedge clk); #0.1;                    // taken here (idle)
+        @(posedge clk); #0.1;                    // taken here (idle): capture step
         cmd_key = 32'h0A01_C805;                 // next key, valid stays up while busy
-        repeat (6) begin
+        repeat (5) begin                         // steps 0 to 4 of the first search
             @(posedge clk); #0.1;
             if (s !== 32'hAC10_1000) fail("key register changed while a search ran");
         end
-        @(posedge clk); #0.1;                    // step 7, idle: ready
-        if (!ready) fail("not ready at step 7");
-        @(posedge clk); #0.1;                    // second search taken: step 0
+        if (!ready) fail("not ready in search step 4");
+        @(posedge clk); #0.1;                    // step 5 of the first; the second taken here
+        if (ready || s !== 32'hAC10_1000) fail("second search not taken at step 5, or S moved");
         cmd_valid = 1'b0;
-        if (!(byp && s === 32'h0A01_C805)) fail("back-to-back search not started at step 8");
+        @(posedge clk); #0.1;                    // step 0 of the second: 6 steps after the first's
+        if (!(byp && !pre_n && s === 32'h0A01_C805)) fail("back-to-back search not started 6 steps after the first");
+
+        // The same for two writes: the second's step 0 comes 10 steps after the first's.
+        repeat (8) @(negedge clk);
+        cmd_valid = 1'b1; cmd_write = 1'b1; cmd_entry = 2'd1; cmd_key = 32'h1234_5678; cmd_mask = 32'hFFFF_F000;
+        @(posedge clk); #0.1;                    // taken: capture step
+        cmd_entry = 2'd3; cmd_key = 32'h9ABC_DEF0; cmd_mask = 32'hFFFF_FF00;
+        @(posedge clk); #0.1;                    // step 0 of the first write
+        if (!(we && w === 32'hFFFF_F000)) fail("first write's step 0 wrong");
+        repeat (8) @(posedge clk);               // steps 1 to 8
+        #0.1 if (!ready) fail("not ready in write step 8");
+        if (w !== 32'h1234_5678) fail("first write's data word not on W in step 8");
+        @(posedge clk); #0.1;                    // step 9 of the first; the second taken here
+        if (ready || we) fail("second write not taken at step 9, or WE still up");
+        cmd_valid = 1'b0;
+        @(posedge clk); #0.1;                    // step 0 of the second: 10 steps after the first's
+        if (!(we && w === 32'hFFFF_FF00 && write_busy)) fail("back-to-back write not started 10 steps after the first");
+        @(posedge clk);                          // step 1 of the second
+        #0.1 if (mwl !== 4'b1000) fail("second write's MWL not on entry 3");
 
         // mode_en follows its input through one flop.
         repeat (8) @(negedge clk);
@@ -208,7 +239,7 @@ module seq_tb;
 
         // Reset in the middle of a write returns every output to standby at once.
         issue(1'b1, 2'd1, 32'hFFFF_FFFF, 32'hFFFF_FFFF);
-        repeat (2) @(negedge clk);               // MWL[1] is up now
+        repeat (3) @(negedge clk);               // capture, step 0, step 1: MWL[1] is up now
         if (mwl !== 4'b0010) fail("MWL[1] not up at write step 1");
         checking = 0;
         #0.3 rst_n = 1'b0;
