@@ -8,8 +8,8 @@ ONALT pattern bench: the whole tile, its sequencer in Icarus through d_cosim, th
 * Prints: errors (wrong match bits + MATCH bits moved after STB fell + searches missing + unknown
 * outputs, from the stimulus, + design review C1: each of entry 3's segments 3, 2, 1 whose VDDD was
 * not collapsed just before its first write), searches, writes, energy_pj (energy from the tile's
-* supply in the search windows, step 0 to the end of step 6, a search), write_energy_pj (the same in
-* the write windows, a write), and the C1 levels.
+* supply in the search windows, step 0 to the end of step 4 of the 4 ns steps, a search),
+* write_energy_pj (the same in the write windows, step 0 to the end of step 9, a write), and the C1 levels.
 
 * START STATE: levels of the nodes that mode control lets float, settled at idle (benches/gated_rail.sp,
 * schematic, tt, gmin 1e-15: VDDD 0.091 V, D and DB 0.020 V (the .ic file sets them at 0), VGND 0.002 V
@@ -26,8 +26,8 @@ ONALT pattern bench: the whole tile, its sequencer in Icarus through d_cosim, th
 VTILE vddt 0 {vdd}
 VBENCH vb 0 {vdd}
 
-* CLOCK: 2 ns, 100 ps edges, rising through vdd/2 at 1 ns, 3 ns, 5 ns ...
-VCLK clk_a 0 PULSE(0 {vdd} 0.95n 100p 100p 0.9n 2n)
+* CLOCK: 4 ns (one step of tcam_seq), 100 ps edges, rising through vdd/2 at 2 ns, 6 ns, 10 ns ...
+VCLK clk_a 0 PULSE(0 {vdd} 1.95n 100p 100p 1.9n 4n)
 
 * INTO THE STIMULUS: clock, STB at the tile's pin, MATCH3..MATCH0 (one input vector, MSB first)
 AIN [clk_a stb_t match3 match2 match1 match0] [clk_d stbt_d m3_d m2_d m1_d m0_d] adc_in

@@ -26,7 +26,9 @@ module pattern_tb (
 );
     localparam int MAXOPS = 64;
     localparam logic [3:0] OP_SEARCH = 4'd0, OP_WRITE = 4'd1, OP_END = 4'd15;
-    localparam int GAP_EDGES = 10;   // a search after a write starts 20 ns after the write's end
+    localparam int GAP_EDGES = 5;    // a search after a write starts its step 0 20 ns (5 steps of 4 ns)
+                                     // after the write's end
+    localparam int CAPTURE_EDGES = 1; // tcam_seq takes a command one edge before its step 0
     localparam int END_EDGES = 4;    // idle steps after the last command, still under the hold check
 
     wire       clk   = din[5];
@@ -87,7 +89,7 @@ module pattern_tb (
     wire  [75:0] cur = mem[pc];
     wire         cur_search = (cur[75:72] == OP_SEARCH);
     wire         running = rst_n && !bad_mem && (pc < nops);
-    wire         cmd_valid = running && (!cur_search || since_write >= GAP_EDGES - 1);
+    wire         cmd_valid = running && (!cur_search || since_write >= GAP_EDGES - 1 - CAPTURE_EDGES);
 
     tcam_seq u_seq (
         .clk, .rst_n, .cmd_valid, .cmd_write(cur[75:72] == OP_WRITE), .cmd_entry(cur[69:68]),
@@ -96,7 +98,8 @@ module pattern_tb (
         .pre_n, .byp, .sen, .stb, .we, .dwl, .mwl, .mode_en, .s, .w);
 
     // COMMAND PLAYER: each command is offered as soon as the sequencer is ready (a search right
-    // after a write waits until 20 ns after the write's end).
+    // after a write is offered so that its step 0 comes 20 ns after the write's end: taken at the
+    // edge before, the capture step).
     logic [31:0] key_q [0:MAXOPS-1];
     logic [3:0]  exp_q [0:MAXOPS-1];
     int          ntaken = 0, nwrite = 0;
@@ -115,7 +118,10 @@ module pattern_tb (
             end
         end
     end
-    always @(negedge write_busy) if (rst_n) nwrite <= nwrite + 1;
+    // A write counts when its data word-line pulse ends (write_busy stays up between two writes
+    // back to back, so its fall cannot count them).
+    wire any_dwl = |dwl;
+    always @(negedge any_dwl) if (rst_n) nwrite <= nwrite + 1;
 
     // MATCH CHECKS
     // Sample: at the fall of STB at the tile's pin, the last moment at which the sense latch
@@ -177,7 +183,8 @@ module pattern_tb (
     int idle_edges = 0;
     int budget;
     always @(posedge clk) if (rst_n && !done) begin
-        budget = 8 + 20 + (18 + 8 + GAP_EDGES) * nops;
+        // steps a command: a write 10 and a search 6, each with its capture step, and the gap
+        budget = 8 + 20 + (11 + 7 + GAP_EDGES) * nops;
         if (!running && ready && !search_busy && !write_busy) idle_edges <= idle_edges + 1;
         if (bad_mem || idle_edges >= END_EDGES || nedge > budget) begin
             close_hold("at the end");

@@ -13,7 +13,7 @@ module pattern_stub #(
     parameter int STOP_SEARCH = 0
 );
     logic clk = 1'b0;
-    always #1 clk = ~clk;   // 2 ns; rising edges at 1, 3, 5 ns ...
+    always #2 clk = ~clk;   // 4 ns (one step); rising edges at 2, 6, 10 ns ...
 
     wire [13:0] ctl;
     wire [24:0] stat;
@@ -82,7 +82,7 @@ module pattern_stub #(
         $finish;
     end
     initial begin
-        #5000;
+        #10000;
         $display("stub: no end");
         $finish;
     end
