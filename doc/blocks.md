@@ -89,28 +89,37 @@ entry 0. Metal: met1 and met2 at 0.14 um width, about 0.9 ohm/um and 0.2 fF/um w
 
 ## tcam_seq (rtl/tcam_seq.sv)
 
-One command at a time, one 2 ns clock a step. Every control output to the tile comes straight from
-a flip-flop, set from the step counter's next value, so no decoding glitch reaches a word line, a
-search line or the sense latch.
+One command at a time, one 4 ns clock (250 MHz) a step. Every control output to the tile, each
+status output and each load enable is a flip-flop whose next value is an OR of step bits (or one
+step bit and one entry bit), set a step ahead: no decode sits between a flip-flop and the tile, so
+no decoding glitch reaches a word line, a search line or the sense latch. The step is one-hot: a
+search chain of 4 flip-flops and a write chain of 9, each a shift of the captured command.
 
 Command interface (valid/ready): a command is taken on a rising clock edge where cmd_valid = 1 and
-ready = 1; ready is 1 only while idle. cmd_write = 0: search, cmd_key is the search key (loaded
-into the key register S). cmd_write = 1: write of entry cmd_entry; cmd_mask is the mask word
-(1 = care), cmd_key the data word; both are held for the whole write. mode_en_in is registered to
-MODE_EN. search_busy is 1 from step 0 to the end of step 6 of a search, write_busy from step 0 to
-the end of step 17 of a write.
+ready = 1 (the capture edge); its step 0 starts at the next edge. ready is 1 while idle, and from
+search step 4 and write step 8 on, so that the capture overlaps the last step of the command
+before: a search every 6 steps (24 ns, 41.7 M searches/s), a write every 10 (40 ns, 25 M writes/s);
+a command taken while idle starts one step after it was taken. cmd_write = 0: search, cmd_key is
+the search key (loaded into the key register S at step 0). cmd_write = 1: write of entry
+cmd_entry; cmd_mask is the mask word (1 = care), cmd_key the data word; both are taken into the
+command register at the capture edge and held there for the whole write (the command register
+follows the interface while ready; the tile sees only S and W). mode_en_in is registered to
+MODE_EN. search_busy is 1 from step 0 to the end of step 4 of a search, write_busy from step 0 to
+the end of step 9 of a write (it stays 1 between two writes back to back).
 
-Search, step k starting at the k-th edge after the one that takes the command:
+Search, step k starting at the k-th edge after the capture edge:
 
 | step | action |
 |---|---|
 | 0 | BYP up, S = key (S is gated by SEN in the search-line drivers) |
-| 1 | PRE_N up, SEN up, STB up |
-| 2, 3 | evaluate |
-| 4 | STB down: the sense latch closes a full step before the search lines fall |
-| 5 | SEN down |
-| 6 | PRE_N down, BYP down |
-| 7 | idle; the next command is taken at edge 8 at the earliest (a search every 16 ns) |
+| 1 | PRE_N up, SEN up (search-line edge), STB up: evaluation |
+| 2 | STB down: the sense latch closes after a 4 ns evaluation window, a full step before the search lines fall |
+| 3 | SEN down |
+| 4 | PRE_N down, BYP down |
+| 5 | idle; the next command's step 0 at edge 6 at the earliest (captured at edge 5) |
+
+PRE_N is high 12 ns, SEN 8 ns, STB 4 ns. STB falls a full step before SEN and two before PRE_N
+(design review R5).
 
 Write:
 
@@ -118,20 +127,29 @@ Write:
 |---|---|
 | 0 | W = mask, WE up |
 | 1 | MWL[e] up |
-| 3 | MWL[e] down |
-| 4 | WE down |
-| 13 | W = data, WE up |
-| 14 | DWL[e] up |
-| 16 | DWL[e] down |
-| 17 | WE down, idle; the next command is taken at edge 18 at the earliest |
+| 2 | MWL[e] down |
+| 3 | WE down |
+| 6 | W = data, WE up |
+| 7 | DWL[e] up |
+| 8 | DWL[e] down |
+| 9 | WE down, idle; the next command's step 0 at edge 10 at the earliest (captured at edge 9) |
 
-MWL falls 11 steps (22 ns) before DWL rises: the data rail of a segment that the mask write turned
-from all-X to care wakes in <= 10 ns at ss_cold (architecture budget), and the sequencer waits
->= 20 ns. WE and W are set one step before each word-line pulse and held one step after it.
+Each word-line pulse is one step (4 ns). MWL falls 5 steps (20 ns) before DWL rises: the data rail
+of a segment that the mask write turned from all-X to care wakes in <= 10 ns at ss_cold
+(architecture budget), and the sequencer waits >= 20 ns. WE and W are set one step before each
+word-line pulse and held one step after it.
+
+Load enables: S loads while ld_s (the captured search), W while ld_wm (the captured write: mask) or
+ld_wd (write step 5: data); the command register while ready. Each of these enables is split in 4
+copies (8 bits of S or W, or 16 bits of the command register, each), each copy a flip-flop in its
+own instance of tcam_seq_copy, a module marked keep_hierarchy: yosys merges equal flip-flops in one
+module even where their nets carry (* keep *). The flow's synthesised netlist (1_2_yosys.v) keeps
+the 16 copies.
 
 Reset (rst_n low, asynchronous assert; released away from a clock edge) puts every output in the
-standby state: PRE_N = 0, BYP = SEN = STB = WE = 0, DWL = MWL = 0, MODE_EN = 1, S = W = 0. S and W
-keep their last word between commands; the drivers gate them with SEN and WE.
+standby state: PRE_N = 0, BYP = SEN = STB = WE = 0, DWL = MWL = 0, MODE_EN = 1, S = W = 0, ready = 1,
+search_busy = write_busy = 0. S and W keep their last word between commands; the drivers gate them
+with SEN and WE.
 
 ### Its self-checking bench (tests/seq_tb.sv)
 
@@ -140,12 +158,30 @@ its end. It checks:
 
 1. Reset: with every command input unknown, asserting rst_n (no clock edge yet) puts every output
    at a known standby value; any x or z on an output at a sampled moment after reset fails.
-2. Search: the outputs at each step against the search table above, and S = key.
+2. Search: the outputs (controls, search_busy, ready) in the capture step, at each step against
+   the search table above, and in the idle step after; S = key from step 0.
 3. Write: the outputs at each step against the write table; and on every step, from the outputs
    alone: WE = 1 and W unchanged one step before, during and one step after each word-line pulse,
-   each pulse 2 steps long, >= 10 steps (20 ns) from the fall of MWL to the rise of DWL, one word
+   each pulse 1 step long, >= 5 steps (20 ns) from the fall of MWL to the rise of DWL, one word
    line at most.
 4. On every step: no search control during a write and no WE during a search; STB only with PRE_N
-   and SEN; SEN only with BYP; outputs change only at a rising clock edge.
-5. Back pressure: a command held valid while busy starts nothing; a random command stream keeps
-   every rule above.
+   and SEN; SEN only with BYP and PRE_N; STB falls a step before SEN and SEN a step before PRE_N
+   (never on one edge), and STB is low in the step before PRE_N falls (R5); outputs change only at
+   a rising clock edge.
+5. Back pressure and repetition: a command held valid while busy starts nothing; a second search
+   held valid starts its step 0 6 steps after the first's, a second write 10 steps after; a random
+   command stream (both orders of search and write, back to back) keeps every rule above.
+
+### Its flow (flow/)
+
+flow/run.sh runs the kit's stock OpenROAD flow ($FLOW_HOME, sky130hd, flow/config.mk) to a routed
+block, with CORNERS = slow fast (ss_n40C_1v60 and ff_n40C_1v95), the SDC flow/tcam_seq.sdc (4 ns
+clock, 0.4 ns input and output delays counted from the mean clock arrival at the registers, 5 %
+derates early and late), the flow's timing repair after the clock tree done in flow/post_cts.tcl
+with the SDC read again against the built tree (SKIP_CTS_REPAIR_TIMING = 1). It then times the
+routed block (6_final.odb with the flow's 6_final.spef) in openroad, one corner a session
+(flow/sta.tcl): ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95, setup and hold at each.
+benches/sequencer_flow.sh (the command bench sequencer_flow) reads the detailed router's last
+violation count and the three corners' slacks through flow/figures.py (tests:
+tests/test_flow_figures.py) and prints route_violations, setup_slack_ns and hold_slack_ns, each
+the worst over the three corners.
