@@ -1337,3 +1337,77 @@ No wrong vector in any sample: the single miss wins its race against I_REF in ev
 is 1.815 ns against the 4 ns limit and the 2.5 ns stretch row; seed 46 is also the worst at ss_cold
 with the former ml_sa (1.824 ns).
 
+
+## Sequencer at a 4 ns step and its flow
+
+### The plan and its reasons (design review R22)
+
+At a 2 ns step the sequencer could not close in sky130hd at ss_n40C_1v60, which bounds the
+specification's ss 1.62 V 0 C corner: the review's stock-flow run gave -3.12 ns of setup slack
+there, and a flip-flop's clock-to-Q, one mux2 and setup alone take 2.0 ns. The step is now 4 ns
+(250 MHz), with the same order of edges (doc/blocks.md, tcam_seq):
+
+- search: 0 BYP up, S = key | 1 PRE_N, SEN, STB up | 2 STB down | 3 SEN down | 4 PRE_N, BYP down |
+  5 idle. The evaluation window (PRE_N up to STB down) is 4 ns, against 6 at 2 ns steps; PRE_N is
+  high 12 ns (10 before), SEN 8 ns (as before); STB still falls a full step before SEN and two
+  before PRE_N (R5). A search every 6 steps: 24 ns, 41.7 M searches/s (16 ns before).
+- write: 0 W = mask, WE up | 1 MWL up | 2 MWL down | 3 WE down | 6 W = data, WE up | 7 DWL up |
+  8 DWL down | 9 WE down. Each word-line pulse is one step, 4 ns (2 x 2 ns before); 20 ns from MWL's
+  fall to DWL's rise (the wake wait, 22 ns before). A write every 10 steps: 40 ns, 25 M writes/s
+  (36 ns before).
+- retiming: every tile output and every load enable is a flip-flop set a step ahead from a
+  one-hot step (no decode between a flip-flop and the tile). A load enable derived from cmd_valid
+  could not be a flip-flop without a step to capture the command, so the sequencer takes a command
+  into a command register at the edge before its step 0; ready rises in search step 4 and write
+  step 8, so the capture overlaps the last step of the command before and the rates above hold. A
+  command taken while idle starts one step (4 ns) later than before. The enables of S, W and the
+  command register are split in 4 copies each.
+
+### Flow figures
+
+`signoff sim signoff/onalt.toml sequencer_flow`, tree of 4681007 (rtl/tcam_seq.sv of 0976b90), flow
+run by flow/run.sh in build/signoff/onalt.sim.sequencer_flow/; sta on the routed block
+(6_final.odb with the flow's own 6_final.spef, one RC set), one corner a session, 5 % derates
+early and late, ports at 0.4 ns from the mean clock arrival:
+
+| corner | setup slack (ns) | hold slack (ns) |
+|---|---|---|
+| ss_n40C_1v60 | 0.615 | 0.271 |
+| ss_100C_1v60 | 1.188 | 0.283 |
+| ff_n40C_1v95 | 3.019 | 0.218 |
+
+route_violations 0 (the detailed router's iterations: 13, 2, 0; its DRC report empty); the flow
+makes no final DRC run of its own (ORFS's finish runs no KLayout DRC), so none is counted. The
+worst setup path at ss_n40C_1v60: search step bit st[1], clock-to-Q 0.90 ns, an or4_4 1.49 ns and an
+or2_1 0.59 ns into search_busy's D (arrival 3.81 ns, required 4.42 ns). The worst hold is at
+ff_n40C_1v95. The reset's recovery at ss_n40C_1v60 has 2.41 ns of slack. Synthesis gave 179
+flip-flops; after the tree 607 cells, 8,861 um2 at 49 % utilisation. The flow's own repair after the
+tree (flow/post_cts.tcl, HOLD_SLACK_MARGIN 0.1 ns) found 29 endpoints under that margin (worst
+-0.053 ns, the reset's removal at a key_q flip-flop) and inserted one hold buffer.
+
+Wall time: the flow alone 2 min 39 s (2 cores), the bench through `signoff sim` 3 min 7 s, both
+with a pattern run sharing the machine. The synthesised netlist (1_2_yosys.v) holds the 16 copies
+of the enables, each in its own tcam_seq_copy instance.
+
+### Pattern at tt at the 4 ns step
+
+`signoff sim signoff/onalt.toml pattern --corner tt` after `make vvp program gds`, tree of c3fd6f6
+(tcam_seq of 0976b90), extracted segment, lpm4 case, 622 ns simulated: errors 0, searches 16,
+writes 4, energy_pj 7.889 (limit 8), write_energy_pj 17.96; wall time 18 min 7 s with the flow
+running beside it. Against the CI run of 49d05a9 at 2 ns steps (7.80 pJ a search, 17.9 pJ a write)
+the search costs 0.09 pJ more: I_REF is switched by PRE_N (through ml_sa's PNB) and flows in every
+missed line while PRE_N is high, now 12 ns against 10, while the shorter evaluation window does not
+shorten it. The margin to 8 pJ is 0.11 pJ (1.4 %). The other corners were not run at the 4 ns step
+here.
+
+### Failures met
+
+- yosys merged the enable copies: equal flip-flops in one module became one, although their nets
+  carried (* keep *) (a hand run of `synth -flatten` on the first retimed RTL kept 1 flip-flop of
+  each 4). Fix: each copy is a flip-flop in its own instance of tcam_seq_copy, a module marked
+  keep_hierarchy; the flow's netlist keeps all 16.
+- The pattern stimulus counted writes at each fall of write_busy, which stays up between two
+  writes back to back. The former sequencer assigned write_busy 0 and then 1 on the edge between
+  two writes, which Icarus ran as a fall and a rise at one time, so the count held; the retimed
+  sequencer assigns it once, and the stub test read 2 writes of 4. Fix: a write counts at each fall
+  of a data word line.
