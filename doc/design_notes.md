@@ -1376,7 +1376,7 @@ early and late, ports at 0.4 ns from the mean clock arrival:
 | ss_100C_1v60 | 1.188 | 0.283 |
 | ff_n40C_1v95 | 3.019 | 0.218 |
 
-route_violations 0 (the detailed router's iterations: 13, 2, 0; its DRC report empty); the flow
+route_violations 0 (the detailed router's iterations: 71, 13, 2, 0; its DRC report empty); the flow
 makes no final DRC run of its own (ORFS's finish runs no KLayout DRC), so none is counted. The
 worst setup path at ss_n40C_1v60: search step bit st[1], clock-to-Q 0.90 ns, an or4_4 1.49 ns and an
 or2_1 0.59 ns into search_busy's D (arrival 3.81 ns, required 4.42 ns). The worst hold is at
