@@ -221,6 +221,16 @@ def extent():
     return Seg().row(0, CELL, 0), Seg().row(0, MODE, "mode")
 
 
+def size_um():
+    """The drawn segment's figures, um, from the rows and tracks that build() draws: cell pitch,
+    mode-switch width, the segment's width (8 cells, then the mode switch at the right end) and
+    height (the outermost met2 tracks and their margin). tools/gen_tile.py sets the tile's wires
+    from these."""
+    pitch, mode = extent()
+    return {"pitch": pitch / 1000, "mode": mode / 1000, "width": (8 * pitch + mode) / 1000,
+            "height": (Y_MAX - Y_MIN) / 1000}
+
+
 def build(out):
     seg = Seg()
     pitch = seg.row(0, CELL, 0)

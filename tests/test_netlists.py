@@ -77,10 +77,10 @@ def test_tile_has_every_segment_and_periphery():
     for e in range(4):
         for k in range(4):
             assert re.search(rf"^XE{e}S{k} .* tcam_segment$", text, re.M), f"segment E{e}S{k} missing"
-        assert re.search(rf"^XSA{e} ML{e} PRE_N_G STB_G MATCH{e} VDD VSS ml_sa$", text, re.M)
+        assert re.search(rf"^XSA{e} ML{e} PRE_N_G STB_G MATCH{e} VDD_SA VSS ml_sa$", text, re.M)
     assert len(re.findall(r"^XSLD\d+ ", text, re.M)) == 32
     assert len(re.findall(r"^XWRD\d+ ", text, re.M)) == 32
     assert len(re.findall(r"^XWLD_", text, re.M)) == 8
     # MODE_EN_N is made inside the tile by an inverter (design review R8)
-    assert re.search(r"^XMEN_P MODE_EN_N MODE_EN_G VDD VDD ", text, re.M)
+    assert re.search(r"^XMEN_P MODE_EN_N MODE_EN_G VDD_CB VDD_CB ", text, re.M)
     assert re.search(r"^XMEN_N MODE_EN_N MODE_EN_G VSS VSS ", text, re.M)
