@@ -9,7 +9,12 @@ ONALT pattern bench: the whole tile, its sequencer in Icarus through d_cosim, th
 * outputs, from the stimulus, + design review C1: each of entry 3's segments 3, 2, 1 whose VDDD was
 * not collapsed just before its first write), searches, writes, energy_pj (energy from the tile's
 * supply in the search windows, step 0 to the end of step 6, a search), write_energy_pj (the same in
-* the write windows, a write), and the C1 levels.
+* the write windows, a write), the C1 levels, and where the search energy goes: the same energy split
+* by block type, read in the tile's supply straps (tools/gen_tile.py, SUPPLY): energy_sl_pj
+* (search-line drivers), energy_sa_pj (sense amplifiers), energy_cb_pj (control buffers and the
+* MODE_EN_N inverter), energy_array_pj (the 16 segments), energy_rest_pj (word-line and write
+* drivers), each a search, and split_sum_ratio (their sum over energy_pj's energy, 1 when the straps
+* carry the whole tile).
 
 * START STATE: levels of the nodes that mode control lets float, settled at idle (benches/gated_rail.sp,
 * schematic, tt, gmin 1e-15: VDDD 0.091 V, D and DB 0.020 V (the .ic file sets them at 0), VGND 0.002 V
@@ -238,6 +243,7 @@ save a_err0 a_err1 a_err2 a_err3 a_err4 a_err5 a_err6 a_err7
 save a_ns0 a_ns1 a_ns2 a_ns3 a_ns4 a_ns5 a_ns6 a_ns7 a_nw0 a_nw1 a_nw2 a_nw3 a_nw4 a_nw5
 save match0 match1 match2 match3 xt.ml0 xt.ml1 xt.ml2 xt.ml3
 save xt.xe3s3.vddd xt.xe3s2.vddd xt.xe3s1.vddd xt.xe3s0.vddd
+save @r.xt.rsup_sl[i] @r.xt.rsup_sa[i] @r.xt.rsup_cb[i] @r.xt.rsup_arr[i] @r.xt.rsup_wd[i]
 * XSPICE devices lower trtol to 1 by default; the tile keeps ngspice's usual 7 (R14's timing)
 set xtrtol=7
 stop when v(a_done) > 0.5

@@ -2,7 +2,8 @@
 * tests/cases/pattern_figures_known.sp runs it on signals with known answers).
 * Needs: vddt and VTILE (the tile's supply), the stimulus's status levels a_swin a_wwin a_done,
 * a_err0..7, a_ns0..7, a_nw0..5 (0 or 1 V), mwl3_t (MWL3 at the tile's pin), VDDD of entry 3's
-* segments 3, 2, 1, and the vector vddd_collapsed (.csparam).
+* segments 3, 2, 1, the vector vddd_collapsed (.csparam), and the currents of the tile's supply
+* straps @r.xt.rsup_<type>[i] for the types sl wd sa cb arr (tools/gen_tile.py, SUPPLY).
 
 * STATUS FROM THE STIMULUS: each bit must sit at 0 or 1 V at the end
 let tl = length(time) - 1
@@ -59,6 +60,27 @@ let e_search = integ(ptile * (v(a_swin) gt 0.5))
 let e_write = integ(ptile * (v(a_wwin) gt 0.5))
 let errors = stim_errors + c1_errors
 
+* THE SPLIT BY BLOCK TYPE: each type's supply current, read in its strap resistor from the tile's VDD
+* (positive into the block), times the supply level, in the search windows. sl: search-line
+* drivers; sa: sense amplifiers; cb: control buffers and the MODE_EN_N inverter; arr: the 16
+* segments; wd: what remains, the word-line and write drivers. A strap's current that is missing
+* or not one value a time point fails the split; split_sum_ratio is the types' sum over the
+* energy from VTILE in the same windows (1 when the straps carry the whole tile).
+let split_ok = 1
+let split_sum = 0
+foreach q sl sa cb arr wd
+  let i_$q = 0
+  let i_$q = @r.xt.rsup_{$q}[i]
+  if length(i_$q) ne length(time)
+    echo "pattern: no current of the strap xt.rsup_$q"
+    let split_ok = 0
+    let e_$q = 0
+  else
+    let e_$q = integ(vsup * i_$q * (v(a_swin) gt 0.5))
+    let split_sum = split_sum + e_{$q}[tl]
+  end
+end
+
 echo "run_ns = $&run_ns"
 echo "done = $&done"
 echo "stim_errors = $&stim_errors"
@@ -70,6 +92,12 @@ if undef gt 0
   echo "searches = failed"
   echo "energy_pj = failed"
   echo "write_energy_pj = failed"
+  echo "energy_sl_pj = failed"
+  echo "energy_sa_pj = failed"
+  echo "energy_cb_pj = failed"
+  echo "energy_array_pj = failed"
+  echo "energy_rest_pj = failed"
+  echo "split_sum_ratio = failed"
 else
   echo "errors = $&errors"
   echo "searches = $&searches"
@@ -79,6 +107,27 @@ else
     echo "energy_pj = $&energy_pj"
   else
     echo "energy_pj = failed"
+  end
+  if (searches gt 0) and split_ok and (e_search[tl] gt 0)
+    let energy_sl_pj = e_sl[tl] / searches * 1e12
+    let energy_sa_pj = e_sa[tl] / searches * 1e12
+    let energy_cb_pj = e_cb[tl] / searches * 1e12
+    let energy_array_pj = e_arr[tl] / searches * 1e12
+    let energy_rest_pj = e_wd[tl] / searches * 1e12
+    let split_sum_ratio = split_sum / e_search[tl]
+    echo "energy_sl_pj = $&energy_sl_pj"
+    echo "energy_sa_pj = $&energy_sa_pj"
+    echo "energy_cb_pj = $&energy_cb_pj"
+    echo "energy_array_pj = $&energy_array_pj"
+    echo "energy_rest_pj = $&energy_rest_pj"
+    echo "split_sum_ratio = $&split_sum_ratio"
+  else
+    echo "energy_sl_pj = failed"
+    echo "energy_sa_pj = failed"
+    echo "energy_cb_pj = failed"
+    echo "energy_array_pj = failed"
+    echo "energy_rest_pj = failed"
+    echo "split_sum_ratio = failed"
   end
   if writes gt 0
     let write_energy_pj = e_write[tl] / writes * 1e12

@@ -1,9 +1,14 @@
 Known answers for the pattern bench's figures (benches/pattern_figures.inc), without the tile
-* A 1.8 V supply VTILE feeds a PWL current load; the stimulus's status levels, MWL3 and three data
-* rails of "entry 3" are sources. Known answers (tests/test_pattern_figures.py):
-*   search windows 9-15 ns and 29-35 ns, each holding 1 mA for 2 ns: 2 x 3.6 pJ over 2 searches,
-*   energy_pj = 3.6 (1 mA for 1 ns at 20 ns lies outside every window);
-*   write window 40-50 ns holding 2 mA for 2 ns: 7.2 pJ over 1 write, write_energy_pj = 7.2;
+* A 1.8 V supply VTILE feeds a PWL current load and, through "the tile's" five supply straps (1 ohm
+* each, as xt.rsup_<type>), a PWL current a block type; the stimulus's status levels, MWL3 and three
+* data rails of "entry 3" are sources. Known answers (tests/test_pattern_figures.py):
+*   search windows 9-15 ns and 29-35 ns. ILOAD holds 1 mA for 2 ns in each (1 mA for 1 ns at 20 ns
+*   lies outside every window); behind the straps, 1 ns in each window: sl 1 mA, sa 0.5 mA,
+*   cb 0.25 mA, arr 2 mA, wd 0.125 mA (arr also 2 mA at 20-21 ns, outside). A search:
+*   energy_sl_pj = 1.8, energy_sa_pj = 0.9, energy_cb_pj = 0.45, energy_array_pj = 3.6,
+*   energy_rest_pj = 0.225, energy_pj = 3.6 + 6.975 = 10.575, split_sum_ratio = 6.975/10.575;
+*   write window 40-50 ns: ILOAD 2 mA for 2 ns and wd 1 mA for 1 ns: 9.0 pJ over 1 write,
+*   write_energy_pj = 9.0;
 *   err = 5, ns = 2, nw = 1; MWL3 rises at 44 ns, so C1 reads the rails at 42 ns, where segment 1's
 *   has risen to 0.8 V: c1_errors = 1, errors = 6.
 .param vddd_collapsed=0.5
@@ -42,17 +47,28 @@ VW5 a_nw5 0 0
 RR in vddd 1
 RL vddd 0 1meg
 .ends rail
-.subckt entry3 r3 r2 r1
+.subckt entry3 r3 r2 r1 vdd
 XE3S3 r3 rail
 XE3S2 r2 rail
 XE3S1 r1 rail
+RSUP_SL vdd n_sl 1
+ISL n_sl 0 PWL(0 0 10n 0 10.01n 1m 11n 1m 11.01n 0 30n 0 30.01n 1m 31n 1m 31.01n 0)
+RSUP_SA vdd n_sa 1
+ISA n_sa 0 PWL(0 0 10n 0 10.01n 0.5m 11n 0.5m 11.01n 0 30n 0 30.01n 0.5m 31n 0.5m 31.01n 0)
+RSUP_CB vdd n_cb 1
+ICB n_cb 0 PWL(0 0 10n 0 10.01n 0.25m 11n 0.25m 11.01n 0 30n 0 30.01n 0.25m 31n 0.25m 31.01n 0)
+RSUP_ARR vdd n_arr 1
+IARR n_arr 0 PWL(0 0 10n 0 10.01n 2m 11n 2m 11.01n 0 20n 0 20.01n 2m 21n 2m 21.01n 0 30n 0 30.01n 2m 31n 2m 31.01n 0)
+RSUP_WD vdd n_wd 1
+IWD n_wd 0 PWL(0 0 10n 0 10.01n 0.125m 11n 0.125m 11.01n 0 30n 0 30.01n 0.125m 31n 0.125m 31.01n 0 45n 0 45.01n 1m 46n 1m 46.01n 0)
 .ends entry3
-XT r3 r2 r1 entry3
+XT r3 r2 r1 vddt entry3
 VR3 r3 0 0.15
 VR2 r2 0 0.15
 VR1 r1 0 PWL(0 0.15 30n 0.15 31n 0.8)
 .control
 set num_threads=1
+save all @r.xt.rsup_sl[i] @r.xt.rsup_sa[i] @r.xt.rsup_cb[i] @r.xt.rsup_arr[i] @r.xt.rsup_wd[i]
 stop when v(a_done) > 0.5
 tran 10p 100n
 .include ../../benches/pattern_figures.inc
