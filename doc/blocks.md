@@ -55,16 +55,23 @@ since every tile bench simulates the extracted segment, whose capacitance holds 
 
 ## Periphery
 
+Each block type takes its VDD from the tile's VDD through its own supply strap (tcam_tile below),
+so that the pattern bench reads where the search energy goes.
+
 - sl_driver (S SEN SL SLB VDD VSS): SL = S & SEN, SLB = !S & SEN; both rest low (SEN = 0). Load per
-  output: 4 rows x (a search device's gate + 8 um of met2), about 15 fF.
+  output: the four drawn segments' search line (extracted: a met3 line over the cell, the met2 track
+  and two search-device gates' worth each), 5.5 um of estimated met2 from the driver row to entry 0
+  and three 0.5 um joints between rows.
 - wr_driver (W WE BL BLB VDD VSS): BL = W & WE, BLB = !W & WE; both rest low (WE = 0), so a gated
   cell's access devices see no voltage. The low side does the write through the cell's nfet
-  access device, so the output nfets are the strong devices. Load about 15 fF each.
-- wl_driver (IN WL VDD VSS): non-inverting word-line buffer for 32 access gates and about 64 um of
-  wire (40 to 60 fF). The word line rests low.
+  access device, so the output nfets are the strong devices. Load: the four drawn segments' bit
+  line and the same 7 um of estimated wire as a search line.
+- wl_driver (IN WL VDD VSS): non-inverting word-line buffer for 32 access gates: the four drawn
+  segments' word-line track (extracted), 6 um of estimated wire to segment 3 and three 2 um joints.
+  The word line rests low.
 - ctrl_buf (IN OUT VDD VSS, sizes wn1 wp1 wn2 wp2 in um by parameters, never m=): two-stage
   non-inverting buffer for the global lines PRE_N, BYP, SEN, STB, WE and MODE_EN; the sizes of
-  each instance are in tools/gen_tile.py with the load they drive.
+  each instance are in tools/gen_tile.py with the line it drives, from the floor plan below.
 - ml_sa (ML PRE_N STB MATCH VDD VSS): match-line precharge (PRE_N = 0) and current-race sense with
   an output latch, one per entry. In evaluation (PRE_N = 1) a switched long-channel pfet feeds
   I_REF into the ML; a match holds it high against 32 stacks' leakage, a miss pulls it through the
@@ -81,11 +88,49 @@ BYP, SEN, STB, WE (in, from the sequencer), DWL0..3, MWL0..3 word-line requests 
 (match lines high), SEN = WE = BYP = STB = 0, word lines low, MODE_EN = 1. Entry e, segment k is
 the instance XE<e>S<k>; k = 3 holds bits 31..24.
 
-Floorplan behind the tile's wire estimates, set before the segment was drawn (the drawn segment is
-150.6 x 12.8 um at a 17.82 um cell pitch; design notes, "The drawn segment in the tile"): cell pitch 5 um along the
-word line (a segment 40 um wide), row pitch 8 um; segment 3 on the left beside the word-line
-drivers, segment 0 on the right beside the sense amplifiers; search-line and write drivers above
-entry 0. Metal: met1 and met2 at 0.14 um width, about 0.9 ohm/um and 0.2 fF/um with fringe.
+### Floor plan
+
+The segment's size comes from the script that draws it (layout/tcam_segment.py, size_um()):
+150.64 x 12.80 um, eight cells at a 17.82 um pitch (cell 0, the segment's LSB, on the left) and the
+8.08 um mode switch at the right end. gen_tile.py reads these figures and nothing else of the
+segment. x runs right along the word lines, y down along the bit lines, from the tile's top-left
+corner (um):
+
+| block | where | size |
+|---|---|---|
+| driver row | y 0 to 10, above entry 0: one sl_driver and one wr_driver side by side in each bit column, at the cell pitch above the column they drive | 10 high |
+| control block | in the driver row's slot above segment 2's mode switch and the gap after it (x 305.20 to 315.28), the middle of the array: the SEN, WE, BYP and MODE_EN buffers and the MODE_EN_N inverter | about 10 x 10 |
+| PRE_N and STB buffers | in the driver row above the sense column (x 625.56) | |
+| word-line drivers | column x 0 to 8, left of segment 3: an entry's DWL and MWL drivers in its row | 8 wide |
+| array | rows of entries 0 to 3 from y 10.5, 0.5 um apart (13.3 um row pitch); segments 3, 2, 1, 0 left to right from x 10, 2 um apart (152.64 um pitch) | 608.56 x 52.70 |
+| sense amplifiers | column x 620.56 to 630.56, right of segment 0: one ml_sa in each entry's row | 10 wide |
+| tile outline | | 630.56 x 63.20 |
+
+Rows sit 0.5 um apart: a segment's outline holds 0.12 um beyond its outermost met2 track, so the
+tracks of neighbouring rows are 0.74 um apart. Segments sit 2 um apart, room for the word-line and
+match-line joints and a mode-switch drop.
+
+### Wires
+
+Each wire the extraction does not carry is a pi section of estimated metal (0.14 um met1 or met2,
+0.125 ohm/sq: 0.9 ohm/um, and 0.2 fF/um with fringe), its length from the plan; gen_tile.py writes
+each beside its reason. Inside a segment the extraction carries every line, so nothing there is
+estimated.
+
+| line | route | estimated um |
+|---|---|---|
+| SL, SLB, BL, BLB (each of 32 columns) | driver to entry 0's top edge, then the joints between rows | 5.5 + 3 x 0.5 = 7.0 |
+| DWL, MWL (each entry) | driver to segment 3, then the joints between segments | 6 + 3 x 2 = 12 |
+| ML (each entry) | the joints between segments, then segment 0 to its ml_sa | 3 x 2 + 7 = 13 |
+| SEN, WE | along the driver row both ways from the control block; segment k's eight drivers hang at its column farthest from the block | 291.33 to the farthest gate, 582.66 of metal |
+| BYP, MODE_EN, MODE_EN_N | along the driver row both ways to the four mode-switch columns, then down each column through entries 0 to 3 | 356.08 to the farthest gate, 665.12 of metal |
+| PRE_N, STB | down the sense column from the driver row; the four ml_sa at its far end (lumped there) | 51.8 |
+
+Supply: each block type's VDD comes from the tile's VDD through its own met4 strap (0.047 ohm/sq,
+4 um wide), taken as its resistance over half its span: search-line drivers and write drivers (with
+the word-line drivers) along the driver row, 3.58 ohm each; sense amplifiers down the sense column
+and the array down its rows, 0.31 ohm each; the control block's buffers and the MODE_EN_N inverter,
+on to PRE_N's and STB's buffers, 1.85 ohm. The segments' own VDD rails are in the extraction.
 
 ## tcam_seq (rtl/tcam_seq.sv)
 
