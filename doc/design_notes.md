@@ -1337,3 +1337,124 @@ No wrong vector in any sample: the single miss wins its race against I_REF in ev
 is 1.815 ns against the 4 ns limit and the 2.5 ns stretch row; seed 46 is also the worst at ss_cold
 with the former ml_sa (1.824 ns).
 
+
+## The tile's wires from the drawn floor plan, and the energy split
+
+tools/gen_tile.py now reads the segment's size from the script that draws it
+(layout/tcam_segment.py, size_um(): 150.64 x 12.80 um, cell pitch 17.82 um, mode switch 8.08 um
+at the right end) and sets every estimated wire from the floor plan of doc/blocks.md (tcam_tile):
+a driver row above entry 0 with one sl_driver and wr_driver pair a bit column at the cell pitch,
+the control block (SEN, WE, BYP, MODE_EN buffers and the MODE_EN_N inverter) in the driver row's
+free slot above segment 2's mode switch, PRE_N's and STB's buffers above the sense column,
+word-line drivers left of segment 3, sense amplifiers right of segment 0, rows 0.5 um apart,
+segments 2 um apart; the tile's outline is 630.56 x 63.20 um. No wire is estimated where the
+extracted segment carries the line: search, bit and word lines and the match line get only the
+run from their driver and the joints between rows or segments. The drawing is unchanged:
+size_um() only reads the rows and tracks that build() draws, and the GDS written before and after
+differs only in its date stamps (same length, bytes 20 to 89 of the header; a KLayout XOR of each of
+its 21 layers and a comparison of its labels: no difference).
+
+Each block type now takes its VDD through a supply strap of its own (met4, 4 um wide, resistance
+over half its span: 0.31 to 3.58 ohm), so that the pattern bench reads each type's supply current
+in the strap's resistor (`save @r.xt.rsup_sl[i]`, checked on ngspice 45 with a two-resistor deck)
+and integrates it times VDD over the search windows. No ideal source stands between blocks.
+
+### Wires before and after
+
+Old: the estimates of the 40 x 8 um plan (tree of 22ccd43). New: tools/gen_tile.py as committed.
+Global lines were one lumped pi section each; they are now routed, with each group of gates on its
+own tap (um: to the farthest gate, and all the line's metal).
+
+| line | old um | new um | reason |
+|---|---|---|---|
+| SEN, WE | 180 | 291.33 (582.66 of metal) | along the driver row both ways from the control block to bit 7 of segment 0 and bit 0 of segment 3: 1.5 W + 3 + 3.5 pitch |
+| BYP, MODE_EN, MODE_EN_N | 200 | 356.08 (665.12 of metal) | along the driver row to the four mode-switch columns (2 W + 3 to segment 0's), then down each through entries 0 to 3 (51.8) |
+| PRE_N, STB | 40 | 51.8 | down the sense column from the driver row to entry 3's ml_sa |
+| SL, SLB, BL, BLB, each | 4 x 8 = 32 | 5.5 + 3 x 0.5 = 7 | driver to entry 0, then the joints between rows; the drawn segment carries the line across each row |
+| DWL, MWL, each | 5 + 3 x 40 = 125 | 6 + 3 x 2 = 12 | driver to segment 3, then the joints between segments; the drawn segment carries the word line across itself |
+| ML, each | three 2 ohm joints (no capacitance) and 5 | 3 x 2 + 7 = 13 | the joints between segments, then segment 0 to its ml_sa |
+| supply | none (every block on VDD) | five straps, 0.31 to 3.58 ohm | one strap a block type, for the energy split |
+
+By the estimate's own figures (0.2 fF/um, 3.24 V^2), a search now charges about 93 fF more on BYP
+(+0.30 pJ) and 81 fF more on SEN (+0.26 pJ), and about 5 fF less on each of the 32 search lines that
+rise (-0.52 pJ).
+
+### Edge rates of the longer lines
+
+The ctrl_buf sizes are kept. A one-off deck (not in the tree) held each buffer and its line, copied
+from the old and the new tile netlists, with 32 sl_driver on SEN and the 16 mode-switch gates on
+BYP, MODE_EN and MODE_EN_N as devices of the segment's sizes (nfet 1/0.15, pfet_01v8_hvt 1/0.35,
+nfet 4/0.15), at the kit's tt and ss corners (1.8 V 27 C; 1.62 V 0 C, R and C high), input edges
+100 ps. 10 to 90 % at the farthest gate, and input to the far gate's 50 %, ps:
+
+| line | corner | rise old | rise new | fall old | fall new | delay old | delay new |
+|---|---|---|---|---|---|---|---|
+| SEN | tt | 485 | 668 | 229 | 316 | 275 | 375 |
+| SEN | ss_cold | 669 | 952 | 258 | 364 | 379 | 532 |
+| BYP | tt | 479 | 1178 | 599 | 1505 | 273 | 616 |
+| BYP | ss_cold | 703 | 1753 | 830 | 2108 | 411 | 949 |
+| MODE_EN | tt | 531 | 1229 | 288 | 629 | 381 | 723 |
+| MODE_EN | ss_cold | 762 | 1810 | 345 | 774 | 559 | 1096 |
+
+BYP is the slow one: its hvt 2 um pull-up now charges about 165 fF. It rises a full step (2 ns)
+before SEN, which reaches its farthest driver 0.53 ns after its own input at ss_cold, so BYP at the
+farthest mode switch is past 90 % (about 2.0 ns after its input) before the search lines move: the
+search bench at ss_cold reads the boundary VGND at -0.43 mV 100 ps before the miss edge (below).
+Its fall is slow by design (the weak pull-down, for the boundary VGND, as the buffer's comment in
+gen_tile.py says) and comes at the end of the search. SEN's slower edge moves the SL edge 0.11 ns later at
+ss_cold (t_sl 5.288 against 5.174 ns), outside the measured delay, which starts at the SL edge.
+MODE_EN and MODE_EN_N switch only with the mode, never in a search. A larger buffer is therefore not
+needed at the 2 ns step; at the 4 ns step that the sequencer is moving to there is more room.
+
+### Figures
+
+Runs of `signoff sim signoff/onalt.toml BENCH --corner C`, extracted segment in the schematic
+periphery, sequencer at the 2 ns step. Before: the tree of 22ccd43; after: the tree of 7593226 (the search at ss_cold on 99460db, whose
+cells and benches are the same).
+
+| run | corner | before | after |
+|---|---|---|---|
+| pattern | tt | errors 0, energy_pj 7.803, write_energy_pj 17.95 | errors 0, energy_pj 7.890, write_energy_pj 17.29 |
+| search | ss_cold | delay_ns 1.735, errors 0; VGND at the SL edge 18.7 mV, 100 ps before it -0.08 mV | delay_ns 1.717, errors 0; 21.6 mV, -0.43 mV |
+| search | tt | (1.070, on the tree of 563bbf1, section "Search energy on the extracted segment") | delay_ns 1.036, errors 0 |
+
+Where the search energy goes (pattern, tt, after; pJ a search, search windows only):
+
+| block type | pJ a search | share |
+|---|---|---|
+| search-line drivers (energy_sl_pj) | 3.146 | 39.9 % |
+| sense amplifiers: precharge and I_REF (energy_sa_pj) | 3.018 | 38.3 % |
+| control buffers and the MODE_EN_N inverter (energy_cb_pj) | 1.684 | 21.3 % |
+| array, the 16 segments' own supply (energy_array_pj) | 0.042 | 0.5 % |
+| word-line and write drivers (energy_rest_pj) | 0.0005 | 0.0 % |
+| sum over energy_pj (split_sum_ratio) | 1 (to the 6 digits printed) | |
+
+The straps carry the whole tile, so the ratio checks that no block type is left out. The search
+lines' and match lines' charge is drawn by their drivers and sense amplifiers, not by the array: the
+segments' own supply only feeds their cells and headers. The control lines take a fifth of the
+search: SEN, BYP, PRE_N and STB are now drawn to the tile's width. energy_pj rose by 0.087 pJ, about
+what the wire estimate above gives (+0.56 - 0.52 pJ, and the match lines' joints now carry
+capacitance), and stays under the limit of 8 pJ by 0.11 pJ (1.4 %).
+
+### Failures met
+
+- The split first printed every strap as missing, with "extra wildcard values ignored": in
+  ngspice's control language `@r.xt.rsup_$q[i]` reads `$q[i]` as an element of the variable q, and
+  `e_$q[tl]` likewise. Fix: `{$q}` in both (benches/pattern_figures.inc); the known-answer deck
+  caught it.
+- The generator's known-answer test summed BYP's sections to 356.13 um against 356.08: the netlist
+  wrote resistances to 4 digits. Fix: 6 digits.
+- tests/test_netlists.py held the sense amplifiers and the MODE_EN_N inverter on VDD; they are now
+  on their straps' nodes (VDD_SA, VDD_CB), and the test follows.
+
+### Not done here
+
+- The pattern at the other corners and the leakage bench were not rerun with these wires. The
+  straps carry picoamperes at idle (nanovolts across them), and the leakage bench's nodes and .ic
+  files name nothing that changed; the rerun at five corners follows the sequencer's 4 ns step.
+- The energy margin is 0.11 pJ at the 2 ns step. Design review R22 estimates about 8.1 pJ for the
+  4 ns step on the old wires (I_REF runs longer through missed lines), so the new step is likely to
+  need the energy back; the split above shows where it goes: the search-line drivers, the sense
+  amplifiers and, new at this size, the control lines (SEN and BYP at 583 and 665 um of metal).
+- The last paragraph of "Search energy on the extracted segment: attempts" describes the 40 x 8 um
+  estimates that this section replaces.
