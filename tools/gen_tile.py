@@ -22,8 +22,9 @@ ENTRIES, SEGS, BITS = 4, 4, 32
 _SEG = drawn_segment()
 PITCH, MODE_W, SEG_W, SEG_H = _SEG["pitch"], _SEG["mode"], _SEG["width"], _SEG["height"]
 
-# METAL: signal wires at 0.14 um of met1 or met2: 0.125 ohm/sq (the kit's sheet figure for both)
-# gives 0.9 ohm/um; 0.2 fF/um with fringe. Supply straps on met4, 0.047 ohm/sq, 4 um wide.
+# METAL: sheet resistance from the kit's Magic technology rules (extract section: met1 and met2
+# 125, met4 47 milliohm per square). Signal wires at 0.14 um of met1 or met2: 0.9 ohm/um; 0.2 fF/um
+# with fringe. Supply straps on met4, 4 um wide.
 R_PER_UM, C_PER_UM = 0.9, 0.2e-15
 R_STRAP_PER_UM = 0.047 / 4.0
 

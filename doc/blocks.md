@@ -113,7 +113,8 @@ match-line joints and a mode-switch drop.
 ### Wires
 
 Each wire the extraction does not carry is a pi section of estimated metal (0.14 um met1 or met2,
-0.125 ohm/sq: 0.9 ohm/um, and 0.2 fF/um with fringe), its length from the plan; gen_tile.py writes
+0.125 ohm/sq by the kit's Magic technology rules, extract section: 0.9 ohm/um, and 0.2 fF/um with
+fringe), its length from the plan; gen_tile.py writes
 each beside its reason. Inside a segment the extraction carries every line, so nothing there is
 estimated.
 
