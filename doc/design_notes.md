@@ -1417,6 +1417,7 @@ cells and benches are the same).
 | pattern | tt | errors 0, energy_pj 7.803, write_energy_pj 17.95 | errors 0, energy_pj 7.890, write_energy_pj 17.29 |
 | search | ss_cold | delay_ns 1.735, errors 0; VGND at the SL edge 18.7 mV, 100 ps before it -0.08 mV | delay_ns 1.717, errors 0; 21.6 mV, -0.43 mV |
 | search | tt | (1.070, on the tree of 563bbf1, section "Search energy on the extracted segment") | delay_ns 1.036, errors 0 |
+| pattern | ss_cold | (errors 0, 5.98 pJ at 1.62 V on an earlier tree, same section) | errors 0, energy_pj 6.028 (sl 2.471, sa 2.192, cb 1.324, array 0.041, rest 0.0004; split_sum_ratio 1), write_energy_pj 13.66 |
 
 Where the search energy goes (pattern, tt, after; pJ a search, search windows only):
 
@@ -1449,7 +1450,8 @@ capacitance), and stays under the limit of 8 pJ by 0.11 pJ (1.4 %).
 
 ### Not done here
 
-- The pattern at the other corners and the leakage bench were not rerun with these wires. The
+- The pattern at ff_hot, fs_cold and sf_hot, the search at those corners, and the leakage bench
+  were not rerun with these wires. The
   straps carry picoamperes at idle (nanovolts across them), and the leakage bench's nodes and .ic
   files name nothing that changed; the rerun at five corners follows the sequencer's 4 ns step.
 - The energy margin is 0.11 pJ at the 2 ns step. Design review R22 estimates about 8.1 pJ for the
