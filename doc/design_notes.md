@@ -1450,10 +1450,10 @@ capacitance), and stays under the limit of 8 pJ by 0.11 pJ (1.4 %).
 
 ### Not done here
 
-- The pattern at ff_hot, fs_cold and sf_hot, the search at those corners, and the leakage bench
-  were not rerun with these wires. The
-  straps carry picoamperes at idle (nanovolts across them), and the leakage bench's nodes and .ic
-  files name nothing that changed; the rerun at five corners follows the sequencer's 4 ns step.
+- The pattern and the search at ff_hot, fs_cold and sf_hot, and the leakage bench at any corner,
+  were not rerun with these wires. The straps carry picoamperes at idle (nanovolts across them),
+  and the leakage bench's nodes and .ic files name nothing that changed; the rerun at five corners
+  follows the sequencer's 4 ns step.
 - The energy margin is 0.11 pJ at the 2 ns step. Design review R22 estimates about 8.1 pJ for the
   4 ns step on the old wires (I_REF runs longer through missed lines), so the new step is likely to
   need the energy back; the split above shows where it goes: the search-line drivers, the sense
