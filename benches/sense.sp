@@ -3,7 +3,8 @@ ONALT sense bench: ml_sa alone on 105 fF of match line, pulled down by one cell'
 *  A: three searches in the sequencer's steps (4 ns a step): a match (S = 1), a single miss
 *     (S = 0: SLB rises) through a tcam_cell stack in a boundary segment (M_LSB = 0, BYP pulsed),
 *     and a match again (MATCH must rise).
-*  B: evaluating (PRE_N = 1), ML forced by a source and swept: trip and I_REF at the trip.
+*  B: evaluating (PRE_N = STB = 1: the reference is on), ML forced by a source and swept: trip and
+*     I_REF at the trip.
 *  C1, C0: idle all run (PRE_N = 0, STB = 0), latch holding 1 and 0: standby supply current.
 * Prints, from benches/sense_figures.inc: trip_v (B's sense output falling through VDD/2 as the ML
 * rises), trip_frac (trip over VDD), iref_ua (I_REF into a line held at the trip), delay_ns (A's ML
@@ -58,7 +59,7 @@ VHI hi_in 0 {vdd}
 VLO lo_in 0 0
 XBHI hi_in 0 0 vb vb hi sky130_fd_sc_hd__buf_2
 XBLO lo_in 0 0 vb vb lo sky130_fd_sc_hd__buf_2
-XSB mlb hi lo matchb vdd 0 ml_sa
+XSB mlb hi hi matchb vdd 0 ml_sa
 VMLB mlb 0 {vdd}
 * COPIES C1, C0: idle, each on its own supply source
 VDDC1 vddc1 0 {vdd}

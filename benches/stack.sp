@@ -1,7 +1,7 @@
 ONALT stack bench: one cell's search stack against ml_sa's reference, 105 fF match line (design review R2, R3, R10, R13)
 * Four copies, each cell with its own segment's mode switch and its own sl_driver; ml_sa as committed.
 *  A: the race. A boundary segment (LSB X, so only BYP grounds VGND), the ML precharged by ml_sa with
-*     105 fF added; PRE_N rises (I_REF on), then a single miss (D = 1, S = 0: SLB rises) pulls the ML
+*     105 fF added; PRE_N rises, then STB (I_REF on) and a single miss (D = 1, S = 0: SLB rises) pulls the ML
 *     through the sense trip against I_REF.
 *  B: the same miss with the ML held at the sense trip (0.65 VDD) by a source: I_pd.
 *  C: ml_sa in evaluation with its ML held at 0.65 VDD by a source: I_REF, the only current into it.
@@ -22,8 +22,8 @@ tran 5p 5n
 .param vdd=1.8
 VDD vdd 0 {vdd}
 VB vb 0 {vdd}
-* CONTROL: kit buffers on the bench supply, 100 ps edges. Precharge ends at 1.0 ns (I_REF on);
-* search enable and strobe at 1.5 ns. Copy D's search enable stays low.
+* CONTROL: kit buffers on the bench supply, 100 ps edges. Precharge ends at 1.0 ns; search enable
+* and strobe at 1.5 ns (I_REF on: the reference is on while PRE_N = STB = 1). Copy D's search enable stays low.
 VPRE pre_in 0 PWL(0 0 0.95n 0 1.05n {vdd})
 XBP pre_in 0 0 vb vb pre_n sky130_fd_sc_hd__buf_2
 VSEN sen_in 0 PWL(0 0 1.45n 0 1.55n {vdd})

@@ -73,10 +73,12 @@ so that the pattern bench reads where the search energy goes.
   non-inverting buffer for the global lines PRE_N, BYP, SEN, STB, WE and MODE_EN; the sizes of
   each instance are in tools/gen_tile.py with the line it drives, from the floor plan below.
 - ml_sa (ML PRE_N STB MATCH VDD VSS): match-line precharge (PRE_N = 0) and current-race sense with
-  an output latch, one per entry. In evaluation (PRE_N = 1) a switched long-channel pfet feeds
-  I_REF into the ML; a match holds it high against 32 stacks' leakage, a miss pulls it through the
-  skewed sense inverter (trip >= 0.65 VDD). MATCH (1 = match) follows while STB = 1 and PRE_N = 1
-  and holds otherwise, so a precharge restart never reaches it (design review R5). Standby:
+  an output latch, one per entry. In evaluation, while the latch is open (PRE_N = 1 and STB = 1), a
+  switched long-channel pfet feeds I_REF into the ML; a match holds it high against 32 stacks'
+  leakage, a miss pulls it through the skewed sense inverter (trip >= 0.65 VDD). MATCH (1 = match)
+  follows while STB = 1 and PRE_N = 1 and holds otherwise, so a precharge restart never reaches it
+  (design review R5). The reference shares the latch's enable: once STB falls a missed line draws
+  no more current until precharge restores it (PRE_N = 0). Standby:
   PRE_N = 0, ML at VDD, the I_REF device off with no voltage across it, STB = 0, latch holding:
   no bias current.
 

@@ -760,14 +760,8 @@ STB the rest.
    below VSS 100 ps before the miss edge. The CI run of the final tree gives the figure that the
    README reports.
 
-The tile's own wire estimates (tools/gen_tile.py) are left as they were set for a 5 um cell pitch,
-and the drawn segment is 150.6 x 12.8 um at a 17.82 um pitch. Two errors of opposite sign follow,
-neither corrected here: each search and bit line still carries 8 um of estimated met2 for each of
-the four rows it crosses, which the drawn met3 line over each row now also carries (about 4.8 fF a
-line counted twice, some 0.5 pJ a search by the estimate above); and the global lines BYP and SEN
-are estimated at 200 and 180 um, where a tile of drawn segments is about 600 um wide (some 0.6 pJ
-a search short). A floorplan of the whole tile with drawn segments sets both; until then the energy
-figure stands with both errors in it.
+The wires between segments were then those of the 40 x 8 um plan; section "The tile's wires from
+the drawn floor plan, and the energy split" sets them from the drawn segment.
 
 ## Corners, crossings and mismatch
 
@@ -1534,3 +1528,32 @@ capacitance), and stays under the limit of 8 pJ by 0.11 pJ (1.4 %).
   amplifiers and, new at this size, the control lines (SEN and BYP at 583 and 665 um of metal).
 - The last paragraph of "Search energy on the extracted segment: attempts" describes the 40 x 8 um
   estimates that this section replaces.
+
+## Search energy at the 4 ns step: the reference on the latch's enable
+
+With the drawn floor plan's wires and the sequencer at the 4 ns step, the pattern at tt read
+energy_pj 7.974 (errors 0; split: search-line drivers 3.147, sense amplifiers 3.125, control
+buffers 1.684, array 0.018 pJ), 0.33 % under the limit of 8 pJ (run in a worktree of the merge
+b22fb0b, `signoff sim signoff/onalt.toml pattern --corner tt`, extracted segment). Each of the two
+changes had added about 0.09 pJ: the wires (section above) and the step.
+
+Cause of the step's share: ml_sa's reference pfet was gated by PNB, the inverse of PRE_N, so a
+missed match line drew I_REF from the search-line edge until PRE_N fell. In whole steps with one
+step from STB's fall to SEN's and one from SEN's to PRE_N's (design review R5), PRE_N stays high for
+the evaluation steps plus two: 5 x 2 = 10 ns at the 2 ns step, 3 x 4 = 12 ns at the 4 ns step. Two
+ways in the sequencer were set aside before any run: a 3 ns step gives PRE_N 9 ns only with a
+one-step (3 ns) evaluation window, and at ss_cold MATCH is valid about 3.1 ns after the step edge
+that raises SEN (SL edge 1.29 ns after it in the search bench, then 1.72 to 1.82 ns with mismatch),
+against STB's fall near 3.5 ns at the sense amplifier; half steps on the falling clock edge would
+need PRE_N, SEN and STB each to rise on one edge and fall on the other.
+
+Fix: the reference's gate is ENB = !(STB & PRE_N), the latch's own enable (cells/ml_sa.spice). The
+reference is needed only while the latch can take the sense output; once STB falls a missed line
+draws nothing until precharge restores it. I_REF during evaluation, the trip and standby do not
+change: sense bench at tt (copy B now evaluates with STB = 1, since its reference follows STB too)
+trip_frac 0.77485, iref_ua 5.6223, delay_ns 0.43328, errors 0, standby_pa 1.7393, against 0.77485,
+5.6223, 0.43325, 0 and 1.7394 before; stack bench at fs_cold ipd_ua 97.282, iref_ua 5.3973,
+race_margin_ua 62.117 (5.3968 and 62.118 before) and at sf_hot iref_ua 4.1162, race_margin_ua 75.05
+(4.1158, 75.05). Pattern at tt on the same tree with ml_sa changed alone: errors 0, energy_pj 7.808
+(sense amplifiers 2.960 pJ, the rest unchanged), write_energy_pj 17.279 both ways. Runs of
+`signoff sim signoff/onalt.toml BENCH --corner C`, extracted segment for the pattern.
