@@ -32,8 +32,9 @@ foreach b 0 1 2 3 4 5
 end
 
 * DESIGN REVIEW C1: where entry 3 starts all-X (VDDD of its segment 3 collapsed at the start), VDDD of
-* its segments 3, 2, 1 one step before MWL3 first rises at the tile's pin (the start of its first
-* write); each not collapsed is an error, and so are all three if that write never comes.
+* its segments 3, 2, 1 2 ns before MWL3 first rises at the tile's pin (inside step 0 of its first
+* write, after WE rises); each not collapsed is an error, and so are all three if that write never
+* comes.
 let c1_errors = 0
 let c1_checked = v(xt.xe3s3.vddd)[0] lt vddd_collapsed
 if c1_checked

@@ -204,8 +204,8 @@ under their settled level. A rail counts as collapsed below 0.5 V: above its set
 corner (0.25 V at most), so a rail that holds its start passes everywhere, and low enough that the
 wake has to restore more than two thirds of the swing at 1.62 V. At ngspice's default gmin the
 settled level is higher (0.6 V at ss_cold), but in the pattern runs below VDDD moved by less than
-1 mV from its start to the write (267 ns). The bench reads VDDD of entry 3's segments 3, 2, 1 one step before MWL3
-first rises at the tile's pin.
+1 mV from its start to the write (267 ns). The bench reads VDDD of entry 3's segments 3, 2, 1 2 ns before MWL3
+first rises at the tile's pin (in the write's step 0).
 
 ### Results (schematic)
 
