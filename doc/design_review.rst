@@ -2,7 +2,9 @@ Design review of ONALT
 ======================
 
 The plan was reviewed once before design work, and a second set of cases came from a later reading
-of the plan (C1, C2); neither was simulated by the reviewers. This table keeps each finding that
+of the plan (C1, C2); neither was simulated by the reviewers. A third round reviewed the landed
+tile with runs (R15 to R17, R22) and read the plan of the model, the sequencer's flow and CI (R23
+here; R18 to R21 belong to the model and are not built yet). This table keeps each finding that
 held for the plan, with the test or run that covers it. Where that part is not built yet, the
 table names the stage, and signoff/pending carries the item.
 
@@ -94,3 +96,28 @@ table names the stage, and signoff/pending carries the item.
      - serious
      - .option klu, tstep ~100 ps, reltol 1e-3 in the pattern; .save only what the measures need.
      - pattern bench run time (12 to 16 min a corner, design notes); CI wall time in the README
+   * - R15
+     - The tile's wire estimates were those of a 40 x 8 um segment; the drawn one is 150.6 x 12.8 um. Global control lines were 3 to 4 times too short, and search, bit and word lines were counted twice (estimate plus the drawn segment's own metal).
+     - serious
+     - tools/gen_tile.py takes the segment's size from the layout script (size_um()) and sets every wire from the floor plan of doc/blocks.md, none where the extraction carries the line; each block type has its own supply strap, so the pattern bench splits the search energy by block type.
+     - tests/test_gen_tile.py (the committed tile is the generator's output; wire lengths from the drawn size, with a doubled width and the old plan caught); pattern bench's energy split (energy_sl_pj, energy_sa_pj, energy_cb_pj, energy_array_pj, split_sum_ratio); every row at the five corners in CI
+   * - R16
+     - ``make sim`` in a fresh clone stopped: the GDS that the tile's benches extract was not built by that target.
+     - serious
+     - ``make sim`` depends on ``gds``.
+     - tests/test_make_sim.py (``make -n sim`` in a clean copy of the tracked tree runs the layout script before the bench)
+   * - R17
+     - CI took 45.6 to 75 min; the cold leakage runs took 22 to 35 min of their 45 and started last; three leakage runs at once held 16 GB of 23.
+     - serious
+     - The cold leakage runs' operating point made faster with every check kept, vectors saved only where a measure reads them, the two configurations run side by side with -j set from each run's measured memory; time-outs unchanged.
+     - CI wall time and the longest run in the README (design notes, "CI time")
+   * - R22
+     - The sequencer could not close at a 2 ns step in sky130hd at ss_n40C_1v60 (setup -3.12 ns on the routed block).
+     - serious
+     - A 4 ns step with a one-hot, retimed tcam_seq (every control and load enable from a flip-flop set a step ahead, enable copies kept apart); the evaluation window 4 ns (was 6); ml_sa's reference on the latch's enable, so that the longer PRE_N pulse costs no I_REF.
+     - sequencer_flow bench (route_violations, setup_slack_ns at ss_n40C_1v60 and ss_100C_1v60, hold_slack_ns), rows sequencer_route and the two slack rows; sequencer bench; pattern bench's energy and function at five corners in CI
+   * - R23
+     - "No run above half its time-out" could be met by raising a time-out; the model bench and its fault's reruns add about 40 CPU-minutes.
+     - serious
+     - Time-outs stay as they were (pattern 60, leakage 45 min); one model-bench run is to be timed before its fault is added (model not built yet); CI at most 45 min.
+     - CI wall time and the longest run in the README
