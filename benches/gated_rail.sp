@@ -27,6 +27,9 @@ XB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 men
 .ic v(xb.db6)={vdd} v(xb.db7)={vdd}
 .control
 set num_threads=1
+* SAVE only what benches/gated_rail_figures.inc reads: the supply node, XS's rails, D, DB of cell 0
+* and M7, XB's VGND, XS's supply current
+save vdd xs.vddd xs.vgnd xs.d0 xs.db0 xs.m7 xb.vgnd vxs#branch
 tran 1n 10n
 set gr_run = 1
 .include gated_rail_figures.inc
