@@ -5,8 +5,12 @@
 # signoff is a tool the project needs (installed on the machine); only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
-# Three runs at once: a leakage run (two whole tiles) peaks near 5.4 GB, and the machine has 24 GB.
+# Runs at once of each configuration (design notes, CI time). signoff starts the runs of onalt.toml in
+# the order of its rows, N at a time; the five leakage runs (two whole tiles, 5.4 GB each) come one
+# after another, so three can be alive at once: 16 GB at -j 3, 22 GB at -j 4. The segment's runs
+# (0.7 GB each) go beside them: 17.5 GB at most in all, on a machine of 23 GB.
 SIGNOFF_JOBS ?= 3
+SIGNOFF_SEGMENT_JOBS ?= 2
 IVERILOG ?= iverilog
 VVP_DIR := build/vvp
 RTL := rtl/tcam_seq.sv
@@ -73,11 +77,15 @@ crossings: gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run, and the target fails if either does.
+# Both configurations run side by side, the long one (onalt.toml) first; the segment's output is held
+# in build/signoff/tcam_segment.out and printed after onalt.toml's. The target fails if either does.
 signoff: vvp program gds
+	@mkdir -p build/signoff
 	rc=0; \
-	signoff run -j $(SIGNOFF_JOBS) signoff/tcam_segment.toml || rc=1; \
+	signoff run -j $(SIGNOFF_SEGMENT_JOBS) signoff/tcam_segment.toml > build/signoff/tcam_segment.out 2>&1 & seg=$$!; \
 	signoff run -j $(SIGNOFF_JOBS) signoff/onalt.toml || rc=1; \
+	wait $$seg || rc=1; \
+	cat build/signoff/tcam_segment.out; \
 	exit $$rc
 
 test: pytest signoff
