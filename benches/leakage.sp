@@ -38,25 +38,9 @@ ONALT leakage bench: two whole tiles with the test table, mode control on and he
 .option gmin=1e-16 abstol=1e-15 klu
 .control
 set num_threads=1
-* SAVE: supply sources, rails of XT's gated and boundary segments, every stored node
-save vdt#branch vdr#branch vcc_d#branch vcc_v#branch vcc_m#branch vcx_d#branch vcx_v#branch vcx_m#branch
-save vsa_v#branch vsa_m#branch vsb_v#branch vsb_m#branch vp_sl#branch vp_wr#branch vp_wl#branch
-save vp_sa#branch vp_cb#branch vp_mt#branch vp_mr#branch vmo1#branch vmo0#branch vdd_t chk_xt chk_xr
-foreach s xe0s0 xe0s1 xe1s0 xe1s1 xe2s0 xe3s0 xe2s1
-  save xt.{$s}.vddd xt.{$s}.vgnd
-end
-foreach t xt xr
-  foreach e 0 1 2 3
-    foreach k 0 1 2 3
-      foreach i 0 1 2 3 4 5 6 7
-        save {$t}.xe{$e}s{$k}.m{$i} {$t}.xe{$e}s{$k}.mb{$i} {$t}.xe{$e}s{$k}.d{$i} {$t}.xe{$e}s{$k}.db{$i}
-      end
-    end
-  end
-end
-* LISTS FOR THE FIGURES (benches/leakage_figures.inc): XT's all-X segments and its boundary segment
-* (their rails), every segment (mask nodes), the segments whose data rail is on (data nodes: all but
-* XT's all-X ones), the cells of a segment; each pass ends at 1 s
+* LISTS FOR THE FIGURES (benches/leakage_figures.inc), which also set what is saved: XT's all-X
+* segments and its boundary segment (their rails), every segment (mask nodes), the segments whose
+* data rail is on (data nodes: all but XT's all-X ones), the cells of a segment; each pass ends at 1 s
 set lk_gated = ( xt.xe0s0 xt.xe0s1 xt.xe1s0 xt.xe1s1 xt.xe2s0 xt.xe3s0 )
 set lk_bnd = xt.xe2s1
 set lk_segs = ( xt.xe0s0 xt.xe0s1 xt.xe0s2 xt.xe0s3 xt.xe1s0 xt.xe1s1 xt.xe1s2 xt.xe1s3 xt.xe2s0 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s0 xt.xe3s1 xt.xe3s2 xt.xe3s3
@@ -65,6 +49,25 @@ set lk_on = ( xt.xe0s2 xt.xe0s3 xt.xe1s2 xt.xe1s3 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.
 + xr.xe0s0 xr.xe0s1 xr.xe0s2 xr.xe0s3 xr.xe1s0 xr.xe1s1 xr.xe1s2 xr.xe1s3 xr.xe2s0 xr.xe2s1 xr.xe2s2 xr.xe2s3 xr.xe3s0 xr.xe3s1 xr.xe3s2 xr.xe3s3 )
 set lk_cells = ( 0 1 2 3 4 5 6 7 )
 set lk_tstop = 1
+* SAVE only what the figures read: the supply sources, XT's supply node, the state checks, the rails
+* of the gated and boundary segments, the mask nodes of every segment and the data nodes of the
+* segments whose data rail is on (the data nodes of XT's all-X segments are read by nothing)
+save vdt#branch vdr#branch vcc_d#branch vcc_v#branch vcc_m#branch vcx_d#branch vcx_v#branch vcx_m#branch
+save vsa_v#branch vsa_m#branch vsb_v#branch vsb_m#branch vp_sl#branch vp_wr#branch vp_wl#branch
+save vp_sa#branch vp_cb#branch vp_mt#branch vp_mr#branch vmo1#branch vmo0#branch vdd_t chk_xt chk_xr
+foreach s $lk_gated $lk_bnd
+  save {$s}.vddd {$s}.vgnd
+end
+foreach s $lk_segs
+  foreach i $lk_cells
+    save {$s}.m{$i} {$s}.mb{$i}
+  end
+end
+foreach s $lk_on
+  foreach i $lk_cells
+    save {$s}.d{$i} {$s}.db{$i}
+  end
+end
 * PASS 1
 tran 10m 1 0 10m
 set lk_pass = 1
@@ -72,8 +75,9 @@ set lk_pass = 1
 * PASS 2: 10x lower gmin, the same start. Where the operating point needs ngspice's transient
 * fallback, that fallback runs 1 ns steps for 10 us: with its default 100 ns steps it failed at
 * ss_cold on the extracted segment after pass 1 (timestep too small), with 1 ns steps it converged
-* (design notes). The fallback acts only where the direct solve, gmin stepping and source stepping
-* have all failed.
+* (design notes). 1 us in place of 10 us ran 2.6x faster at ss_cold but moved the ratio by 2.1 %
+* (design notes, CI time). The fallback acts only where the direct solve, gmin stepping and source
+* stepping have all failed.
 option gmin=1e-17
 optran 1 1 1 1n 10u 0
 tran 10m 1 0 10m
