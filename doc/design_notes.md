@@ -1337,3 +1337,43 @@ No wrong vector in any sample: the single miss wins its race against I_REF in ev
 is 1.815 ns against the 4 ns limit and the 2.5 ns stretch row; seed 46 is also the worst at ss_cold
 with the former ml_sa (1.824 ns).
 
+
+## CI time
+
+Measured on the tree of 22ccd43 (gated-rail and leakage saves as in 5e244fc and 43058eb). Each run was one
+`signoff sim CONFIG BENCH --corner C --out build/meas/TAG/out`, timed by GNU time. Other workers' simulations
+were running on the same machine, so these times are upper bounds. Extracted segment throughout.
+
+| run | corner | wall | peak RSS |
+|---|---|---|---|
+| pattern | tt | 1092 s | 2.79 GB |
+| leakage (tree 22ccd43) | ss_cold | 2216 s | 5.36 GB |
+| leakage, pass-2 fallback for 1 us (not kept) | ss_cold | 785 s | 5.30 GB |
+| stack | tt | 10 s | 0.16 GB |
+| sense | tt | 30 s | 0.18 GB |
+| snm, 50 samples, 8 at once | tt | 49 s | 0.10 GB each |
+| gated_rail | tt | 5.5 s (4.7 s saving only what is read) | 0.23 GB |
+| segment (tcam_segment.toml, with extraction and LVS, about 3 s) | tt | 76 s | 0.73 GB |
+
+Not measured: search at ss_cold (another worker's run on the machine held 2.7 GB); leakage at a hot corner;
+DRC (`signoff sim` does not run it).
+
+Where the cold leakage run's time goes (timestamped log, ss_cold): netlist read 85 s. Pass 1: gmin and
+source stepping fail in 3.5 min, the default transient fallback takes 21 s, the 1 s transient 30 s.
+Pass 2: stepping fails again in 4 min, then the 1 ns fallback runs for 10 us (10,000 steps at about 0.2 s
+each). That fallback is most of the 37 min.
+
+Attempt: the fallback in pass 2 cut from 10 us to 1 us (`optran 1 1 1 1n 1u 0`). The run took 785 s in place
+of 2216 s. Pass 1's figures came out the same in every digit, and state_errors was 0. But ratio_lowgmin was
+0.690218 against 0.674382, and gmin_move_pct 2.10084 against 0.241713, over the 1 % limit. Not kept: the
+bench runs its fallback for 10 us, as it did.
+
+Saves: the leakage bench no longer saves the data nodes of XT's six all-X segments. Its memory (5.3 GB) and
+its pass-1 figures are unchanged. The gated-rail bench saves only its eight vectors. Its figures are the
+same and its memory is unchanged.
+
+Order and width: signoff starts a configuration's runs in the order of its rows, N at a time. The five
+leakage runs come one after another, so at -j 3 three can be alive at once (16 GB). At -j 4 that would be
+22 GB. The Makefile keeps onalt.toml at -j 3 and now runs tcam_segment.toml beside it at -j 2 (0.7 GB a run,
+17.5 GB at most in all). .ci/run prints each simulation's wall time (run.sp written at start, run.log last
+at end, under build/signoff/CONFIG/).
