@@ -238,11 +238,11 @@ CW3 match3 0 10f
 .option klu reltol=1e-3
 .control
 set num_threads=1
-save vddt vtile#branch a_swin a_wwin a_done mwl3_t stb_t pre_n_t byp_t sen_t
+* SAVE only what benches/pattern_figures.inc reads (the match vectors are checked in the stimulus)
+save vddt vtile#branch a_swin a_wwin a_done mwl3_t
 save a_err0 a_err1 a_err2 a_err3 a_err4 a_err5 a_err6 a_err7
 save a_ns0 a_ns1 a_ns2 a_ns3 a_ns4 a_ns5 a_ns6 a_ns7 a_nw0 a_nw1 a_nw2 a_nw3 a_nw4 a_nw5
-save match0 match1 match2 match3 xt.ml0 xt.ml1 xt.ml2 xt.ml3
-save xt.xe3s3.vddd xt.xe3s2.vddd xt.xe3s1.vddd xt.xe3s0.vddd
+save xt.xe3s3.vddd xt.xe3s2.vddd xt.xe3s1.vddd
 save @r.xt.rsup_sl[i] @r.xt.rsup_sa[i] @r.xt.rsup_cb[i] @r.xt.rsup_arr[i] @r.xt.rsup_wd[i]
 * XSPICE devices lower trtol to 1 by default; the tile keeps ngspice's usual 7 (R14's timing)
 set xtrtol=7

@@ -21,7 +21,7 @@ ONALT search bench: the whole tile, test table from forcing sources, one search 
 .option klu
 .control
 set num_threads=1
-save v(vdd) v(xt.slb12_2) v(match0) v(match1) v(match2) v(match3) v(xt.stb_g) v(xt.xe2s1.vgnd) v(xt.xe2s1.d4) v(xt.ml2)
+save v(vdd) v(xt.slb12_2) v(match0) v(match1) v(match2) v(match3) v(xt.stb_g) v(xt.xe2s1.vgnd) v(xt.xe2s1.d4)
 tran 100p 22n
 .include search_figures.inc
 .endc
