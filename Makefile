@@ -6,10 +6,12 @@
 
 PYTHON ?= python3
 # Runs at once of each configuration (design notes, CI time). signoff starts the runs of onalt.toml in
-# the order of its rows, N at a time; the five leakage runs (two whole tiles, 5.4 GB each) come one
-# after another, so three can be alive at once: 16 GB at -j 3, 22 GB at -j 4. The segment's runs
-# (0.7 GB each) go beside them: 17.5 GB at most in all, on a machine of 23 GB.
-SIGNOFF_JOBS ?= 3
+# the order of its rows, N at a time: the five pattern runs (2.9 GB each, 18 to 23 min) first, then
+# the searches, then the five leakage runs (two whole tiles, 5.4 GB each, 3 to 15 min). At -j 4 the
+# fifth pattern run starts as the first ends, and the leakage runs go beside it, three at a time while
+# it lasts: 19 GB. At -j 5 all five patterns start at once and all five leakage runs would follow
+# together (27 GB). The segment's runs (0.7 GB each) go beside them, on a machine of 23 GB.
+SIGNOFF_JOBS ?= 4
 SIGNOFF_SEGMENT_JOBS ?= 2
 IVERILOG ?= iverilog
 VVP_DIR := build/vvp

@@ -19,8 +19,9 @@ ONALT leakage bench: two whole tiles with the test table, mode control on and he
 * their wells, mask cells; ML: stacks), and each periphery block at rest. Data cells include their
 * n-wells (on VDD, not gated): xr_well_pa is that part in XR. Their currents times the counts of the
 * table are printed beside the whole-tile totals (*_sum_ratio, 1 when the split accounts for the tile).
-* Pass 1 at gmin = 1e-16 and abstol = 1e-15 for 1 s (steps up to 10 ms); pass 2 the same at gmin = 1e-17
-* (its transient fallback for the operating point in 1 ns steps).
+* Pass 1 at gmin = 1e-16 and abstol = 1e-15 for 5 s (steps up to 10 ms); pass 2 the same at gmin = 1e-17.
+* Each pass finds its operating point by ngspice's transient method alone (100 ns steps for pass 1,
+* 10 ns for pass 2, 10 us each).
 * Prints, from benches/leakage_figures.inc (read after each pass): ratio (XT over XR), standby_nw
 * (XT's supply current x VDD), xt_pa, xr_pa, the split of each tile (data, mask, stack, periph,
 * sum_ratio; xr_well_pa), the periphery by block type for one tile
@@ -40,7 +41,7 @@ ONALT leakage bench: two whole tiles with the test table, mode control on and he
 set num_threads=1
 * LISTS FOR THE FIGURES (benches/leakage_figures.inc), which also set what is saved: XT's all-X
 * segments and its boundary segment (their rails), every segment (mask nodes), the segments whose
-* data rail is on (data nodes: all but XT's all-X ones), the cells of a segment; each pass ends at 1 s
+* data rail is on (data nodes: all but XT's all-X ones), the cells of a segment; each pass ends at 5 s
 set lk_gated = ( xt.xe0s0 xt.xe0s1 xt.xe1s0 xt.xe1s1 xt.xe2s0 xt.xe3s0 )
 set lk_bnd = xt.xe2s1
 set lk_segs = ( xt.xe0s0 xt.xe0s1 xt.xe0s2 xt.xe0s3 xt.xe1s0 xt.xe1s1 xt.xe1s2 xt.xe1s3 xt.xe2s0 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s0 xt.xe3s1 xt.xe3s2 xt.xe3s3
@@ -48,7 +49,7 @@ set lk_segs = ( xt.xe0s0 xt.xe0s1 xt.xe0s2 xt.xe0s3 xt.xe1s0 xt.xe1s1 xt.xe1s2 x
 set lk_on = ( xt.xe0s2 xt.xe0s3 xt.xe1s2 xt.xe1s3 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s1 xt.xe3s2 xt.xe3s3
 + xr.xe0s0 xr.xe0s1 xr.xe0s2 xr.xe0s3 xr.xe1s0 xr.xe1s1 xr.xe1s2 xr.xe1s3 xr.xe2s0 xr.xe2s1 xr.xe2s2 xr.xe2s3 xr.xe3s0 xr.xe3s1 xr.xe3s2 xr.xe3s3 )
 set lk_cells = ( 0 1 2 3 4 5 6 7 )
-set lk_tstop = 1
+set lk_tstop = 5
 * SAVE only what the figures read: the supply sources, XT's supply node, the state checks, the rails
 * of the gated and boundary segments, the mask nodes of every segment and the data nodes of the
 * segments whose data rail is on (the data nodes of XT's all-X segments are read by nothing)
@@ -68,19 +69,24 @@ foreach s $lk_on
     save {$s}.d{$i} {$s}.db{$i}
   end
 end
+* OPERATING POINT OF EACH PASS: the transient method alone. At the cold corners the direct solve,
+* gmin stepping and source stepping always failed (3.5 to 4 min a pass at ss_cold), and the state
+* they left changed where the transient method landed; started straight away the method finds the
+* same point in every run (design notes, CI time).
+* SETTLING: 5 s with steps up to 10 ms. At ss_cold the all-X segments' data rails fall toward their
+* level with a time constant of seconds (after 1 s: 415 mV, still moving 18 mV/s); at 1 s the two
+* passes, started from slightly different points, read ratios 1.07 % apart, at 5 s 0.39 %.
 * PASS 1
-tran 10m 1 0 10m
+optran 0 0 0 100n 10u 0
+tran 10m 5 0 10m
 set lk_pass = 1
 .include leakage_figures.inc
-* PASS 2: 10x lower gmin, the same start. Where the operating point needs ngspice's transient
-* fallback, that fallback runs 1 ns steps for 10 us: with its default 100 ns steps it failed at
-* ss_cold on the extracted segment after pass 1 (timestep too small), with 1 ns steps it converged
-* (design notes). 1 us in place of 10 us ran 2.6x faster at ss_cold but moved the ratio by 2.1 %
-* (design notes, CI time). The fallback acts only where the direct solve, gmin stepping and source
-* stepping have all failed.
+* PASS 2: 10x lower gmin, the same start. Its transient method runs 10 ns steps for 10 us: with
+* 100 ns steps it failed at ss_cold (timestep too small); 10 ns steps converge there and cost a
+* tenth of the 1 ns steps that an earlier form of the bench took (design notes, CI time).
 option gmin=1e-17
-optran 1 1 1 1n 10u 0
-tran 10m 1 0 10m
+optran 0 0 0 10n 10u 0
+tran 10m 5 0 10m
 set lk_pass = 2
 .include leakage_figures.inc
 .endc

@@ -276,8 +276,8 @@ def test_the_bench_reads_the_include_after_each_pass():
     text = BENCH.read_text()
     body = text[text.index(".control"):text.index(".endc")]
     steps = re.findall(r"^(tran .*|set lk_pass = \d|\.include leakage_figures\.inc|set lk_tstop = .*)$", body, re.M)
-    assert steps == ["set lk_tstop = 1", "tran 10m 1 0 10m", "set lk_pass = 1", ".include leakage_figures.inc",
-                     "tran 10m 1 0 10m", "set lk_pass = 2", ".include leakage_figures.inc"]
+    assert steps == ["set lk_tstop = 5", "tran 10m 5 0 10m", "set lk_pass = 1", ".include leakage_figures.inc",
+                     "tran 10m 5 0 10m", "set lk_pass = 2", ".include leakage_figures.inc"]
     assert not re.search(r"^\s*(let|meas|echo) ", body, re.M), "a measure left in the bench"
     saved = set(" ".join(re.findall(r"^save (.*)$", body, re.M)).split())
     for q in re.search(r"foreach q (.*)", INC.read_text())[1].split():

@@ -1597,3 +1597,28 @@ leakage runs come one after another, so at -j 3 three can be alive at once (16 G
 22 GB. The Makefile keeps onalt.toml at -j 3 and now runs tcam_segment.toml beside it at -j 2 (0.7 GB a run,
 17.5 GB at most in all). .ci/run prints each simulation's wall time (run.sp written at start, run.log last
 at end, under build/signoff/CONFIG/).
+
+### The cold leakage runs: the operating point and the settling (attempts after the merge)
+
+Runs of `signoff sim signoff/onalt.toml leakage --corner C`, each in a worktree of its own, on the
+tree of the merge of the wires, the 4 ns sequencer and ml_sa's gated reference (extracted segment);
+other simulations shared the machine, so the times are upper bounds.
+
+| attempt | ss_cold | other corners |
+|---|---|---|
+| the committed bench (stepping, then the transient method; pass 2 in 1 ns steps; 1 s a pass) | had not finished after 23 min (its pass 1 alone spent over 12 min in its 1 s transient, against 30 s on the tree of 22ccd43); stopped | - |
+| A: transient method alone (100 ns steps, pass 2 10 ns), 1 s a pass | 9.2 min; ratio 0.670807, ratio_lowgmin 0.677962, gmin_move_pct 1.067: over the row's 1 % | - |
+| B: the committed bench with pass 2's transient method at 10 ns steps | pass 1 as slow as the committed one; stopped | fs_cold 15.1 min, ratio 0.625845, gmin_move_pct 0.026 |
+| C: as A, 30 s a pass in steps up to 100 ms | pass 1's transient had not ended after 10 min; stopped | ff_hot 7.5 min, ratio 0.626599 (committed 0.626596), gmin_move_pct 0.0005 |
+| E: as A, 5 s a pass in steps up to 10 ms (taken) | 10.2 min; ratio 0.673223, ratio_lowgmin 0.675817, gmin_move_pct 0.385, state_errors 0, vddd_x_mv 365.9 | fs_cold ratio 0.625684, gmin_move_pct 0.0030; sf_hot 8.4 min, ratio 0.714281, gmin_move_pct 0.035 |
+
+Cause: at ss_cold the all-X segments' data rails settle with a time constant of seconds (A: 415 mV
+after 1 s, falling 18 mV/s; E: 366 mV after 5 s), and the operating point of each pass, found at
+gmin 1e-16 or 1e-17 where femtoamperes set the rails, starts them at different levels. After 1 s
+the two passes still differ by 1.07 % (A); after 5 s by 0.39 % (E). The stepping methods that the
+committed bench ran first always failed at the cold corners (3.5 to 4 min a pass), and where the
+transient method then landed depended on the state they left: in A, B and the committed bench the
+same pass 1 settled in 30 s on one tree and took over 12 min on the next. Fix: each pass finds its
+operating point by the transient method alone (optran 0 0 0; 100 ns steps in pass 1, 10 ns in pass
+2, where 100 ns fails) and settles for 5 s. Every check of the bench is unchanged; the ratio at
+ss_cold reads 0.673 where the 1 s form read 0.676 (22ccd43), the rails being nearer their level.
