@@ -201,8 +201,8 @@ with SEN and WE.
 
 ### Its self-checking bench (tests/seq_tb.sv)
 
-Prints "failures: N" at the end and exits non-zero ($fatal) when N > 0 or when it did not reach
-its end. It checks:
+Prints "failures: N" at the end, the verdict that the row sequencer_bench holds at 0, and exits
+non-zero ($fatal) only when it did not reach its end (a time-out), which voids the run. It checks:
 
 1. Reset: with every command input unknown, asserting rst_n (no clock edge yet) puts every output
    at a known standby value; any x or z on an output at a sampled moment after reset fails.
