@@ -110,7 +110,7 @@ table names the stage, and signoff/pending carries the item.
      - CI took 45.6 to 75 min; the cold leakage runs took 22 to 35 min of their 45 and started last; three leakage runs at once held 16 GB of 23.
      - serious
      - The cold leakage runs' operating point made faster with every check kept, vectors saved only where a measure reads them, the two configurations run side by side with -j set from each run's measured memory; time-outs unchanged.
-     - CI wall time and the longest run in the README (design notes, "CI time")
+     - CI wall time and the longest run in the README (design notes, "CI time"): CI run of d7f48bb 3,128 s, over the 45-minute goal; longest run the pattern at sf_hot, 1,339 s of its 3,600; cold leakage runs 517 and 597 s of their 2,700
    * - R22
      - The sequencer could not close at a 2 ns step in sky130hd at ss_n40C_1v60 (setup -3.12 ns on the routed block).
      - serious

@@ -1622,3 +1622,15 @@ same pass 1 settled in 30 s on one tree and took over 12 min on the next. Fix: e
 operating point by the transient method alone (optran 0 0 0; 100 ns steps in pass 1, 10 ns in pass
 2, where 100 ns fails) and settles for 5 s. Every check of the bench is unchanged; the ratio at
 ss_cold reads 0.673 where the 1 s form read 0.676 (22ccd43), the rails being nearer their level.
+
+### The whole CI run of d7f48bb
+
+`bash .ci/run` in a fresh clone, empty HOME, nothing else running: 3,128 s, over the 45-minute goal.
+onalt at -j 4 beside tcam_segment at -j 2. The five pattern runs took 1,247 to 1,339 s (the longest
+run, sf_hot, 22 min of its 60); the fifth of them (sf_hot) could start only when the first ended,
+about 21 min in, and with the sequencer's flow (3 min) and the faults' reruns after it, set the wall
+time. The leakage runs took 472 to 597 s (ss_cold the longest), the searches 88 to 101 s, the
+segment bench 77 to 93 s, each snm sample under 8 s. Memory stayed under 19 GB used (free, sampled
+by hand). -j 5 would start all five pattern runs at once, but then all five leakage runs together
+(27 GB), so the wall time is set by the pattern runs' length at a 4 ns step (622 ns of simulated
+time at about 2 s a ns) and by the order of the rows, which the project cannot change.
