@@ -97,7 +97,9 @@ the bench ends with its count as the verdict and keeps $fatal for a time-out. On
 c3f791c, the bench on a patched copy counts 284 failures and prints no FATAL line, and on the tree
 it counts 0. A run of `signoff run signoff/onalt.toml --only faults` on that tree was ended by its own
 15-minute limit while a second whole CI run (fresh clone of c3f791c) shared the machine, and gave
-no verdict; that second run's verdict is not recorded here.
+no verdict. The second whole CI run (fresh clone of c3f791c, empty HOME, 16:24 to 17:10, 2,728 s,
+45.5 min) ended SIGNOFF PASS for signoff/tcam_segment.toml and SIGNOFF OPEN for signoff/onalt.toml,
+both planted faults caught and only the model's items open.
 
 Where the search energy goes (pattern bench, tt, the same run; pJ a search, read in each block
 type's supply strap): search-line drivers 3.146, sense amplifiers 2.960, control buffers 1.684,
