@@ -9,14 +9,13 @@
 
 PYTHON ?= python3
 # Runs at once of each configuration (design notes, CI time). signoff starts the runs of onalt.toml in
-# the order of its rows, N at a time: the five pattern runs (2.9 GB each, 17 to 23 min) first, then
-# the searches (2.7 GB), then the five leakage runs (two whole tiles, 5.4 GB each, 8 to 10 min), the
-# snm samples, the model bench (a tile copy, 2.7 GB, 2 to 3 min) and the model_leakage bench (1.6 GB).
-# At -j 4 the fifth pattern run starts as the first ends, and the leakage runs go beside it, three at
-# a time while it lasts: 19 GB. At -j 5 all five patterns start at once and all five leakage runs
-# would follow together (27 GB). The segment's runs (0.7 GB each) go beside them, on a machine of
-# 24.7 GB with no swap.
-SIGNOFF_JOBS ?= 4
+# the order of its rows, N at a time: the five pattern runs (2.9 GB each, 20 to 21 min) first, then
+# the searches (2.7 GB), then the five leakage runs (one tile, 2.9 GB each, 7 to 8 min), the snm
+# samples, the model bench (a tile copy, 2.7 GB, 2 to 3 min) and the model_leakage bench (1.6 GB).
+# At -j 6 the five patterns go in one wave beside the searches and the first leakage runs: at most
+# six tile runs at once, about 17 GB, and the segment's runs (0.7 GB each) beside them, on a machine
+# of 24.7 GB with no swap. The planted faults' reruns then get 6 // 3 = 2 cores each.
+SIGNOFF_JOBS ?= 6
 SIGNOFF_SEGMENT_JOBS ?= 2
 IVERILOG ?= iverilog
 VVP_DIR := build/vvp
@@ -53,10 +52,10 @@ tile:
 IC_CASE := tests/cases/lpm4.case
 ic:
 	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state final --mode on -o benches/ic/lpm4_final_on_xt.spice
-	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xr --state final --mode off -o benches/ic/lpm4_final_off_xr.spice
+	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state final --mode off -o benches/ic/lpm4_final_off_xt.spice
 	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state initial --mode on -o benches/ic/lpm4_initial_on_xt.spice
 	$(PYTHON) tools/ic_push.py benches/ic/lpm4_final_on_xt.spice -o benches/ic/lpm4_final_push_xt.spice
-	$(PYTHON) tools/ic_push.py benches/ic/lpm4_final_off_xr.spice -o benches/ic/lpm4_final_push_xr.spice
+	$(PYTHON) tools/ic_push.py benches/ic/lpm4_final_off_xt.spice --tag xr --check-only -o benches/ic/lpm4_leak_check_xr.spice
 
 # The drawn segment: layout/tcam_segment.py (klayout.db) writes its GDS, which is never committed.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

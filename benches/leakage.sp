@@ -1,113 +1,125 @@
-ONALT leakage bench: two whole tiles with the test table, mode control on and held off, settled idle leakage (design review R1, R6, R8, R10 to R12)
-* XT: MODE_EN = 1; XR: MODE_EN = 0 (the conventional tile, the ratio's reference). Each tile has a
-* supply source of its own; every tile input rests at its standby level through a kit buffer on the
-* bench supply (PRE_N = 0, SEN = WE = BYP = STB = 0, word lines 0, S = W = 0), every MATCH drives a
-* buf_1 input.
+ONALT leakage bench: one whole tile with the test table, mode control on and then held off, settled idle leakage (design review R1, R6, R8, R10 to R12)
+* ONE TILE, RUN FOUR TIMES: mode control on (XT: MODE_EN = 1, the table in its mode-on state) at
+* gmin 1e-16 and at 1e-17, then held off (XR: MODE_EN = 0, the conventional tile and the ratio's
+* reference, the table with every data rail on) at 1e-16 and at 1e-17. Each run finds its own
+* operating point and settles; nothing carries from one run to the next but the figures. One tile
+* a deck holds half the memory of the two that the bench once held side by side (design notes, CI
+* time). Every tile input rests at its standby level through a kit buffer on the bench supply
+* (PRE_N = 0, SEN = WE = BYP = STB = 0, word lines 0, S = W = 0; MODE_EN from VME), every MATCH
+* drives a buf_1 input.
 * THE TABLE (two /16, one /20, one /24) is the final state of tests/cases/lpm4.case, as in its .ic
-* files benches/ic/lpm4_final_on_xt.spice and lpm4_final_off_xr.spice. ngspice applies .ic in every
-* iteration of the operating point at a cost of (.ic nodes) x (circuit nodes): with both files the
-* operating point of the two tiles ran for over 12 minutes. The bench therefore includes the same
-* table as forcing sources (benches/ic/lpm4_final_push_*.spice, generated from those .ic files by
-* tools/ic_push.py): each holds one stored node at its level through 1 mS at the operating point and
-* falls to exactly zero current at 1 ns. So the transient starts without uic from an operating point
-* that holds the stored nodes and settles everything else (gated rails, raised grounds, nodes
-* between off devices) at DC, and the stored nodes are free from 1 ns on. Each ml_sa latch and each
-* companion is held the same way (MATCH = 0).
+* files benches/ic/lpm4_final_on_xt.spice (mode on) and lpm4_final_off_xt.spice (held off).
+* ngspice applies .ic in every iteration of the operating point at a cost of (.ic nodes) x (circuit
+* nodes), so the bench holds the table by forcing sources (benches/ic/lpm4_final_push_xt.spice,
+* generated from the mode-on .ic file by tools/ic_push.py): each holds one stored node at its level
+* through 1 mS at the operating point and falls to exactly zero current at 1 ns. So each transient
+* starts without uic from an operating point that holds the stored nodes and settles everything
+* else (gated rails, raised grounds, nodes between off devices) at DC, and the stored nodes are free
+* from 1 ns on. The same sources serve both states: they hold every mask node and every data node
+* but the DB of a gated cell, which is left free; with the data rail on (held off) that cell's latch
+* sets DB high from D = 0 at the operating point, which is the held-off state of the .ic file. The
+* held-off state's check (benches/ic/lpm4_leak_check_xr.spice, from lpm4_final_off_xt.spice: every
+* stored node, those DBs too) counts its nodes on the wrong side in chk_xr; chk_xt counts the
+* mode-on state's. Each ml_sa latch and each companion is held the same way (MATCH = 0).
 * COMPANIONS, each on sources of its own, give the split by component: one tcam_cell care and one X
 * (VDDD: data cell; VDD: mask cell and the data cell's n-well; ML: stack), the mask cell alone (care
 * and X), one all-X and one boundary tcam_segment in XT's state (VDD: data cells through the header,
 * their wells, mask cells; ML: stacks), and each periphery block at rest. Data cells include their
-* n-wells (on VDD, not gated): xr_well_pa is that part in XR. Their currents times the counts of the
-* table are printed beside the whole-tile totals (*_sum_ratio, 1 when the split accounts for the tile).
-* Pass 1 at gmin = 1e-16 and abstol = 1e-15 for 5 s (steps up to 10 ms); pass 2 the same at gmin = 1e-17.
-* Each pass finds its operating point by ngspice's transient method alone (100 ns steps for pass 1,
-* 10 ns for pass 2, 10 us each).
-* Prints, from benches/leakage_figures.inc (read after each pass): ratio (XT over XR), standby_nw
-* (XT's supply current x VDD), xt_pa, xr_pa, the split of each tile (data, mask, stack, periph,
-* sum_ratio; xr_well_pa), the periphery by block type for one tile
-* (p_*_pa), data_share (XR's data cells over XR's total), vddd_x_mv, vgnd_x_mv (the six all-X segments, mean),
-* vgnd_b_mv (the boundary segment: above ground with MODE_EN = 1, R8), drift_mv (largest move of a
-* gated VDDD or VGND of XT over the last ten steps of pass 1, drift_span_ms long), rail_dev_mv
-* (largest distance of a stored node from its rail at the end of pass 1), state_errors (stored nodes
-* of the tiles that ended on the wrong side, both passes), ratio_lowgmin and gmin_move_pct (R1). A
-* measure that fails prints a line and none of its pass's figures, and pass 2 none when pass 1 failed.
+* n-wells (on VDD, not gated): xr_well_pa is that part in XR. Their currents (read in the first run;
+* the same in every run) times the counts of the table are printed beside the tile's totals
+* (*_sum_ratio, 1 when the split accounts for the tile).
+* Each run: abstol = 1e-15, 5 s (steps up to 10 ms), its operating point by ngspice's transient
+* method alone (100 ns steps at gmin 1e-16, 10 ns at 1e-17, 10 us each).
+* Prints, from benches/leakage_figures.inc (read after each run; pass 1's figures after the third,
+* pass 2's after the fourth): ratio (XT over XR), standby_nw (XT's supply current x VDD), xt_pa,
+* xr_pa, the split of each (data, mask, stack, periph, sum_ratio; xr_well_pa), the periphery by block
+* type for one tile (p_*_pa), data_share (XR's data cells over XR's total), vddd_x_mv, vgnd_x_mv
+* (the six all-X segments, mean), vgnd_b_mv (the boundary segment: above ground with MODE_EN = 1,
+* R8), drift_mv (largest move of a gated VDDD or VGND of XT over the last ten steps of its first
+* run, drift_span_ms long), rail_dev_mv (largest distance of a stored node from its rail at the end
+* of the first runs of XT and XR), state_errors (stored nodes that ended on the wrong side, all four
+* runs), ratio_lowgmin and gmin_move_pct (R1). A measure that fails prints a line and none of its
+* pass's figures, and pass 2 none when pass 1 failed.
 .include cells/tcam_tile.spice
 .include benches/ic/lpm4_final_push_xt.spice
-.include benches/ic/lpm4_final_push_xr.spice
+.include benches/ic/lpm4_leak_check_xr.spice
 * gmin 1e-16: at 1e-15 S the floor (gmin x V on each reverse-biased junction, ~10 pA a tile at
 * ss_cold) moved the ratio by 3.3 % against a run at 1e-16 (design notes)
 .option gmin=1e-16 abstol=1e-15 klu
 .control
 set num_threads=1
 * LISTS FOR THE FIGURES (benches/leakage_figures.inc), which also set what is saved: XT's all-X
-* segments and its boundary segment (their rails), every segment (mask nodes), the segments whose
-* data rail is on (data nodes: all but XT's all-X ones), the cells of a segment; each pass ends at 5 s
+* segments and its boundary segment (their rails), every segment (mask nodes, both states), the
+* segments whose data rail is on (data nodes: XT's all but its all-X ones, XR's all), the cells of a
+* segment; each run ends at 5 s
 set lk_gated = ( xt.xe0s0 xt.xe0s1 xt.xe1s0 xt.xe1s1 xt.xe2s0 xt.xe3s0 )
 set lk_bnd = xt.xe2s1
-set lk_segs = ( xt.xe0s0 xt.xe0s1 xt.xe0s2 xt.xe0s3 xt.xe1s0 xt.xe1s1 xt.xe1s2 xt.xe1s3 xt.xe2s0 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s0 xt.xe3s1 xt.xe3s2 xt.xe3s3
-+ xr.xe0s0 xr.xe0s1 xr.xe0s2 xr.xe0s3 xr.xe1s0 xr.xe1s1 xr.xe1s2 xr.xe1s3 xr.xe2s0 xr.xe2s1 xr.xe2s2 xr.xe2s3 xr.xe3s0 xr.xe3s1 xr.xe3s2 xr.xe3s3 )
-set lk_on = ( xt.xe0s2 xt.xe0s3 xt.xe1s2 xt.xe1s3 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s1 xt.xe3s2 xt.xe3s3
-+ xr.xe0s0 xr.xe0s1 xr.xe0s2 xr.xe0s3 xr.xe1s0 xr.xe1s1 xr.xe1s2 xr.xe1s3 xr.xe2s0 xr.xe2s1 xr.xe2s2 xr.xe2s3 xr.xe3s0 xr.xe3s1 xr.xe3s2 xr.xe3s3 )
+set lk_segs_t = ( xt.xe0s0 xt.xe0s1 xt.xe0s2 xt.xe0s3 xt.xe1s0 xt.xe1s1 xt.xe1s2 xt.xe1s3 xt.xe2s0 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s0 xt.xe3s1 xt.xe3s2 xt.xe3s3 )
+set lk_on_t = ( xt.xe0s2 xt.xe0s3 xt.xe1s2 xt.xe1s3 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s1 xt.xe3s2 xt.xe3s3 )
+set lk_segs_r = ( xt.xe0s0 xt.xe0s1 xt.xe0s2 xt.xe0s3 xt.xe1s0 xt.xe1s1 xt.xe1s2 xt.xe1s3 xt.xe2s0 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s0 xt.xe3s1 xt.xe3s2 xt.xe3s3 )
+set lk_on_r = ( xt.xe0s0 xt.xe0s1 xt.xe0s2 xt.xe0s3 xt.xe1s0 xt.xe1s1 xt.xe1s2 xt.xe1s3 xt.xe2s0 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s0 xt.xe3s1 xt.xe3s2 xt.xe3s3 )
 set lk_cells = ( 0 1 2 3 4 5 6 7 )
 set lk_tstop = 5
-* SAVE only what the figures read: the supply sources, XT's supply node, the state checks, the rails
-* of the gated and boundary segments, the mask nodes of every segment and the data nodes of the
-* segments whose data rail is on (the data nodes of XT's all-X segments are read by nothing)
-save vdt#branch vdr#branch vcc_d#branch vcc_v#branch vcc_m#branch vcx_d#branch vcx_v#branch vcx_m#branch
+* SAVE only what the figures read: the supply sources, the supply node, the state checks, the rails
+* of the gated and boundary segments, the mask nodes of every segment and the data nodes of every
+* segment (XR reads them all; XT those whose data rail is on)
+save vdt#branch vcc_d#branch vcc_v#branch vcc_m#branch vcx_d#branch vcx_v#branch vcx_m#branch
 save vsa_v#branch vsa_m#branch vsb_v#branch vsb_m#branch vp_sl#branch vp_wr#branch vp_wl#branch
 save vp_sa#branch vp_cb#branch vp_mt#branch vp_mr#branch vmo1#branch vmo0#branch vdd_t chk_xt chk_xr
 foreach s $lk_gated $lk_bnd
   save {$s}.vddd {$s}.vgnd
 end
-foreach s $lk_segs
+foreach s $lk_segs_r
   foreach i $lk_cells
-    save {$s}.m{$i} {$s}.mb{$i}
+    save {$s}.m{$i} {$s}.mb{$i} {$s}.d{$i} {$s}.db{$i}
   end
 end
-foreach s $lk_on
-  foreach i $lk_cells
-    save {$s}.d{$i} {$s}.db{$i}
-  end
-end
-* OPERATING POINT OF EACH PASS: the transient method alone. At the cold corners the direct solve,
+* OPERATING POINT OF EACH RUN: the transient method alone. At the cold corners the direct solve,
 * gmin stepping and source stepping always failed (3.5 to 4 min a pass at ss_cold), and the state
 * they left changed where the transient method landed; started straight away the method finds the
-* same point in every run (design notes, CI time).
+* same point in every run (design notes, CI time). At gmin 1e-17 it runs 10 ns steps: with 100 ns
+* steps it failed at ss_cold (timestep too small).
 * SETTLING: 5 s with steps up to 10 ms. At ss_cold the all-X segments' data rails fall toward their
 * level with a time constant of seconds (after 1 s: 415 mV, still moving 18 mV/s); at 1 s the two
 * passes, started from slightly different points, read ratios 1.07 % apart, at 5 s 0.39 %.
-* PASS 1
+* RUN 1: mode control on, gmin 1e-16
 optran 0 0 0 100n 10u 0
 tran 10m 5 0 10m
-set lk_pass = 1
+set lk_run = 1
 .include leakage_figures.inc
-* PASS 2: 10x lower gmin, the same start. Its transient method runs 10 ns steps for 10 us: with
-* 100 ns steps it failed at ss_cold (timestep too small); 10 ns steps converge there and cost a
-* tenth of the 1 ns steps that an earlier form of the bench took (design notes, CI time).
+* RUN 2: mode control on, 10x lower gmin, the same start
 option gmin=1e-17
 optran 0 0 0 10n 10u 0
 tran 10m 5 0 10m
-set lk_pass = 2
+set lk_run = 2
+.include leakage_figures.inc
+* RUN 3: mode control held off (MODE_EN = 0), gmin 1e-16
+alter @vme[dc] = 0
+option gmin=1e-16
+optran 0 0 0 100n 10u 0
+tran 10m 5 0 10m
+set lk_run = 3
+.include leakage_figures.inc
+* RUN 4: held off, 10x lower gmin
+option gmin=1e-17
+optran 0 0 0 10n 10u 0
+tran 10m 5 0 10m
+set lk_run = 4
 .include leakage_figures.inc
 .endc
 .param vdd=1.8
 VB vb 0 {vdd}
 VDT vdd_t 0 {vdd}
-VDR vdd_r 0 {vdd}
+* MODE_EN's level: runs 3 and 4 alter it to 0
+VME me_in 0 {vdd}
 * STANDBY LEVELS THROUGH KIT BUFFERS ON THE BENCH SUPPLY (one buffer a group of inputs at one level)
 VLO lo 0 0
-VHI hi 0 {vdd}
 XBST lo 0 0 vb vb s_t sky130_fd_sc_hd__buf_2
 XBWT lo 0 0 vb vb w_t sky130_fd_sc_hd__buf_2
 XBCT lo 0 0 vb vb c_t sky130_fd_sc_hd__buf_2
 XBLT lo 0 0 vb vb wl_t sky130_fd_sc_hd__buf_2
-XBMT hi 0 0 vb vb me_t sky130_fd_sc_hd__buf_2
-XBSR lo 0 0 vb vb s_r sky130_fd_sc_hd__buf_2
-XBWR lo 0 0 vb vb w_r sky130_fd_sc_hd__buf_2
-XBCR lo 0 0 vb vb c_r sky130_fd_sc_hd__buf_2
-XBLR lo 0 0 vb vb wl_r sky130_fd_sc_hd__buf_2
-XBMR lo 0 0 vb vb me_r sky130_fd_sc_hd__buf_2
-* TILES: S0..31 W0..31 PRE_N BYP SEN STB WE DWL0..3 MWL0..3 MODE_EN MATCH0..3 VDD VSS
+XBMT me_in 0 0 vb vb me_t sky130_fd_sc_hd__buf_2
+* THE TILE: S0..31 W0..31 PRE_N BYP SEN STB WE DWL0..3 MWL0..3 MODE_EN MATCH0..3 VDD VSS
 XT
 + s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t
 + s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t s_t
@@ -115,30 +127,16 @@ XT
 + w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t w_t
 + c_t c_t c_t c_t c_t wl_t wl_t wl_t wl_t wl_t wl_t wl_t wl_t
 + me_t match0_t match1_t match2_t match3_t vdd_t 0 tcam_tile
-XR
-+ s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r
-+ s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r s_r
-+ w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r
-+ w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r w_r
-+ c_r c_r c_r c_r c_r wl_r wl_r wl_r wl_r wl_r wl_r wl_r wl_r
-+ me_r match0_r match1_r match2_r match3_r vdd_r 0 tcam_tile
 XLT0 match0_t 0 0 vb vb nc_t0 sky130_fd_sc_hd__buf_1
 XLT1 match1_t 0 0 vb vb nc_t1 sky130_fd_sc_hd__buf_1
 XLT2 match2_t 0 0 vb vb nc_t2 sky130_fd_sc_hd__buf_1
 XLT3 match3_t 0 0 vb vb nc_t3 sky130_fd_sc_hd__buf_1
-XLR0 match0_r 0 0 vb vb nc_r0 sky130_fd_sc_hd__buf_1
-XLR1 match1_r 0 0 vb vb nc_r1 sky130_fd_sc_hd__buf_1
-XLR2 match2_r 0 0 vb vb nc_r2 sky130_fd_sc_hd__buf_1
-XLR3 match3_r 0 0 vb vb nc_r3 sky130_fd_sc_hd__buf_1
-* each ml_sa latch held at MATCH = 0 (L = 0) at the operating point only, as the table's nodes
+* each ml_sa latch held at MATCH = 0 (L = 0) at the operating point only, as the table's nodes, in
+* both states
 BLXT0 0 xt.xsa0.l I=1e-3*(0-v(xt.xsa0.l))*max(0,1-time/1e-9)
 BLXT1 0 xt.xsa1.l I=1e-3*(0-v(xt.xsa1.l))*max(0,1-time/1e-9)
 BLXT2 0 xt.xsa2.l I=1e-3*(0-v(xt.xsa2.l))*max(0,1-time/1e-9)
 BLXT3 0 xt.xsa3.l I=1e-3*(0-v(xt.xsa3.l))*max(0,1-time/1e-9)
-BLXR0 0 xr.xsa0.l I=1e-3*(0-v(xr.xsa0.l))*max(0,1-time/1e-9)
-BLXR1 0 xr.xsa1.l I=1e-3*(0-v(xr.xsa1.l))*max(0,1-time/1e-9)
-BLXR2 0 xr.xsa2.l I=1e-3*(0-v(xr.xsa2.l))*max(0,1-time/1e-9)
-BLXR3 0 xr.xsa3.l I=1e-3*(0-v(xr.xsa3.l))*max(0,1-time/1e-9)
 * COMPANION CELLS: write, word and search lines at 0; VGND on true ground
 * care: M = 1, D = 1
 VCC_D cc_vddd 0 {vdd}

@@ -1,66 +1,82 @@
-* FIGURES OF THE LEAKAGE BENCH, read after each of its two passes (the .control part of
-* benches/leakage.sp, which includes this file after pass 1 with lk_pass = 1 and after pass 2 with
-* lk_pass = 2; tests/cases/leakage_figures_known.sp runs it on signals with known answers).
-* Needs: v(vdd_t) (VDD); the branch currents of the tiles' supply sources vdt (XT, mode control on)
-* and vdr (XR, held off) and of the companions' sources vcc_d vcc_v vcc_m vcx_d vcx_v vcx_m vmo1 vmo0
-* vsa_v vsa_m vsb_v vsb_m vp_sl vp_wr vp_wl vp_sa vp_cb vp_mt vp_mr (negative: a source delivers);
-* the state checks chk_xt and chk_xr (1 mV for each stored node on the wrong side, tools/ic_push.py);
-* the rails VDDD and VGND of each segment in lk_gated (XT's all-X segments) and lk_bnd (XT's
-* boundary segment); the mask nodes m<i> mb<i> of each segment in lk_segs and the data nodes d<i>
-* db<i> of each segment in lk_on (the segments whose data rail is on), for each cell i in lk_cells.
-* lk_tstop is each pass's end time (s). The bench sets these lists whole; the known-answer deck sets
-* short ones.
-* Figures are taken at each pass's last point; drift_mv over its last ten steps.
-* A measure that fails (a source or node missing, a pass that stopped early or made no new plot, a
+* FIGURES OF THE LEAKAGE BENCH, read after each of its four runs of one tile (the .control part of
+* benches/leakage.sp, which includes this file after each run with lk_run set; the known-answer deck
+* tests/cases/leakage_figures_known.sp runs it on signals with known answers):
+*   lk_run = 1: mode control on (XT), gmin 1e-16    lk_run = 2: XT, gmin 1e-17
+*   lk_run = 3: mode control held off (XR), 1e-16   lk_run = 4: XR, 1e-17
+* Pass 1's figures (runs 1 and 3) print after run 3, pass 2's (runs 2 and 4) after run 4.
+* Needs: v(vdd_t) (VDD); the branch current of the tile's supply source vdt, and of the companions'
+* sources vcc_d vcc_v vcc_m vcx_d vcx_v vcx_m vmo1 vmo0 vsa_v vsa_m vsb_v vsb_m vp_sl vp_wr vp_wl vp_sa
+* vp_cb vp_mt vp_mr (negative: a source delivers; read in run 1); the state checks chk_xt (runs 1 and
+* 2) and chk_xr (runs 3 and 4), 1 mV for each stored node on the wrong side (tools/ic_push.py); the
+* rails VDDD and VGND of each segment in lk_gated (XT's all-X segments) and lk_bnd (XT's boundary
+* segment), read in run 1; the mask nodes m<i> mb<i> of each segment in lk_segs_t (run 1) and
+* lk_segs_r (run 3), the data nodes d<i> db<i> of each segment in lk_on_t (run 1: the segments
+* whose data rail is on) and lk_on_r (run 3), for each cell i in lk_cells. lk_tstop is each run's
+* end time (s). The bench sets these lists whole; the known-answer deck sets short ones.
+* Figures are taken at each run's last point; drift_mv over run 1's last ten steps.
+* A measure that fails (a source or node missing, a run that stopped early or made no new plot, a
 * supply or a component of the split that draws no current, a state check that is no count) prints
 * a line and none of its pass's figures; pass 2 prints none when pass 1 failed.
 
-if $lk_pass = 1
-* PASS 1: totals, ratio, the split by component, rail levels and drift, stored nodes from their rails
-  set lk_fail = 0
+* EVERY RUN: a new plot that reaches lk_tstop, and the supply level
+set lk_ok = 1
+if $?lk_last = 0
+  set lk_last = "none"
+end
+strcmp lk_same "$lk_last" "$curplot"
+if $lk_same = 0
+  echo "leakage: run $lk_run made no new plot"
+  set lk_ok = 0
+end
+set lk_last = "$curplot"
+let n = 0
+let n = length(time)
+let tend = -1
+if n > 10
+  let tend = time[n-1]
+else
+  echo "leakage: run $lk_run has fewer than 11 points"
+  set lk_ok = 0
+end
+if tend < $lk_tstop*(1 - 1e-6)
+  echo "leakage: run $lk_run stopped before $lk_tstop s"
+  set lk_ok = 0
+end
+let vd = -1
+let vd = v(vdd_t)[0]
+if vd le 0
+  echo "leakage: no supply level in run $lk_run"
+  set lk_ok = 0
+end
+let i_tile = 1e30
+let i_tile = -vdt#branch[n-1]*1e12
+if (i_tile > 1e29) or (i_tile le 0)
+  echo "leakage: the tile's supply source is missing or delivers no current in run $lk_run"
+  set lk_ok = 0
+end
+
+if $lk_run = 1
+* RUN 1 (XT): total, standby, the split by component, rail levels and drift, XT's stored nodes
   set lk_plot1 = "$curplot"
-  let n = 0
-  let n = length(time)
-  let tend = -1
-  if n > 10
-    let tend = time[n-1]
-  else
-    echo "leakage: pass 1 has fewer than 11 points"
-    set lk_fail = 1
-  end
-  if tend < $lk_tstop*(1 - 1e-6)
-    echo "leakage: pass 1 stopped before $lk_tstop s"
-    set lk_fail = 1
-  end
-  let vd = -1
-  let vd = v(vdd_t)[0]
-  if vd le 0
-    echo "leakage: no supply level"
-    set lk_fail = 1
-  end
-* SUPPLY CURRENTS at the last point, pA, into i_<source less its v>
-  foreach q dt dr cc_d cc_v cc_m cx_d cx_v cx_m mo1 mo0 sa_v sa_m sb_v sb_m p_sl p_wr p_wl p_sa p_cb p_mt p_mr
+  set lk_ok1 = $lk_ok
+* SUPPLY CURRENTS of the companions at the last point, pA, into i_<source less its v>
+  foreach q cc_d cc_v cc_m cx_d cx_v cx_m mo1 mo0 sa_v sa_m sb_v sb_m p_sl p_wr p_wl p_sa p_cb p_mt p_mr
     let i_{$q} = 1e30
     let i_{$q} = -v{$q}#branch[n-1]*1e12
     if i_$q > 1e29
-      echo "leakage: no current of source v{$q} in pass 1"
-      set lk_fail = 1
+      echo "leakage: no current of source v{$q} in run 1"
+      set lk_ok1 = 0
     end
   end
-  if (i_dt le 0) or (i_dr le 0)
-    echo "leakage: a tile's supply source delivers no current in pass 1"
-    set lk_fail = 1
-  end
-  let xt_pa = i_dt
-  let xr_pa = i_dr
-  let ratio = xt_pa/xr_pa
+  let xt_pa = i_tile
   let standby_nw = xt_pa*vd*1e-3
 * THE SPLIT: companions times the counts of the table. XT: 9 all-care segments (72 care cells),
 * 1 boundary (4 care, 4 X), 6 all-X; XR: 76 care cells and 52 X cells, all on VDDD = VDD and
 * VGND = 0. A care cell's data cell is its VDDD current and its VDD current less a care mask cell
 * (the n-well); an all-X segment's data cells are its VDD current less eight X mask cells.
 * Periphery: 32 sl_driver, 32 wr_driver, 8 wl_driver, 4 ml_sa, the five control buffers (one
-* source), MODE_EN's buffer and inverter at MODE_EN = 1 (XT) or 0 (XR).
+* source), MODE_EN's buffer and inverter at MODE_EN = 1 (XT) or 0 (XR). The companions are the same
+* in every run; XR's split takes them from run 1 and is summed over XR's total in run 3.
   let p_sl_pa = 32*i_p_sl
   let p_wr_pa = 32*i_p_wr
   let p_wl_pa = 8*i_p_wl
@@ -78,12 +94,11 @@ if $lk_pass = 1
   let xr_stack_pa = 76*i_cc_m + 52*i_cx_m
   let xr_periph_pa = p_sl_pa + p_wr_pa + p_wl_pa + p_sa_pa + p_cb_pa + p_mr_pa
   let xt_sum_ratio = (xt_data_pa + xt_mask_pa + xt_stack_pa + xt_periph_pa)/xt_pa
-  let xr_sum_ratio = (xr_data_pa + xr_mask_pa + xr_stack_pa + xr_periph_pa)/xr_pa
-  let data_share = xr_data_pa/xr_pa
+  let xr_parts_pa = xr_data_pa + xr_mask_pa + xr_stack_pa + xr_periph_pa
   foreach c xt_data_pa xt_mask_pa xt_stack_pa xt_periph_pa xr_data_pa xr_well_pa xr_mask_pa xr_stack_pa xr_periph_pa p_sl_pa p_wr_pa p_wl_pa p_sa_pa p_cb_pa p_mt_pa p_mr_pa
     if $c le 0
-      echo "leakage: {$c} draws no current in pass 1"
-      set lk_fail = 1
+      echo "leakage: {$c} draws no current in run 1"
+      set lk_ok1 = 0
     end
   end
 * RAILS: the all-X segments' VDDD and VGND (mean), the boundary segment's VGND, and the largest move
@@ -102,8 +117,8 @@ if $lk_pass = 1
     let x = v({$s}.vddd)[n-1]
     let y = v({$s}.vgnd)[n-1]
     if (x > 1e29) or (y > 1e29)
-      echo "leakage: no VDDD or VGND of {$s} in pass 1"
-      set lk_fail = 1
+      echo "leakage: no VDDD or VGND of {$s} in run 1"
+      set lk_ok1 = 0
     else
       let lv_vx = lv_vx + x
       let lv_gx = lv_gx + y
@@ -112,7 +127,7 @@ if $lk_pass = 1
   end
   if k_g = 0
     echo "leakage: no all-X segment listed"
-    set lk_fail = 1
+    set lk_ok1 = 0
     let k_g = 1
   end
   let vddd_x_mv = lv_vx/k_g*1e3
@@ -120,8 +135,8 @@ if $lk_pass = 1
   let lv_gb = 1e30
   let lv_gb = v({$lk_bnd}.vgnd)[n-1]
   if lv_gb > 1e29
-    echo "leakage: no VGND of $lk_bnd in pass 1"
-    set lk_fail = 1
+    echo "leakage: no VGND of $lk_bnd in run 1"
+    set lk_ok1 = 0
   end
   let vgnd_b_mv = lv_gb*1e3
   let drift = 0
@@ -130,8 +145,8 @@ if $lk_pass = 1
       let x = -1
       let x = abs(v({$s}.{$r})[n-1] - v({$s}.{$r})[n9])
       if x < 0
-        echo "leakage: no {$r} of {$s} over the last ten steps of pass 1"
-        set lk_fail = 1
+        echo "leakage: no {$r} of {$s} over the last ten steps of run 1"
+        set lk_ok1 = 0
       end
       if x > drift
         let drift = x
@@ -139,8 +154,22 @@ if $lk_pass = 1
     end
   end
   let drift_mv = drift*1e3
-* STORED NODES: the largest distance of a stored node from its nearer rail (below VSS and above VDD
-* count too); mask nodes in every segment, data nodes where the data rail is on
+  set lk_segs = ( $lk_segs_t )
+  set lk_on = ( $lk_on_t )
+end
+
+if $lk_run = 3
+* RUN 3 (XR): its total, and its stored nodes
+  set lk_plot3 = "$curplot"
+  set lk_ok3 = $lk_ok
+  set lk_segs = ( $lk_segs_r )
+  set lk_on = ( $lk_on_r )
+end
+
+if ($lk_run = 1) or ($lk_run = 3)
+* STORED NODES of the run's tile: the largest distance of a stored node from its nearer rail (below
+* VSS and above VDD count too); mask nodes in every segment, data nodes where the data rail is on
+  set lk_bad = 0
   let dev = 0
   foreach s $lk_segs
     foreach i $lk_cells
@@ -148,8 +177,8 @@ if $lk_pass = 1
         let y = 1e30
         let y = v({$s}.{$nd}{$i})[n-1]
         if y > 1e29
-          echo "leakage: stored node {$s}.{$nd}{$i} not found in pass 1"
-          set lk_fail = 1
+          echo "leakage: stored node {$s}.{$nd}{$i} not found in run $lk_run"
+          set lk_bad = 1
         else
           let a = abs(y)
           let b = abs(vd - y)
@@ -167,8 +196,8 @@ if $lk_pass = 1
         let y = 1e30
         let y = v({$s}.{$nd}{$i})[n-1]
         if y > 1e29
-          echo "leakage: stored node {$s}.{$nd}{$i} not found in pass 1"
-          set lk_fail = 1
+          echo "leakage: stored node {$s}.{$nd}{$i} not found in run $lk_run"
+          set lk_bad = 1
         else
           let a = abs(y)
           let b = abs(vd - y)
@@ -180,18 +209,65 @@ if $lk_pass = 1
       end
     end
   end
-  let rail_dev_mv = dev*1e3
-* STATE CHECK at the end: each of chk_xt and chk_xr a whole number of mV, not negative
-  let c_xt = -1
-  let c_xr = -1
-  let c_xt = v(chk_xt)[n-1]*1e3
-  let c_xr = v(chk_xr)[n-1]*1e3
-  if (c_xt < -1e-3) or (c_xr < -1e-3) or (abs(c_xt - floor(c_xt + 0.5)) > 0.01) or (abs(c_xr - floor(c_xr + 0.5)) > 0.01)
-    echo "leakage: a state check of pass 1 is missing or no count"
+  if $lk_bad = 1
+    if $lk_run = 1
+      set lk_ok1 = 0
+    else
+      set lk_ok3 = 0
+    end
+  end
+end
+
+* STATE CHECK at the end of every run: the run's check a whole number of mV, not negative
+let chk = -1
+if ($lk_run = 1) or ($lk_run = 2)
+  let chk = v(chk_xt)[n-1]*1e3
+else
+  let chk = v(chk_xr)[n-1]*1e3
+end
+if (chk < -1e-3) or (abs(chk - floor(chk + 0.5)) > 0.01)
+  echo "leakage: the state check of run $lk_run is missing or no count"
+  set lk_ok = 0
+  if $lk_run = 1
+    set lk_ok1 = 0
+  end
+  if $lk_run = 3
+    set lk_ok3 = 0
+  end
+end
+
+if $lk_run = 2
+  set lk_plot2 = "$curplot"
+  set lk_ok2 = $lk_ok
+end
+
+if $lk_run = 3
+* PASS 1: the ratio and XR's split, from runs 1 and 3 (run 1's at full precision, by name)
+  set lk_fail = 0
+  if $?lk_plot1 = 0
+    echo "leakage: run 1's figures were not taken"
+    set lk_fail = 1
+  else
+    if $lk_ok1 = 0
+      echo "leakage: run 1 failed"
+      set lk_fail = 1
+    end
+  end
+  if $lk_ok3 = 0
     set lk_fail = 1
   end
-  let errs1 = c_xt + c_xr
   if $lk_fail = 0
+    foreach f xt_pa standby_nw xt_data_pa xt_mask_pa xt_stack_pa xt_periph_pa xt_sum_ratio xr_data_pa xr_well_pa xr_mask_pa xr_stack_pa xr_periph_pa xr_parts_pa p_sl_pa p_wr_pa p_wl_pa p_sa_pa p_cb_pa p_mt_pa p_mr_pa vddd_x_mv vgnd_x_mv vgnd_b_mv drift_mv drift_span_ms
+      let {$f} = {$lk_plot1}.{$f}
+    end
+    let dev_xt = {$lk_plot1}.dev
+    let chk_xt1 = {$lk_plot1}.chk
+    let xr_pa = i_tile
+    let ratio = xt_pa/xr_pa
+    let xr_sum_ratio = xr_parts_pa/xr_pa
+    let data_share = xr_data_pa/xr_pa
+    let rail_dev_mv = 0.5*(dev_xt + dev + abs(dev_xt - dev))*1e3
+    let errs1 = chk_xt1 + chk
     echo "ratio = $&ratio"
     echo "standby_nw = $&standby_nw"
     echo "xt_pa = $&xt_pa"
@@ -226,65 +302,30 @@ if $lk_pass = 1
   end
 end
 
-if $lk_pass = 2
+if $lk_run = 4
 * PASS 2 (10x lower gmin, the same start): the ratio again, its move from pass 1's (both at full
-* precision, from pass 1's plot), and the state checks of both passes
+* precision, by name from run 3's plot), and the state checks of all four runs
   set lk_fail2 = 0
-  if $?lk_plot1 = 0
-    echo "leakage: pass 1's figures were not taken"
+  if ($?lk_plot2 = 0) or ($?lk_plot3 = 0)
+    echo "leakage: pass 1's figures or run 2 were not taken"
     set lk_fail2 = 1
-    set lk_plot1 = "none"
   else
-    if $lk_fail = 1
-      echo "leakage: pass 1 failed"
+    if ($lk_fail = 1) or ($lk_ok2 = 0)
+      echo "leakage: pass 1 or run 2 failed"
       set lk_fail2 = 1
     end
   end
-  strcmp lk_same "$lk_plot1" "$curplot"
-  if $lk_same = 0
-    echo "leakage: no new plot for pass 2"
+  if $lk_ok = 0
     set lk_fail2 = 1
   end
-  let n2 = 0
-  let n2 = length(time)
-  let tend2 = -1
-  if n2 > 0
-    let tend2 = time[n2-1]
-  end
-  if tend2 < $lk_tstop*(1 - 1e-6)
-    echo "leakage: pass 2 stopped before $lk_tstop s"
-    set lk_fail2 = 1
-  end
-  let i2_dt = 1e30
-  let i2_dr = 1e30
-  let i2_dt = -vdt#branch[n2-1]*1e12
-  let i2_dr = -vdr#branch[n2-1]*1e12
-  if (i2_dt > 1e29) or (i2_dr > 1e29) or (i2_dt le 0) or (i2_dr le 0)
-    echo "leakage: a tile's supply source is missing or delivers no current in pass 2"
-    set lk_fail2 = 1
-    let i2_dr = 1
-  end
-  let c2_xt = -1
-  let c2_xr = -1
-  let c2_xt = v(chk_xt)[n2-1]*1e3
-  let c2_xr = v(chk_xr)[n2-1]*1e3
-  if (c2_xt < -1e-3) or (c2_xr < -1e-3) or (abs(c2_xt - floor(c2_xt + 0.5)) > 0.01) or (abs(c2_xr - floor(c2_xr + 0.5)) > 0.01)
-    echo "leakage: a state check of pass 2 is missing or no count"
-    set lk_fail2 = 1
-  end
-  let ratio1 = -1
-  let errs1_p1 = -1
-  let ratio1 = {$lk_plot1}.ratio
-  let errs1_p1 = {$lk_plot1}.errs1
-  if (ratio1 le 0) or (errs1_p1 < 0)
-    echo "leakage: no ratio or state check of pass 1"
-    set lk_fail2 = 1
-    let ratio1 = 1
-  end
-  let ratio_lowgmin = i2_dt/i2_dr
-  let state_errors = errs1_p1 + c2_xt + c2_xr
-  let gmin_move_pct = abs(ratio_lowgmin/ratio1 - 1)*100
   if $lk_fail2 = 0
+    let ratio1 = {$lk_plot3}.ratio
+    let errs1_p1 = {$lk_plot3}.errs1
+    let i2_dt = {$lk_plot2}.i_tile
+    let chk_xt2 = {$lk_plot2}.chk
+    let ratio_lowgmin = i2_dt/i_tile
+    let state_errors = errs1_p1 + chk_xt2 + chk
+    let gmin_move_pct = abs(ratio_lowgmin/ratio1 - 1)*100
     echo "state_errors = $&state_errors"
     echo "ratio_lowgmin = $&ratio_lowgmin"
     echo "gmin_move_pct = $&gmin_move_pct"

@@ -84,11 +84,11 @@ def test_command_fails_on_bad_file(tmp_path):
     assert not (tmp_path / "o").exists()
 
 
-@pytest.mark.parametrize("ic, push", [("lpm4_final_on_xt.spice", "lpm4_final_push_xt.spice"),
-                                      ("lpm4_final_off_xr.spice", "lpm4_final_push_xr.spice")])
-def test_committed_push_files_are_current(tmp_path, ic, push):
+@pytest.mark.parametrize("ic, push, opts", [("lpm4_final_on_xt.spice", "lpm4_final_push_xt.spice", []),
+                                            ("lpm4_final_off_xt.spice", "lpm4_leak_check_xr.spice", ["--tag", "xr", "--check-only"])])
+def test_committed_push_files_are_current(tmp_path, ic, push, opts):
     out = tmp_path / push
-    subprocess.run([sys.executable, str(ROOT / "tools" / "ic_push.py"), f"benches/ic/{ic}", "-o", str(out)],
+    subprocess.run([sys.executable, str(ROOT / "tools" / "ic_push.py"), f"benches/ic/{ic}", *opts, "-o", str(out)],
                    check=True, cwd=ROOT)
     assert out.read_text() == (ROOT / "benches" / "ic" / push).read_text(), \
         f"benches/ic/{push} differs from tools/ic_push.py's output: regenerate and commit"
@@ -96,7 +96,26 @@ def test_committed_push_files_are_current(tmp_path, ic, push):
 
 def test_every_stored_node_of_the_table_is_held():
     for ic, push, cells in [("lpm4_final_on_xt.spice", "lpm4_final_push_xt.spice", 128 * 2 + 80 * 2 + 48),
-                            ("lpm4_final_off_xr.spice", "lpm4_final_push_xr.spice", 128 * 4)]:
+                            ("lpm4_final_off_xt.spice", "lpm4_leak_check_xr.spice", 128 * 4)]:
         text = (ROOT / "benches" / "ic" / push).read_text()
-        assert len(re.findall(r"^BPUSH_", text, re.M)) == cells, push
+        assert len(re.findall(r"^BPUSH_", text, re.M)) == (0 if "check" in push else cells), push
         assert len(re.findall(r"^BCHK_", text, re.M)) == cells, push
+
+
+def test_tag_and_check_only():
+    nodes = [("xt.a", "{vdd}"), ("xt.b", "0")]
+    text = ic_push.push_lines(nodes, "x.spice", tag="xr")
+    push = [l for l in text.splitlines() if l.startswith("BPUSH")]
+    chk = [l for l in text.splitlines() if l.startswith("BCHK")]
+    # the tag names sources and check node; the nodes stay the instance's
+    assert [l.split()[0] for l in push] == ["BPUSH_XR_0", "BPUSH_XR_1"] and push[0].split()[2] == "xt.a"
+    assert "RCHK_XR chk_xr 0 1" in text and all(l.split()[2] == "chk_xr" for l in chk) and "chk_xt" not in text
+    only = ic_push.push_lines(nodes, "x.spice", tag="xr", check_only=True)
+    assert "BPUSH" not in only and [l for l in only.splitlines() if l.startswith("BCHK")] == chk
+    assert math.isclose(current(chk[1], 1.5, 1.0), 1e-3) and current(chk[1], 0.2, 1.0) == 0
+
+
+def test_a_bad_tag_fails(tmp_path):
+    r = subprocess.run([sys.executable, str(ROOT / "tools" / "ic_push.py"), "benches/ic/lpm4_final_on_xt.spice", "--tag", "X R",
+                        "-o", str(tmp_path / "o")], capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode != 0 and "not a net name" in r.stderr and not (tmp_path / "o").exists()

@@ -75,8 +75,8 @@ def test_drift_is_the_largest_move_in_any_order(tmp_path, old, new, value):
     # a mask node MB between, 3 mV above VSS
     ("VS8 xt.xe2s1.mb5 0 PWL(0 0 30m 0.0003)", "VS8 xt.xe2s1.mb5 0 PWL(0 0 30m 0.003)", 3.0),
     # the last node, 2.5 mV under VDD, and 2.1 mV above it
-    ("VS20 xr.xe3s3.db5 0 PWL(0 1.6 30m 1.5988)", "VS20 xr.xe3s3.db5 0 PWL(0 1.6 30m 1.5975)", 2.5),
-    ("VS20 xr.xe3s3.db5 0 PWL(0 1.6 30m 1.5988)", "VS20 xr.xe3s3.db5 0 PWL(0 1.6 30m 1.6021)", 2.1),
+    ("alter @vs20[pwl] = [ 0 1.6 30m 1.5988 ]", "alter @vs20[pwl] = [ 0 1.6 30m 1.5975 ]", 2.5),
+    ("alter @vs20[pwl] = [ 0 1.6 30m 1.5988 ]", "alter @vs20[pwl] = [ 0 1.6 30m 1.6021 ]", 2.1),
     # a data node between its levels: its distance from the nearer rail (the row's limit is 100 mV)
     ("VS15 xt.xe2s1.d5 0 1.6", "VS15 xt.xe2s1.d5 0 0.7", 700),
 ], ids=["first_above_vss", "first_below_vss", "mask_b_between", "last_under_vdd", "last_above_vdd",
@@ -88,18 +88,22 @@ def test_rail_dev_is_the_largest_distance_in_any_order(tmp_path, old, new, value
 
 # THE RATIO'S MOVE: the other way, and so small that pass 1's ratio must be carried at full precision
 # (its printed 0.516667 would give 1.61e-5 %)
-@pytest.mark.parametrize("new,value", [
-    ("alter @idt[pwl] = [ 0 700p 30m 1230p ]", (1 - 1230 / 1240) * 100),
-    ("alter @idt[pwl] = [ 0 700p 30m 1240.001p ]\nalter @idr[pwl] = [ 0 1000p 30m 2400p ]", 0.001 / 1240 * 100),
+RUN2_XT = "alter @idt[pwl] = [ 0 700p 30m 1250p ]"
+RUN4_XR = "alter @idt[pwl] = [ 0 1000p 30m 2390p ]"
+
+
+@pytest.mark.parametrize("run2,run4,value", [
+    ("alter @idt[pwl] = [ 0 700p 30m 1230p ]", "alter @idt[pwl] = [ 0 1000p 30m 2400p ]", (1 - 1230 / 1240) * 100),
+    ("alter @idt[pwl] = [ 0 700p 30m 1240.001p ]", "alter @idt[pwl] = [ 0 1000p 30m 2400p ]", 0.001 / 1240 * 100),
 ], ids=["ratio_lower", "move_below_printed_digits"])
-def test_gmin_move(tmp_path, new, value):
-    got, _ = run(tmp_path, ("alter @idt[pwl] = [ 0 700p 30m 1250p ]\nalter @idr[pwl] = [ 0 1000p 30m 2390p ]", new))
+def test_gmin_move(tmp_path, run2, run4, value):
+    got, _ = run(tmp_path, (RUN2_XT, run2), (RUN4_XR, run4))
     assert got["gmin_move_pct"] == pytest.approx(value, rel=1e-4)
 
 
 # FAILURES: a source or node left out, a current of the wrong sign, a state check that is no count,
 # a pass that stopped early or made no new plot
-SUPPLIES = ["DT", "DR", "CC_D", "CC_V", "CC_M", "CX_D", "CX_V", "CX_M", "MO1", "MO0", "SA_V", "SA_M",
+SUPPLIES = ["DT", "CC_D", "CC_V", "CC_M", "CX_D", "CX_V", "CX_M", "MO1", "MO0", "SA_V", "SA_M",
             "SB_V", "SB_M", "P_SL", "P_WR", "P_WL", "P_SA", "P_CB", "P_MT", "P_MR"]
 NODES = ["VCHKT", "VCHKR", "VG0V", "VG0G", "VG1V", "VG1G", "VG3V", "VG3G", "VBV", "VBG"] + [f"VS{k}" for k in range(1, 21)]
 
@@ -118,7 +122,7 @@ def test_a_source_left_out_prints_no_figures(tmp_path, name):
 
 @pytest.mark.parametrize("old,new", [
     ("IDT vdd_t 0 PWL", "IDT 0 vdd_t PWL"),
-    ("IDR vdd_r 0 PWL", "IDR 0 vdd_r PWL"),
+    ("alter @idt[pwl] = [ 0 900p 30m 2400p ]", "alter @idt[pwl] = [ 0 -900p 30m -2400p ]"),
     ("IMO1 mo1_vdd 0 PWL", "IMO1 0 mo1_vdd PWL"),
     ("IP_WL p_wl 0 PWL", "IP_WL 0 p_wl PWL"),
     ("IP_MR p_mr 0 PWL", "IP_MR 0 p_mr PWL"),
@@ -130,7 +134,7 @@ def test_a_supply_of_the_wrong_sign_prints_no_figures(tmp_path, old, new):
 
 @pytest.mark.parametrize("old,new", [
     ("VCHKT chk_xt 0 PWL(0 0 30m 0.001)", "VCHKT chk_xt 0 PWL(0 0 30m 0.0005)"),
-    ("VCHKR chk_xr 0 PWL(0 0 30m 0.002)", "VCHKR chk_xr 0 PWL(0 0 30m -0.001)"),
+    ("alter @vchkr[pwl] = [ 0 0 30m 0.002 ]", "alter @vchkr[pwl] = [ 0 0 30m -0.001 ]"),
 ], ids=["half_a_node", "negative"])
 def test_a_state_check_that_is_no_count_prints_no_figures(tmp_path, old, new):
     assert no_figures(*run(tmp_path, (old, new)))
@@ -138,60 +142,75 @@ def test_a_state_check_that_is_no_count_prints_no_figures(tmp_path, old, new):
 
 def test_a_state_check_that_is_no_count_in_pass_2_prints_no_pass_2_figures(tmp_path):
     got, log = run(tmp_path, ("alter @vchkt[pwl] = [ 0 0 30m 0.004 ]", "alter @vchkt[pwl] = [ 0 0 30m 0.0045 ]"))
-    assert pass1_only(got, log) and "a state check of pass 2 is missing or no count" in log
+    assert pass1_only(got, log) and "the state check of run 2 is missing or no count" in log
 
 
-def test_a_supply_of_the_wrong_sign_in_pass_2_prints_no_pass_2_figures(tmp_path):
-    got, log = run(tmp_path, ("alter @idt[pwl] = [ 0 700p 30m 1250p ]", "alter @idt[pwl] = [ 0 -700p 30m -1250p ]"))
+def test_a_state_check_that_is_no_count_in_run_4_prints_no_pass_2_figures(tmp_path):
+    got, log = run(tmp_path, ("alter @vchkr[pwl] = [ 0 0 30m 0.008 ]", "alter @vchkr[pwl] = [ 0 0 30m 0.0085 ]"))
+    assert pass1_only(got, log) and "the state check of run 4 is missing or no count" in log
+
+
+@pytest.mark.parametrize("old,new", [
+    (RUN2_XT, "alter @idt[pwl] = [ 0 -700p 30m -1250p ]"),
+    (RUN4_XR, "alter @idt[pwl] = [ 0 -1000p 30m -2390p ]"),
+], ids=["run_2", "run_4"])
+def test_a_supply_of_the_wrong_sign_in_pass_2_prints_no_pass_2_figures(tmp_path, old, new):
+    got, log = run(tmp_path, (old, new))
     assert pass1_only(got, log)
 
 
-SECOND = "tran 1m 30m 0 1m\nset lk_pass = 2"
+def tran(k):
+    return f"tran 1m 30m 0 1m\nset lk_run = {k}"
 
 
-def test_no_second_pass_prints_no_pass_2_figures(tmp_path):
-    got, log = run(tmp_path, (SECOND, "set lk_pass = 2"))
-    assert pass1_only(got, log) and "leakage: no new plot for pass 2" in log
+@pytest.mark.parametrize("k", [2, 4])
+def test_a_pass_2_run_left_out_prints_no_pass_2_figures(tmp_path, k):
+    got, log = run(tmp_path, (tran(k), f"set lk_run = {k}"))
+    assert pass1_only(got, log) and f"leakage: run {k} made no new plot" in log
 
 
-def test_a_second_pass_that_stopped_early_prints_no_pass_2_figures(tmp_path):
-    got, log = run(tmp_path, (SECOND, "tran 1m 20m 0 1m\nset lk_pass = 2"))
-    assert pass1_only(got, log) and "pass 2 stopped before" in log
+@pytest.mark.parametrize("k", [2, 4])
+def test_a_pass_2_run_that_stopped_early_prints_no_pass_2_figures(tmp_path, k):
+    got, log = run(tmp_path, (tran(k), f"tran 1m 20m 0 1m\nset lk_run = {k}"))
+    assert pass1_only(got, log) and f"run {k} stopped before" in log
 
 
-def test_a_first_pass_that_stopped_early_prints_no_figures(tmp_path):
-    got, log = run(tmp_path, ("tran 1m 30m 0 1m\nset lk_pass = 1", "tran 1m 20m 0 1m\nset lk_pass = 1"))
-    assert no_figures(got, log) and "pass 1 stopped before" in log
+@pytest.mark.parametrize("k", [1, 3])
+def test_a_pass_1_run_that_stopped_early_prints_no_figures(tmp_path, k):
+    got, log = run(tmp_path, (tran(k), f"tran 1m 20m 0 1m\nset lk_run = {k}"))
+    assert no_figures(got, log) and f"run {k} stopped before" in log
 
 
-def test_no_first_pass_prints_no_figures(tmp_path):
-    got, log = run(tmp_path, ("tran 1m 30m 0 1m\nset lk_pass = 1", "set lk_pass = 1"))
+@pytest.mark.parametrize("k", [1, 3])
+def test_a_pass_1_run_left_out_prints_no_figures(tmp_path, k):
+    got, log = run(tmp_path, (tran(k), f"set lk_run = {k}"))
     assert no_figures(got, log)
 
 
-def test_pass_2_without_pass_1s_figures_prints_none(tmp_path):
-    got, log = run(tmp_path, ("set lk_pass = 1\n", "set lk_pass = 0\n"))
-    assert not any(name in got for name in KNOWN) and "pass 1's figures were not taken" in log
+def test_pass_1_without_run_1s_figures_prints_none(tmp_path):
+    got, log = run(tmp_path, ("set lk_run = 1\n", "set lk_run = 0\n"))
+    assert not any(name in got for name in KNOWN) and "run 1's figures were not taken" in log
 
 
 # Deliberate test bugs, each applied to a copy of the include: the known answers (of the deck as it
 # is, or with the swap named beside the bug) must catch every one.
 FIRST_BELOW_VSS = ("VS1 xt.xe0s0.m0 0 PWL(0 0 30m 0.0002)", "VS1 xt.xe0s0.m0 0 PWL(0 0 30m -0.002)")
-LAST_ABOVE_VDD = ("VS20 xr.xe3s3.db5 0 PWL(0 1.6 30m 1.5988)", "VS20 xr.xe3s3.db5 0 PWL(0 1.6 30m 1.6021)")
+LAST_ABOVE_VDD = ("alter @vs20[pwl] = [ 0 1.6 30m 1.5988 ]", "alter @vs20[pwl] = [ 0 1.6 30m 1.6021 ]")
 MB_BETWEEN = ("VS8 xt.xe2s1.mb5 0 PWL(0 0 30m 0.0003)", "VS8 xt.xe2s1.mb5 0 PWL(0 0 30m 0.003)")
 FIRST_RAIL = ("VG0V xt.xe0s0.vddd 0 PWL(0 0.08 20m 0.08 30m 0.0801)", "VG0V xt.xe0s0.vddd 0 PWL(0 0.08 20m 0.08 30m 0.0805)")
 LAST_RAIL = ("VBG xt.xe2s1.vgnd 0 PWL(0 0.0005 10m 0.0037 30m 0.0037)",
              "VBG xt.xe2s1.vgnd 0 PWL(0 0.0005 10m 0.0037 20m 0.0037 30m 0.003)")
-SMALL_MOVE = ("alter @idt[pwl] = [ 0 700p 30m 1250p ]\nalter @idr[pwl] = [ 0 1000p 30m 2390p ]",
-              "alter @idt[pwl] = [ 0 700p 30m 1240.001p ]\nalter @idr[pwl] = [ 0 1000p 30m 2400p ]")
+SMALL_MOVE = [(RUN2_XT, "alter @idt[pwl] = [ 0 700p 30m 1240.001p ]"), (RUN4_XR, "alter @idt[pwl] = [ 0 1000p 30m 2400p ]")]
 BUGS = {
     "ratio_upside_down": (("let ratio = xt_pa/xr_pa", "let ratio = xr_pa/xt_pa"), None),
     "standby_of_xr": (("let standby_nw = xt_pa*vd*1e-3", "let standby_nw = xr_pa*vd*1e-3"), None),
     "standby_in_uw": (("let standby_nw = xt_pa*vd*1e-3", "let standby_nw = xt_pa*vd*1e-6"), None),
     "supply_at_the_first_point": (("-v{$q}#branch[n-1]*1e12", "-v{$q}#branch[0]*1e12"), None),
     "supply_one_step_early": (("-v{$q}#branch[n-1]*1e12", "-v{$q}#branch[n-2]*1e12"), None),
-    "xt_for_xr": (("let xr_pa = i_dr", "let xr_pa = i_dt"), None),
-    "supply_of_vdd_r": (("let vd = v(vdd_t)[0]", "let vd = v(vdd_r)[0]"), None),
+    "tile_at_the_first_point": (("let i_tile = -vdt#branch[n-1]*1e12", "let i_tile = -vdt#branch[0]*1e12"), None),
+    "tile_one_step_early": (("let i_tile = -vdt#branch[n-1]*1e12", "let i_tile = -vdt#branch[n-2]*1e12"), None),
+    "xt_for_xr": (("let xr_pa = i_tile", "let xr_pa = xt_pa"), None),
+    "xr_split_over_xt": (("let xr_sum_ratio = xr_parts_pa/xr_pa", "let xr_sum_ratio = xr_parts_pa/xt_pa"), None),
     "sl_count_of_wl": (("let p_sl_pa = 32*i_p_sl", "let p_sl_pa = 8*i_p_sl"), None),
     "wl_count_of_sl": (("let p_wl_pa = 8*i_p_wl", "let p_wl_pa = 32*i_p_wl"), None),
     "sa_counted_once": (("let p_sa_pa = 4*i_p_sa", "let p_sa_pa = i_p_sa"), None),
@@ -224,14 +243,22 @@ BUGS = {
     "dev_without_mb": (("      foreach nd m mb\n", "      foreach nd m\n"), MB_BETWEEN),
     "dev_data_of_gated_segments": (("  foreach s $lk_on\n", "  foreach s $lk_segs\n"), None),
     "dev_at_the_first_point": (("        let y = v({$s}.{$nd}{$i})[n-1]\n", "        let y = v({$s}.{$nd}{$i})[0]\n"), None),
-    "state_xt_twice": (("let c_xr = v(chk_xr)[n-1]*1e3", "let c_xr = v(chk_xt)[n-1]*1e3"), None),
-    "state_without_pass_1": (("let state_errors = errs1_p1 + c2_xt + c2_xr", "let state_errors = c2_xt + c2_xr"), None),
-    "pass_2_state_of_xt_twice": (("let c2_xr = v(chk_xr)[n2-1]*1e3", "let c2_xr = v(chk_xt)[n2-1]*1e3"), None),
-    "ratio_2_upside_down": (("let ratio_lowgmin = i2_dt/i2_dr", "let ratio_lowgmin = i2_dr/i2_dt"), None),
-    "pass_2_reads_pass_1": (("let i2_dt = -vdt#branch[n2-1]*1e12", "let i2_dt = -{$lk_plot1}.vdt#branch[n2-1]*1e12"), None),
+    "dev_of_xt_only": (("let rail_dev_mv = 0.5*(dev_xt + dev + abs(dev_xt - dev))*1e3", "let rail_dev_mv = dev_xt*1e3"), None),
+    "dev_of_xr_only": (("let rail_dev_mv = 0.5*(dev_xt + dev + abs(dev_xt - dev))*1e3", "let rail_dev_mv = dev*1e3"),
+                       FIRST_BELOW_VSS),
+    "xr_lists_in_run_1": (("  set lk_segs = ( $lk_segs_t )\n  set lk_on = ( $lk_on_t )",
+                           "  set lk_segs = ( $lk_segs_r )\n  set lk_on = ( $lk_on_r )"), FIRST_BELOW_VSS),
+    "xt_lists_in_run_3": (("  set lk_segs = ( $lk_segs_r )\n  set lk_on = ( $lk_on_r )",
+                           "  set lk_segs = ( $lk_segs_t )\n  set lk_on = ( $lk_on_t )"), None),
+    "state_xt_in_xr_runs": (("  let chk = v(chk_xr)[n-1]*1e3", "  let chk = v(chk_xt)[n-1]*1e3"), None),
+    "state_of_run_3_twice": (("let errs1 = chk_xt1 + chk", "let errs1 = 2*chk"), None),
+    "state_without_pass_1": (("let state_errors = errs1_p1 + chk_xt2 + chk", "let state_errors = chk_xt2 + chk"), None),
+    "state_without_run_2": (("let state_errors = errs1_p1 + chk_xt2 + chk", "let state_errors = errs1_p1 + 2*chk"), None),
+    "ratio_2_upside_down": (("let ratio_lowgmin = i2_dt/i_tile", "let ratio_lowgmin = i_tile/i2_dt"), None),
+    "pass_2_reads_pass_1": (("let i2_dt = {$lk_plot2}.i_tile", "let i2_dt = {$lk_plot1}.i_tile"), None),
     "move_not_relative": (("abs(ratio_lowgmin/ratio1 - 1)*100", "abs(ratio_lowgmin - ratio1)*100"), None),
     "move_as_a_fraction": (("abs(ratio_lowgmin/ratio1 - 1)*100", "abs(ratio_lowgmin/ratio1 - 1)"), None),
-    "move_from_the_printed_ratio": (("let ratio1 = {$lk_plot1}.ratio", "let ratio1 = 0.516667"), SMALL_MOVE),
+    "move_from_the_printed_ratio": (("let ratio1 = {$lk_plot3}.ratio", "let ratio1 = 0.516667"), SMALL_MOVE),
 }
 
 
@@ -242,8 +269,9 @@ def test_a_deliberate_bug_in_a_copy_is_caught(tmp_path, bug):
         got, _ = run(tmp_path, inc_swaps=[inc_swap])
         assert not matches(got, KNOWN)
     else:
-        clean, _ = run(tmp_path, deck_swap)
-        got, _ = run(tmp_path, deck_swap, inc_swaps=[inc_swap])
+        swaps = deck_swap if isinstance(deck_swap, list) else [deck_swap]
+        clean, _ = run(tmp_path, *swaps)
+        got, _ = run(tmp_path, *swaps, inc_swaps=[inc_swap])
         assert clean and not matches(got, clean)
 
 
@@ -264,22 +292,50 @@ def test_the_benchs_lists_are_whole_and_the_tables():
     assert len(held) == 16 and all(len(v) == 8 for v in held.values())
     all_x = sorted(s for s, care in held.items() if not any(care))
     boundary = sorted(s for s, care in held.items() if any(care) and not all(care))
-    segs = [f"{t}.xe{e}s{k}" for t in ("xt", "xr") for e in range(4) for k in range(4)]
+    segs = [f"xt.xe{e}s{k}" for e in range(4) for k in range(4)]
     assert sorted(bench_list("lk_gated")) == all_x and len(all_x) == 6
     assert bench_list("lk_bnd") == boundary and len(boundary) == 1
-    assert sorted(bench_list("lk_segs")) == sorted(segs)
-    assert sorted(bench_list("lk_on")) == sorted(s for s in segs if s not in all_x)
+    assert sorted(bench_list("lk_segs_t")) == sorted(segs) == sorted(bench_list("lk_segs_r"))
+    assert sorted(bench_list("lk_on_t")) == sorted(s for s in segs if s not in all_x)
+    assert sorted(bench_list("lk_on_r")) == sorted(segs)
     assert bench_list("lk_cells") == [str(i) for i in range(8)]
 
 
-def test_the_bench_reads_the_include_after_each_pass():
+def test_the_bench_runs_each_state_twice_and_reads_the_include_after_each_run():
     text = BENCH.read_text()
     body = text[text.index(".control"):text.index(".endc")]
-    steps = re.findall(r"^(tran .*|set lk_pass = \d|\.include leakage_figures\.inc|set lk_tstop = .*)$", body, re.M)
-    assert steps == ["set lk_tstop = 5", "tran 10m 5 0 10m", "set lk_pass = 1", ".include leakage_figures.inc",
-                     "tran 10m 5 0 10m", "set lk_pass = 2", ".include leakage_figures.inc"]
+    steps = re.findall(r"^(tran .*|set lk_run = \d|\.include leakage_figures\.inc|set lk_tstop = .*|option gmin=.*|"
+                       r"alter @v\w+\[dc\] = .*)$", body, re.M)
+    assert steps == ["set lk_tstop = 5",
+                     "tran 10m 5 0 10m", "set lk_run = 1", ".include leakage_figures.inc",
+                     "option gmin=1e-17", "tran 10m 5 0 10m", "set lk_run = 2", ".include leakage_figures.inc",
+                     "alter @vme[dc] = 0",
+                     "option gmin=1e-16", "tran 10m 5 0 10m", "set lk_run = 3", ".include leakage_figures.inc",
+                     "option gmin=1e-17", "tran 10m 5 0 10m", "set lk_run = 4", ".include leakage_figures.inc"]
+    assert re.search(r"^\.option gmin=1e-16 ", text, re.M)
     assert not re.search(r"^\s*(let|meas|echo) ", body, re.M), "a measure left in the bench"
     saved = set(" ".join(re.findall(r"^save (.*)$", body, re.M)).split())
     for q in re.search(r"foreach q (.*)", INC.read_text())[1].split():
         assert f"v{q}#branch" in saved, q
-    assert {"vdd_t", "chk_xt", "chk_xr"} <= saved
+    assert {"vdt#branch", "vdd_t", "chk_xt", "chk_xr"} <= saved
+
+
+def test_one_forcing_serves_both_states_and_each_has_its_check():
+    """The mode-on forcing holds every node that the held-off state holds but the gated cells' DB,
+    which the held-off state sets to VDD (D = 0): the held-off .ic differs from the mode-on one only
+    there and in the rails. The held-off check counts every stored node of its state, and MODE_EN
+    comes from the source that runs 3 and 4 alter."""
+    text = BENCH.read_text()
+    assert re.search(r"^VME me_in 0 \{vdd\}$", text, re.M) and re.search(r"^XBMT me_in ", text, re.M)
+    assert ".include benches/ic/lpm4_final_push_xt.spice" in text and ".include benches/ic/lpm4_leak_check_xr.spice" in text
+    pair = re.compile(r"v\(xt\.(xe\ds\d\.(?:m|mb|d|db)\d)\)=(\S+)")
+    on = dict(pair.findall((ROOT / "benches" / "ic" / "lpm4_final_on_xt.spice").read_text()))
+    off = dict(pair.findall((ROOT / "benches" / "ic" / "lpm4_final_off_xt.spice").read_text()))
+    assert len(off) == 512
+    differ = {n for n in off if on.get(n) != off[n]}
+    assert differ and all(n.split(".")[1].startswith("db") and off[n] == "{vdd}" for n in differ)
+    assert all(off[n.replace(".db", ".d")] == "0" for n in differ)
+    held = dict(re.findall(r"^BPUSH_XT_\d+ 0 xt\.(\S+) I=\S+?\*\((\S+?)-v", (ROOT / "benches" / "ic" / "lpm4_final_push_xt.spice").read_text(), re.M))
+    assert {n: off[n] for n in off if n not in differ} == held
+    chk = (ROOT / "benches" / "ic" / "lpm4_leak_check_xr.spice").read_text()
+    assert not re.search(r"^BPUSH", chk, re.M) and len(re.findall(r"^BCHK_XR_\d+ 0 chk_xr ", chk, re.M)) == 512

@@ -82,7 +82,7 @@ def test_command_fails_on_a_missing_case(tmp_path):
     assert tt.main(["mem", "--case", str(tmp_path / "none.case")]) == 1
 
 
-@pytest.mark.parametrize("name", ["lpm4_final_on_xt", "lpm4_final_off_xr", "lpm4_initial_on_xt"])
+@pytest.mark.parametrize("name", ["lpm4_final_on_xt", "lpm4_final_off_xt", "lpm4_initial_on_xt"])
 def test_committed_ic_files_are_current(name, tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     _, state, mode, inst = name.split("_")

@@ -22,7 +22,7 @@ figure is missing.
 
 tr_ratio, the transistors' ratio, is a sum of segment runs: the extracted segments measured one by
 one, times the test table's counts of each mode, plus the periphery blocks at rest. It is not the
-whole-tile leakage bench (benches/leakage.sp), which simulates two whole tiles.
+whole-tile leakage bench (benches/leakage.sp), which simulates the whole tile in each state.
 """
 import math
 import os
