@@ -9,7 +9,7 @@
 
 PYTHON ?= python3
 # Runs at once of each configuration (design notes, CI time). signoff starts the runs of onalt.toml in
-# the order of its rows, N at a time: the five pattern runs (2.9 GB each, 20 to 21 min) first, then
+# the order of its rows, N at a time: the five pattern runs (2.9 GB each, 22 to 26 min at -j 6) first, then
 # the searches (2.7 GB), then the five leakage runs (one tile, 2.9 GB each, 7 to 8 min), the snm
 # samples, the model bench (a tile copy, 2.7 GB, 2 to 3 min) and the model_leakage bench (1.6 GB).
 # At -j 6 the five patterns go in one wave beside the searches and the first leakage runs: at most

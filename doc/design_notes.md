@@ -409,8 +409,11 @@ budget; the larger share at sf_hot is now sl_driver and wr_driver (146 pA each a
 
 ### Leakage bench (benches/leakage.sp)
 
-Two tiles (MODE_EN = 1 and 0) with the final table of tests/cases/lpm4.case, companions for the split,
-1 s of idle transient from the operating point, then the same at 10x lower gmin. Cells of 69c6eee.
+One tile with the final table of tests/cases/lpm4.case, run four times in one deck: mode control on
+(MODE_EN = 1) at gmin 1e-16 and 1e-17, then held off (MODE_EN = 0) at the same two; companions for
+the split; each run an idle transient of 5 s from its own operating point. The table below is of
+an earlier form (two tiles side by side in one deck, 1 s a pass, cells of 69c6eee); the bench's
+current form and figures are in "Figures of the leakage bench" and "CI time".
 
 | corner | ratio | standby | XT | XR | data share | gated VDDD | boundary VGND | gmin move | run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -421,7 +424,8 @@ Two tiles (MODE_EN = 1 and 0) with the final table of tests/cases/lpm4.case, com
 | ff_hot | 0.627 | 314 nW | 159 nA | 253 nA | 1.00 | 13 mV | 5.9 mV | 0.0004 % | 185 s |
 
 (standby is XT's supply current times VDD at each corner; the row's limit, 200 nW, is set at tt.
-Run times are wall clock with other runs on the machine; each run peaks near 5.4 GB.)
+Run times are wall clock with other runs on the machine; each run of that two-tile form peaked
+near 5.4 GB.)
 
 Split at sf_hot, pA (companions x counts; their sum is 1.000 of XT's measured total and 1.000 of XR's):
 
@@ -1230,44 +1234,63 @@ at tt only.
 
 ## Figures of the leakage bench
 
-The measures of benches/leakage.sp moved into benches/leakage_figures.inc, which the bench includes
-in its .control after each pass (lk_pass = 1, then 2), as the other benches do. The include takes
-its node lists from variables that the bench sets whole (lk_gated: XT's six all-X segments; lk_bnd:
-the boundary segment xt.xe2s1; lk_segs: all 32 segments for the mask nodes; lk_on: the 26 segments
-whose data rail is on, for the data nodes; lk_cells: 0 to 7; lk_tstop: each pass's end, 1 s). The
-known-answer deck tests/cases/leakage_figures_known.sp sets short lists (three gated segments, the
-boundary, mask nodes of three segments, data nodes of two, cells 0 and 5) and is current sources on
-voltage sources with the bench's source and node names, two passes of 30 ms on a 1 ms grid (VDD
-1.6 V). tests/test_leakage_figures.py holds:
+The measures of benches/leakage.sp are in benches/leakage_figures.inc, which the bench includes in
+its .control after each of its four runs of the one tile (lk_run = 1: mode control on, gmin 1e-16;
+2: on, 1e-17; 3: held off, 1e-16; 4: held off, 1e-17). Pass 1's figures (runs 1 and 3) print after
+run 3, pass 2's (runs 2 and 4) after run 4; run 3 reads run 1's results by name from run 1's plot,
+at full precision, and run 4 reads runs 2 and 3 the same way. The include takes its node lists from
+variables that the bench sets whole (lk_gated: the six all-X segments; lk_bnd: the boundary segment
+xt.xe2s1; lk_segs_t and lk_segs_r: all 16 segments for the mask nodes in runs 1 and 3; lk_on_t: the
+10 segments whose data rail is on with mode control on, lk_on_r: all 16, for the data nodes;
+lk_cells: 0 to 7; lk_tstop: each run's end, 5 s). Companions and rails are read in run 1; the
+companions are the same in every run. The state check of runs 1 and 2 is chk_xt (the mode-on
+state's nodes), of runs 3 and 4 chk_xr (every stored node of the held-off state,
+benches/ic/lpm4_leak_check_xr.spice).
+
+One set of forcing sources (benches/ic/lpm4_final_push_xt.spice, the mode-on state) serves both
+states: it holds every mask node and every data node but a gated cell's DB, which it leaves free;
+with the data rail on, that cell's latch sets DB high from D = 0 at the operating point, which is
+the held-off state of benches/ic/lpm4_final_off_xt.spice (a test holds that the two .ic files
+differ only there). A first form gated two sets of sources by a select node (each source's current
+times v(sel)): at tt the first operating point had not ended after 18 min, where the ungated form
+ends in seconds (stopped; not kept).
+
+The known-answer deck tests/cases/leakage_figures_known.sp is current sources on voltage sources
+with the bench's source and node names, four runs of 30 ms on a 1 ms grid (VDD 1.6 V), each run's
+values set by alter. Its runs 1 and 2 read nodes named xt.*, runs 3 and 4 nodes named xr.* (in the
+bench every run's tile is xt), so that a run that reads the other run's list reads other levels.
+tests/test_leakage_figures.py holds:
 
 - the known answer of every figure of both passes (relative 1e-4), with companion currents all
   different, so that a count, a swapped pair (sl and wr drivers, MODE_EN at 1 and 0, care and X
-  mask cells, XT and XR) or a sign gives another answer; XR's supply at 1.5 V, so that standby_nw
-  read on the wrong supply differs; a gated VDDD that falls from 0.5 V until the last ten steps
-  begin, which must not count in drift_mv;
+  mask cells, XT and XR) or a sign gives another answer; a gated VDDD that falls from 0.5 V until
+  the last ten steps begin, which must not count in drift_mv;
 - the largest picks in several orders: drift_mv on the first rail (rising), the boundary's VDDD,
   and the last rail (rising and falling); rail_dev_mv on the first node (above and below VSS), an
-  MB node between, and the last node (under and above VDD); a data node between its levels (0.7 V
-  prints 700 mV, against the row's 100 mV); the gmin move with the ratio lower in pass 2, and a move
-  of 8.1e-5 %, below the printed digits of the ratio;
-- each source and node left out (the 21 supplies, the two state checks, the eight rails, the 20
-  stored nodes): no figures of either pass; a tile's supply, a care mask cell, a wl_driver or the
-  MODE_EN = 0 block of the wrong sign; a state check of 0.5 mV or -1 mV; a pass 1 that stopped at
-  20 ms or never ran; and in pass 2 a supply of the wrong sign, a state check of 4.5 mV, a pass that
-  stopped at 20 ms or made no new plot: no pass-2 figures, pass 1's as known;
-- 44 deliberate test bugs, each a text swap applied to a copy of the include (the ratio upside
-  down, standby of XR or in uW, currents at the first or the one-before-last point, counts of one
-  block type for another, mask counts swapped, a data or well term with its mask cell left in, the
-  mean over a fixed six, VGND read as VDDD, drift over 9 or 11 steps, the last value for the
-  largest, the boundary left out, rail distance signed, data nodes of gated segments read, state
-  checks of XT twice or of pass 2 only, pass 2 reading pass 1's supply, the move absolute or as a
-  fraction or from the printed ratio): the known answers catch every one;
+  MB node between, and run 3's last node (under and above VDD); a data node between its levels
+  (0.7 V prints 700 mV, against the row's 100 mV); the gmin move with the ratio lower in pass 2,
+  and a move of 8.1e-5 %, below the printed digits of the ratio;
+- each source and node left out (the 20 supplies, the two state checks, the eight rails, the 20
+  stored nodes): no figures of either pass; the tile's supply in run 1 or run 3, a care mask cell,
+  a wl_driver or the MODE_EN = 0 block of the wrong sign; a state check of 0.5 mV or -1 mV; run 1 or
+  run 3 stopped at 20 ms or never run; and in run 2 or run 4 a supply of the wrong sign, a state
+  check of 4.5 or 8.5 mV, a run that stopped at 20 ms or made no new plot: no pass-2 figures, pass
+  1's as known;
+- 51 deliberate test bugs, each a text swap applied to a copy of the include (the ratio upside
+  down, standby in uW, currents at the first or the one-before-last point, XT's total for XR's,
+  XR's split over XT's total, counts of one block type for another, mask counts swapped, a data or
+  well term with its mask cell left in, the mean over a fixed six, VGND read as VDDD, drift over 9
+  or 11 steps, the last value for the largest, the boundary left out, rail distance signed, data
+  nodes of gated segments read, the rail distance of one state only, one run reading the other's
+  lists, state checks of the wrong state, of run 3 twice, or without pass 1 or run 2, pass 2 reading
+  pass 1's supply, the move absolute or as a fraction or from the printed ratio): the known
+  answers catch every one;
 - that the bench's lists are whole and the table's (all-X and boundary segments read from the
-  mask levels that benches/ic/lpm4_final_push_xt.spice holds), that the bench reads the include
-  after each pass, keeps no measure of its own, and saves every source the include reads.
+  mask levels that benches/ic/lpm4_final_push_xt.spice holds), that the bench runs the two states
+  in that order with the include after each run, keeps no measure of its own, and saves every
+  source the include reads; and that one forcing serves both states as above.
 
-124 tests, 8.8 s (`python3 -m pytest -q tests/test_leakage_figures.py`); `make pytest` passed
-(453 tests, 33 s), tests/test_leakage_bench.py unchanged among them.
+`python3 -m pytest -q tests/test_leakage_figures.py`: 137 tests.
 
 ### Measures that were wrong, and their fixes
 
@@ -1611,6 +1634,11 @@ race_margin_ua 62.117 (5.3968 and 62.118 before) and at sf_hot iref_ua 4.1162, r
 
 ## CI time
 
+As it stands (the whole CI run of 9699afe, below): 2,550 s, within the 45-minute goal. onalt.toml
+runs at -j 6 beside tcam_segment.toml at -j 2; the five pattern runs go in one wave, and the
+leakage bench holds one tile (2.9 GB a run) so that six runs at once stay under about 19 GB. The
+subsections keep the measurements and attempts that led there.
+
 Measured on the tree of 22ccd43 (gated-rail and leakage saves as in 5e244fc and 43058eb). Each run was one
 `signoff sim CONFIG BENCH --corner C --out build/meas/TAG/out`, timed by GNU time. Other workers' simulations
 were running on the same machine, so these times are upper bounds. Extracted segment throughout.
@@ -1674,22 +1702,11 @@ operating point by the transient method alone (optran 0 0 0; 100 ns steps in pas
 2, where 100 ns fails) and settles for 5 s. Every check of the bench is unchanged; the ratio at
 ss_cold reads 0.673 where the 1 s form read 0.676 (22ccd43), the rails being nearer their level.
 
-### The whole CI run of d7f48bb
-
-`bash .ci/run` in a fresh clone, empty HOME, nothing else running: 3,128 s, over the 45-minute goal.
-onalt at -j 4 beside tcam_segment at -j 2. The five pattern runs took 1,247 to 1,339 s (the longest
-run, sf_hot, 22 min of its 60); the fifth of them (sf_hot) could start only when the first ended,
-about 21 min in, and with the sequencer's flow (3 min) and the faults' reruns after it, set the wall
-time. The leakage runs took 472 to 597 s (ss_cold the longest), the searches 88 to 101 s, the
-segment bench 77 to 93 s, each snm sample under 8 s. Memory stayed under 19 GB used (free, sampled
-by hand). -j 5 would start all five pattern runs at once, but then all five leakage runs together
-(27 GB), so the wall time is set by the pattern runs' length at a 4 ns step (622 ns of simulated
-time at about 2 s a ns) and by the order of the rows, which the project cannot change.
+### The order of the runs
 
 The order is the order of the configuration's rows: the locked rows first (pattern, search,
 leakage, snm, model, sequencer, flow), then the project's own; the planted faults rerun their rows
-after all of them. The second whole CI run (c3f791c, with the retimed sequencer's bench) took
-2,728 s.
+after all of them.
 
 ### Where a pattern run's time goes, and three attempts at it (tree of 0e104b6)
 
@@ -1726,18 +1743,40 @@ first four pattern runs went, 19.3 GB at most, with the fifth pattern beside thr
 The four pattern runs took the first 23 min with four of the eight cores idle after the segment's
 configuration ended (about 3 min in).
 
-Why it stays over, and what would bring it under (not done here):
-- signoff gives each planted fault's rerun job cores // faults = 4 // 3 = 1 core, so the
-  precharge fault's five search runs and the model fault's five model_leakage runs go one at a
-  time (8.4 min).
-- One wave of pattern runs needs -j 5 or more, and then the five leakage runs (two whole tiles in
-  one deck, 5.4 GB each) would start together after the patterns: 27 GB. Splitting the leakage
-  bench into its two tiles run one after the other (half the memory a run) would allow -j 6, one
-  wave of patterns and two cores a fault: about 25 + 15 + 5 min by this run's figures, still near
-  the 45. That split rewrites the bench's figures file and its tests; it is the next step for CI
-  time.
+At -j 4 two pattern runs went back to back, and -j 5 would have started all five leakage runs
+(then two whole tiles in one deck, 5.4 GB each) together after the patterns: 27 GB. signoff gave
+each planted fault's rerun 4 // 3 = 1 core.
 
-The row ci:wall_time in signoff/pending holds this figure until then.
+### The leakage bench on one tile, and -j 6 (tree of 9699afe)
+
+The leakage bench now holds one tile and runs it four times (mode control on at gmin 1e-16 and
+1e-17, then held off at the same two), in place of two tiles side by side run twice; section
+"Figures of the leakage bench". A run holds 2.9 GB in place of 5.4 GB, so that -j 6 can put all
+five pattern runs in one wave and still hold every mix of six runs that the row order allows
+under about 19 GB.
+
+Before the CI run, the five corners ran at once (`signoff sim signoff/onalt.toml leakage --corner
+C --out build/lk_C`, tree of 9699afe): 441 to 489 s each, 2.9 GB each; every row met, the ratios
+within 0.07 % of the two-tile bench's in the CI run of 9f30da2 (ss_cold 0.672775 against 0.673223,
+tt 0.637757 against 0.637762), rail_dev_mv the same to the third digit, state_errors 0. The gmin
+move grew (tt 0.098 % against 0.082, ss_cold 0.492 against 0.385, sf_hot 0.090 against 0.035),
+within its 1 %: each state now finds its own operating point at each gmin, where the two tiles
+shared one matrix. An attempt that gated two sets of forcing sources by a select node was stopped:
+its first operating point at tt had not ended after 18 min (five corners, all stopped).
+
+### The whole CI run of 9699afe (-j 6, the leakage bench on one tile)
+
+`bash .ci/run` in a fresh clone beside ../shared, empty HOME, CI=true, nothing else running, 02:59
+to 03:42 on 2026-12-24: 2,550 s (42.5 min), exit 0, SIGNOFF PASS for both configurations, every
+planted fault caught. pytest 34 s; onalt.toml's rows 2,201 s, its three planted faults 312 s after
+them (two cores each: the precharge fault's five searches 89 to 122 s, two at a time). Runs
+(`.ci/run`'s list): patterns 1,310 to 1,585 s (the longest, tt, 26 min of its 60), leakage 456 to
+547 s (ss_cold the longest), searches 119 to 142 s, the segment bench about 100 to 114 s, snm samples
+at most 8 s. Used memory (free, every 20 s): 18.6 GB at most, 2 min in (five patterns, a search and
+the segment's two runs). Every figure but the leakage bench's is the same as in the CI run of
+9f30da2. Eight processes on eight cores made each pattern run slower than at -j 4 (1,585 s against
+1,266 s at most), which the one wave more than pays for. The row ci:wall_time is off
+signoff/pending; the specification's aim of 30 min is not met (the pattern runs alone take 26 min).
 
 ## Datasheet and plots
 
