@@ -163,28 +163,17 @@ def tran(k):
     return f"tran 1m 30m 0 1m\nset lk_run = {k}"
 
 
-@pytest.mark.parametrize("k", [2, 4])
-def test_a_pass_2_run_left_out_prints_no_pass_2_figures(tmp_path, k):
-    got, log = run(tmp_path, (tran(k), f"set lk_run = {k}"))
-    assert pass1_only(got, log) and f"leakage: run {k} made no new plot" in log
-
-
-@pytest.mark.parametrize("k", [2, 4])
-def test_a_pass_2_run_that_stopped_early_prints_no_pass_2_figures(tmp_path, k):
-    got, log = run(tmp_path, (tran(k), f"tran 1m 20m 0 1m\nset lk_run = {k}"))
-    assert pass1_only(got, log) and f"run {k} stopped before" in log
-
-
-@pytest.mark.parametrize("k", [1, 3])
-def test_a_pass_1_run_that_stopped_early_prints_no_figures(tmp_path, k):
-    got, log = run(tmp_path, (tran(k), f"tran 1m 20m 0 1m\nset lk_run = {k}"))
-    assert no_figures(got, log) and f"run {k} stopped before" in log
-
-
-@pytest.mark.parametrize("k", [1, 3])
-def test_a_pass_1_run_left_out_prints_no_figures(tmp_path, k):
-    got, log = run(tmp_path, (tran(k), f"set lk_run = {k}"))
-    assert no_figures(got, log)
+# A run left out (the include then sees the run before's plot) or stopped at 20 ms: a run of pass 1
+# (1 or 3) leaves no figures at all, a run of pass 2 (2 or 4) only pass 1's.
+@pytest.mark.parametrize("k,new,words", [
+    (1, "", None), (3, "", "run 3 made no new plot"), (2, "", "run 2 made no new plot"), (4, "", "run 4 made no new plot"),
+    (1, "tran 1m 20m 0 1m\n", "run 1 stopped before"), (3, "tran 1m 20m 0 1m\n", "run 3 stopped before"),
+    (2, "tran 1m 20m 0 1m\n", "run 2 stopped before"), (4, "tran 1m 20m 0 1m\n", "run 4 stopped before"),
+], ids=["no_run_1", "no_run_3", "no_run_2", "no_run_4", "run_1_short", "run_3_short", "run_2_short", "run_4_short"])
+def test_a_run_left_out_or_stopped_early(tmp_path, k, new, words):
+    got, log = run(tmp_path, (tran(k), f"{new}set lk_run = {k}"))
+    assert (no_figures if k in (1, 3) else pass1_only)(got, log)
+    assert words is None or words in log
 
 
 def test_pass_1_without_run_1s_figures_prints_none(tmp_path):
