@@ -2,11 +2,13 @@
 fitted from block simulations at the same corner (benches/model_leakage.sh, benches/model.sh).
 Every figure it gives is the model's."""
 
+import math
+import pathlib
+import re
+
 # ---------------------------------------------------------------------------------------------
 # MODE LEAKAGE (a segment's idle leakage per mode as the sum of its parts; the boundary VGND)
 # ---------------------------------------------------------------------------------------------
-
-import math
 
 # A segment's idle current is the sum of what its blocks draw from the rails at VDD (VDD, the match
 # line, and VDDD while the header holds it at VDD), each block taken at the levels of the segment's
@@ -285,9 +287,6 @@ def tile_leakage(p, masks):
 #          search line), and ml_sa's trip-to-MATCH delay, on a copy loaded with the fitted C_ML
 #          (benches/model/delay_sense.sp).
 # Units: fF, V, uA and ns (fF * V / uA = ns).
-
-import pathlib
-import re
 
 
 class BlockRunError(ValueError):

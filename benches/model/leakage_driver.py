@@ -30,7 +30,6 @@ import pathlib
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
@@ -351,9 +350,8 @@ def main():
              "leak_periph": ([], periph_reads()), "leak_segments": segment_instances(first)}
     for name, (inst, reads) in decks.items():
         write_deck(work / f"{name}.sp", ROOT / "benches" / "model" / f"{name}.sp", header, netlist, inst, reads)
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        runs = {name: ex.submit(run_deck, work, name) for name in ("leak_segments", "leak_cells", "leak_switch", "leak_periph")}
-        done = {name: r.result() for name, r in runs.items()}
+    # one ngspice at a time: signoff counts this command as one core
+    done = {name: run_deck(work, name) for name in ("leak_segments", "leak_cells", "leak_switch", "leak_periph")}
     res = {}
     for name, (rc, text, messages) in done.items():
         if rc != 0:
