@@ -1804,8 +1804,9 @@ plots by tools/plot_search.py, tools/plot_leakage.py and tools/segment_png.py (`
 
 The model's leakage half is model/onalt_model.py, section MODE LEAKAGE; benches/model_leakage.sh
 runs benches/model/leakage_driver.py, which writes four decks from benches/model/*.sp, runs them in
-ngspice through signoff's header and netlist (one after another, one thread each, since signoff counts the command as one core; 51 s at tt, tree after 9699afe), fits the model and
-prints its figures. Row model_leakage_ratio (the project's own, design review R21) holds the model's
+ngspice through signoff's header and netlist (one after another, one thread each, since signoff
+counts the command as one core: 51 s at tt, `signoff sim` on the tree of 19506f5, figures the same
+as in the CI run of 9699afe, where they ran two at a time), fits the model and prints its figures. Row model_leakage_ratio (the project's own, design review R21) holds the model's
 ratio for the test table to at most 0.85 at every corner.
 
 ### The model as it stands
