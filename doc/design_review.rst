@@ -110,7 +110,7 @@ table names the stage, and signoff/pending carries the item.
      - CI took 45.6 to 75 min; the cold leakage runs took 22 to 35 min of their 45 and started last; three leakage runs at once held 16 GB of 23.
      - serious
      - The cold leakage runs' operating point made faster with every check kept, vectors saved only where a measure reads them, the two configurations run side by side with -j set from each run's measured memory; the leakage bench on one tile run in both states (2.9 GB a run), so that onalt.toml runs at -j 6 with its five pattern runs in one wave; time-outs unchanged.
-     - CI wall time and the longest run in the README (design notes, "CI time"): CI run of 9699afe 2,550 s with the model, within the 45-minute goal; longest run the pattern at tt, 1,585 s of its 3,600; leakage runs 456 to 547 s of their 2,700
+     - CI wall time and the longest run in the README (design notes, "CI time"): CI run of 99d72c6 1,799 s with the model (CI run of 9699afe 2,550 s), within the 45-minute goal; longest run the pattern at ss_cold, 1,007 s of its 3,600 (9699afe: tt, 1,585 s); leakage runs 332 to 407 s of their 2,700 (9699afe: 456 to 547 s)
    * - R18
      - The drawn cell is 17.82 x 12.8 um (228 um2 a bit), one row of devices with every net on its own track, where published 16T NOR TCAM cells in 130 nm take about 7 um2; its metal sets much of the match line's 175 fF and of the search energy.
      - minor for the specification, first after it
@@ -140,4 +140,4 @@ table names the stage, and signoff/pending carries the item.
      - "No run above half its time-out" could be met by raising a time-out; the model bench and its fault's reruns add about 40 CPU-minutes.
      - serious
      - Time-outs stay as they were (pattern 60, leakage 45 min); one model-bench run was timed at each corner before the fault was added (model 137 to 194 s, 2.7 GB; model_leakage 30 to 81 s, 1.6 GB).
-     - CI wall time and the longest run in the README: CI run of 9699afe 2,550 s, within 45 min, no run above half its time-out
+     - CI wall time and the longest run in the README: CI runs of 99d72c6 (1,799 s) and 9699afe (2,550 s), within 45 min, no run above half its time-out

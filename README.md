@@ -67,10 +67,10 @@ reference current flows only while its latch is open (STB and PRE_N high).
 
 ## Results
 
-Figures from the whole CI run of 9699afe (`bash .ci/run` in a fresh clone, empty HOME, CI=true,
-nothing else running; 02:59 to 03:42 on 2026-12-24, 2,550 s on this machine's 8 cores). Every
-figure outside the leakage bench's rows is the same, digit for digit, as in the CI run of 9f30da2,
-whose circuits and benches it shares but the leakage bench's form. The tile's
+Figures from the whole CI run of 99d72c6 (`bash .ci/run` in a fresh clone, empty HOME, CI=true,
+nothing else running; 04:21 to 04:51 on 2026-12-24, 1,799 s on this machine's 8 cores). Every
+figure is the same, digit for digit, as in the CI run of 9699afe, whose circuits and benches it
+shares (the datasheet's table, generated from each run, differs only in the run's name). The tile's
 rows simulate the drawn segment's extraction (capacitance only) inside the schematic periphery and
 the wires of the tile's floor plan: "extracted segment" below. signoff's own table calls these
 figures "schematic", since signoff/onalt.toml is of kind models. Worst corner over the corners each
@@ -78,27 +78,26 @@ row is set at. doc/datasheet.md holds the whole generated table (min, typ, max) 
 
 | row | limit | figure (worst) | worst corner | other corners | source | run |
 |---|---|---|---|---|---|---|
-| function_typical (pattern errors, tt) | 0 | 0 (16 searches, 4 writes) | tt | - | extracted segment | CI run of 9699afe |
-| function (pattern errors, every corner) | 0 | 0 | all | 0 at each of the five | extracted segment | CI run of 9699afe |
-| search_delay | <= 4.0 ns (stretch 2.5) | 1.716 ns | ss_cold | tt 1.036, ff_hot 0.706, fs_cold 1.240, sf_hot 1.366 | extracted segment | CI run of 9699afe |
-| search_errors (the project's row) | 0 | 0 | all | 0 at each of the five | extracted segment | CI run of 9699afe |
-| leakage_ratio | <= 0.85 (stretch 0.75) | 0.714 | sf_hot | tt 0.638, ss_cold 0.673, ff_hot 0.627, fs_cold 0.626 | extracted segment | CI run of 9699afe |
-| leakage_gmin_move (design review R1) | <= 1 % | 0.492 % | ss_cold | tt 0.098, ff_hot 0.0003, fs_cold 0.009, sf_hot 0.090 | extracted segment | CI run of 9699afe |
-| standby_power | <= 200 nW at tt | 2.22 nW | tt | - | extracted segment | CI run of 9699afe |
-| search_energy | <= 8 pJ at tt | 7.81 pJ a search (write 17.3 pJ apart) | tt | - | extracted segment | CI run of 9699afe |
-| mask_hold_snm | >= 120 mV, worst of 50 samples | 538 mV (sample 28) | sf_hot | tt 655, ss_cold 580, fs_cold 639, ff_hot 693 | schematic cell, mismatch | CI run of 9699afe |
-| model_delay_agreement | <= 15 % | 5.96 % | fs_cold | tt 5.46, ss_cold 5.76, ff_hot 4.85, sf_hot 5.88 | model against extracted segment | CI run of 9699afe |
-| model_leakage_ratio (the project's row, R21) | <= 0.85 | 0.719 | sf_hot | tt 0.637, ss_cold 0.672, ff_hot 0.627, fs_cold 0.626 | model | CI run of 9699afe |
-| segment_function (signoff/tcam_segment.toml) | 0 | 0 | all | 0 at tt, ss_cold, ff_hot | extracted segment | CI run of 9699afe |
-| tcam_segment DRC, LVS | 0 errors, match | 0 (KLayout, Magic), match; 1,928.6 um2 | - | - | layout | CI run of 9699afe |
-| sequencer_bench | 0 failures | 0 | - | - | Icarus, RTL | CI run of 9699afe |
-| sequencer_route | 0 violations | 0 | - | - | stock OpenROAD flow, sky130hd | CI run of 9699afe |
-| sequencer_setup_slack | >= 0 | +0.615 ns | ss_n40C_1v60 (also read at ss_100C_1v60) | - | routed block, sta, 5 % derate | CI run of 9699afe |
-| sequencer_hold_slack | >= 0 | +0.218 ns | ff_n40C_1v95 | - | routed block, sta, 5 % derate | CI run of 9699afe |
+| function_typical (pattern errors, tt) | 0 | 0 (16 searches, 4 writes) | tt | - | extracted segment | CI run of 99d72c6 |
+| function (pattern errors, every corner) | 0 | 0 | all | 0 at each of the five | extracted segment | CI run of 99d72c6 |
+| search_delay | <= 4.0 ns (stretch 2.5) | 1.716 ns | ss_cold | tt 1.036, ff_hot 0.706, fs_cold 1.240, sf_hot 1.366 | extracted segment | CI run of 99d72c6 |
+| search_errors (the project's row) | 0 | 0 | all | 0 at each of the five | extracted segment | CI run of 99d72c6 |
+| leakage_ratio | <= 0.85 (stretch 0.75) | 0.714 | sf_hot | tt 0.638, ss_cold 0.673, ff_hot 0.627, fs_cold 0.626 | extracted segment | CI run of 99d72c6 |
+| leakage_gmin_move (design review R1) | <= 1 % | 0.492 % | ss_cold | tt 0.098, ff_hot 0.0003, fs_cold 0.009, sf_hot 0.090 | extracted segment | CI run of 99d72c6 |
+| standby_power | <= 200 nW at tt | 2.22 nW | tt | - | extracted segment | CI run of 99d72c6 |
+| search_energy | <= 8 pJ at tt | 7.81 pJ a search (write 17.3 pJ apart) | tt | - | extracted segment | CI run of 99d72c6 |
+| mask_hold_snm | >= 120 mV, worst of 50 samples | 538 mV (sample 28) | sf_hot | tt 655, ss_cold 580, fs_cold 639, ff_hot 693 | schematic cell, mismatch | CI run of 99d72c6 |
+| model_delay_agreement | <= 15 % | 5.96 % | fs_cold | tt 5.46, ss_cold 5.76, ff_hot 4.85, sf_hot 5.88 | model against extracted segment | CI run of 99d72c6 |
+| model_leakage_ratio (the project's row, R21) | <= 0.85 | 0.719 | sf_hot | tt 0.637, ss_cold 0.672, ff_hot 0.627, fs_cold 0.626 | model | CI run of 99d72c6 |
+| segment_function (signoff/tcam_segment.toml) | 0 | 0 | all | 0 at tt, ss_cold, ff_hot | extracted segment | CI run of 99d72c6 |
+| tcam_segment DRC, LVS | 0 errors, match | 0 (KLayout, Magic), match; 1,928.6 um2 | - | - | layout | CI run of 99d72c6 |
+| sequencer_bench | 0 failures | 0 | - | - | Icarus, RTL | CI run of 99d72c6 |
+| sequencer_route | 0 violations | 0 | - | - | stock OpenROAD flow, sky130hd | CI run of 99d72c6 |
+| sequencer_setup_slack | >= 0 | +0.615 ns | ss_n40C_1v60 (also read at ss_100C_1v60) | - | routed block, sta, 5 % derate | CI run of 99d72c6 |
+| sequencer_hold_slack | >= 0 | +0.218 ns | ff_n40C_1v95 | - | routed block, sta, 5 % derate | CI run of 99d72c6 |
 
 That run ended SIGNOFF PASS for both configurations, signoff/tcam_segment.toml and
-signoff/onalt.toml, with every row met and every planted fault caught (signoff/pending then held
-only the project's row ci:wall_time, which this run's time meets; the row has since been removed): the
+signoff/onalt.toml, with every row met and every planted fault caught, with signoff/pending empty: the
 circuit fault in ml_sa's precharge gate (search_errors), the circuit fault in sl_driver that the
 model's leakage ratio catches (model_leakage_ratio at sf_hot), the logic fault (STB falling with
 PRE_N, the sequencer's bench) and the segment's layout fault.
@@ -118,19 +117,23 @@ The leakage split at sf_hot, the worst corner of the ratio (pA, mode control on 
 cells 2009 / 3207, mask cells 403 / 403, search stacks 251 / 274, periphery 388 / 393 (leakage bench,
 extracted segment, the same run).
 
-CI time: 2,550 s (42.5 min) for the whole of `bash .ci/run` (CI run of 9699afe), within the
-45-minute goal and over the specification's aim of 30 min. pytest took 34 s, onalt.toml's rows
-2,201 s and its three planted faults 312 s after them; tcam_segment.toml ran beside it. The longest
-run was the pattern at tt, 1,585 s (26 min, under half of its 60-minute time-out); the five pattern
-runs took 1,310 to 1,585 s, the five leakage runs 456 to 547 s (under half of their 45 minutes), the
-searches 119 to 142 s, every snm sample at most 8 s. signoff starts the runs in the order of the rows,
-so the pattern runs come first: at -j 6 all five go in one wave beside the searches and the first
-leakage runs. The leakage bench runs one tile four times (mode control on, then held off, each at
-two gmin), 2.9 GB a run, so that no mix of six runs passes about 19 GB on a machine of 24.7 GB
-(18.6 GB used at most, sampled every 20 s). The faults rerun their rows with 6 / 3 = 2 cores each.
-Design notes, "CI time", hold the attempts. `.ci/run` prints every run's wall time after the
-verdicts (the command benches model and model_leakage, which write no run.sp, are not in that list:
-2 to 3 min and about 1 min a corner when measured alone).
+CI time: 1,799 s (30.0 min) for the whole of `bash .ci/run` (CI run of 99d72c6; its own line,
+`make test` alone, 1,795 s), within the 45-minute goal and at the specification's aim of 30 min.
+pytest took 24 s, onalt.toml's rows 1,523 s and its three planted faults 246 s after them;
+tcam_segment.toml ran beside it. The longest run was the pattern at ss_cold, 1,007 s (17 min, under
+half of its 60-minute time-out); the five pattern runs took 941 to 1,007 s, the five leakage runs
+332 to 407 s (under half of their 45 minutes), the searches 67 to 90 s, every snm sample at most
+5 s. The same runs took 1,310 to 1,585 s (pattern) and 456 to 547 s (leakage) in the CI run of
+9699afe, 2,550 s in all, on the same circuits and benches; nothing in the tree between the two
+runs explains the difference, and the machine was restarted between them, so the 45-minute goal,
+not the 30-minute aim, is what both runs show is held. signoff starts the runs in the order of the
+rows, so the pattern runs come first: at -j 6 all five go in one wave beside the searches and the
+first leakage runs. The leakage bench runs one tile four times (mode control on, then held off,
+each at two gmin), 2.9 GB a run, so that no mix of six runs passes about 19 GB on a machine of
+24.7 GB (18,559 MiB used at most in this run, sampled every 20 s by free). The faults rerun their
+rows with 6 / 3 = 2 cores each. Design notes, "CI time", hold the attempts. `.ci/run` prints every
+run's wall time after the verdicts (the command benches model and model_leakage, which write no
+run.sp, are not in that list: 2 to 3 min and about 1 min a corner when measured alone).
 
 `make sim` (the pattern at tt, after building the stimulus and the GDS) takes about 19 to 22 min on
 this machine.

@@ -1634,7 +1634,8 @@ race_margin_ua 62.117 (5.3968 and 62.118 before) and at sf_hot iref_ua 4.1162, r
 
 ## CI time
 
-As it stands (the whole CI run of 9699afe, below): 2,550 s, within the 45-minute goal. onalt.toml
+As it stands (the whole CI runs of 99d72c6 and 9699afe, below): 1,799 s and 2,550 s on the same
+circuits and benches, both within the 45-minute goal. onalt.toml
 runs at -j 6 beside tcam_segment.toml at -j 2; the five pattern runs go in one wave, and the
 leakage bench holds one tile (2.9 GB a run) so that six runs at once stay under about 19 GB. The
 subsections keep the measurements and attempts that led there.
@@ -1777,6 +1778,19 @@ the segment's two runs). Every figure but the leakage bench's is the same as in 
 9f30da2. Eight processes on eight cores made each pattern run slower than at -j 4 (1,585 s against
 1,266 s at most), which the one wave more than pays for. The row ci:wall_time is off
 signoff/pending; the specification's aim of 30 min is not met (the pattern runs alone take 26 min).
+
+### The whole CI run of 99d72c6
+
+The same command on the tree of 99d72c6 (its only changes since 9699afe: model_leakage runs its four
+decks one after another, onalt_model.py's imports, the leakage figures' tests, the docs), 04:21 to
+04:51 on 2026-12-24, after the machine was restarted: 1,799 s (30.0 min; `.ci/run`'s own line 1,795
+s), exit 0, SIGNOFF PASS for both configurations, every planted fault caught, signoff/pending empty.
+pytest 24 s; onalt.toml's rows 1,523 s, its three planted faults 246 s. Runs: patterns 941 to 1,007
+s (ss_cold the longest), leakage 332 to 407 s, searches 67 to 90 s, the segment bench 77 to 84 s,
+snm samples at most 5 s. Used memory: 18,559 MiB at most, 1 min in. Every figure is the same, digit
+for digit, as in the CI run of 9699afe (the datasheet's generated table differs only in the run's
+name). Every run was about a third faster than in that run; nothing in the tree explains it, so the
+30-minute aim is not taken as met on this one run.
 
 ## Datasheet and plots
 
