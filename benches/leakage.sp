@@ -56,8 +56,9 @@ set lk_gated = ( xt.xe0s0 xt.xe0s1 xt.xe1s0 xt.xe1s1 xt.xe2s0 xt.xe3s0 )
 set lk_bnd = xt.xe2s1
 set lk_segs_t = ( xt.xe0s0 xt.xe0s1 xt.xe0s2 xt.xe0s3 xt.xe1s0 xt.xe1s1 xt.xe1s2 xt.xe1s3 xt.xe2s0 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s0 xt.xe3s1 xt.xe3s2 xt.xe3s3 )
 set lk_on_t = ( xt.xe0s2 xt.xe0s3 xt.xe1s2 xt.xe1s3 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s1 xt.xe3s2 xt.xe3s3 )
-set lk_segs_r = ( xt.xe0s0 xt.xe0s1 xt.xe0s2 xt.xe0s3 xt.xe1s0 xt.xe1s1 xt.xe1s2 xt.xe1s3 xt.xe2s0 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s0 xt.xe3s1 xt.xe3s2 xt.xe3s3 )
-set lk_on_r = ( xt.xe0s0 xt.xe0s1 xt.xe0s2 xt.xe0s3 xt.xe1s0 xt.xe1s1 xt.xe1s2 xt.xe1s3 xt.xe2s0 xt.xe2s1 xt.xe2s2 xt.xe2s3 xt.xe3s0 xt.xe3s1 xt.xe3s2 xt.xe3s3 )
+* held off: every segment's data rail is on, so both of XR's lists are the whole tile
+set lk_segs_r = ( $lk_segs_t )
+set lk_on_r = ( $lk_segs_t )
 set lk_cells = ( 0 1 2 3 4 5 6 7 )
 set lk_tstop = 5
 * SAVE only what the figures read: the supply sources, the supply node, the state checks, the rails

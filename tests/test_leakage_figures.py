@@ -269,7 +269,10 @@ def bench_list(name):
     text = BENCH.read_text().replace("\n+", " ")
     m = re.search(rf"^set {name} = (.*)$", text, re.M)
     assert m, name
-    return m[1].replace("(", " ").replace(")", " ").split()
+    out = []
+    for word in m[1].replace("(", " ").replace(")", " ").split():
+        out += bench_list(word[1:]) if word.startswith("$") else [word]  # a list named in a list
+    return out
 
 
 def test_the_benchs_lists_are_whole_and_the_tables():
