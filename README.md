@@ -134,6 +134,10 @@ each at two gmin), 2.9 GB a run, so that no mix of six runs passes about 19 GB o
 rows with 6 / 3 = 2 cores each. Design notes, "CI time", hold the attempts. `.ci/run` prints every
 run's wall time after the verdicts (the command benches model and model_leakage, which write no
 run.sp, are not in that list: 2 to 3 min and about 1 min a corner when measured alone).
+The whole CI run of 780e01b (the leakage bench's lists written once, nothing else changed in a
+circuit or bench) took 1,812 s, SIGNOFF PASS for both configurations, with a values.csv the same
+as 99d72c6's line for line and the same leakage figures at all five corners; longest run the
+pattern at ff_hot, 1,015 s.
 
 `make sim` (the pattern at tt, after building the stimulus and the GDS) takes about 19 to 22 min on
 this machine.

@@ -1790,7 +1790,10 @@ s (ss_cold the longest), leakage 332 to 407 s, searches 67 to 90 s, the segment 
 snm samples at most 5 s. Used memory: 18,559 MiB at most, 1 min in. Every figure is the same, digit
 for digit, as in the CI run of 9699afe (the datasheet's generated table differs only in the run's
 name). Every run was about a third faster than in that run; nothing in the tree explains it, so the
-30-minute aim is not taken as met on this one run.
+30-minute aim is not taken as met on this one run. The whole CI run of 780e01b (the leakage
+bench's held-off lists name the mode-on list in place of typing it again), 05:10 to 05:41: 1,812 s,
+exit 0, SIGNOFF PASS for both configurations, values.csv the same as 99d72c6's line for line, every
+printed leakage figure the same at all five corners; patterns 943 to 1,015 s, leakage 351 to 374 s.
 
 ## Datasheet and plots
 
