@@ -14,8 +14,10 @@
 #                                  loaded by the column's four segments: the sense delay and T_r
 #   benches/search.sp, copied      the whole tile at the same corner: the transistors' delay
 # benches/model_delay.py runs them and the fit, and prints delay_model_ns, delay_tr_ns,
-# delay_error_pct, ipd_ua, vgnd_mv, iref_ua, trip_v, c_ml_ff, t_sense_ns, t_ml_ns, t_edge_ns,
-# t_ramp_ns, iramp_ua, dv_sl_mv, c_copy_ff, t_ml_copy_ns. Any failed simulation or missing figure
-# exits non-zero.
+# delay_error_pct, ipd_ua, vgnd_mv, iref_ua, trip_v, c_ml_ff, c_ml_metal_ff (the match line's
+# metal: four extracted segments' wiring on ML, read from $SIGNOFF_NETLIST, and the tile's
+# match-line wires), ml_seg_wire_ff (one segment's), t_sense_ns, t_ml_ns, t_edge_ns, t_ramp_ns,
+# iramp_ua, dv_sl_mv, c_copy_ff, t_ml_copy_ns. Any failed simulation or missing figure exits
+# non-zero.
 set -euo pipefail
 exec python3 benches/model_delay.py

@@ -83,6 +83,37 @@ def ml_wire_e2():
     return ".subckt ml_wire_e2 " + " ".join(ports) + "\n" + "\n".join(lines) + "\n.ends ml_wire_e2\n"
 
 
+def wiring_ff(text, subckt, net=None):
+    """The wiring capacitance (fF) in subcircuit subckt of a netlist: every capacitor with a
+    terminal on net (any case), or every capacitor where net is None. Raises BenchError if the
+    subcircuit is missing, a capacitor's value is not a number, or none is found."""
+    m = re.search(rf"(?ims)^\.subckt\s+{subckt}\s[^\n]*\n(.*?)^\.ends\b", text)
+    if not m:
+        raise BenchError(f"no .subckt {subckt} in the netlist")
+    total, found = 0.0, 0
+    for line in m[1].splitlines():
+        f = line.split()
+        if not f or f[0][0].upper() != "C":
+            continue
+        if net is not None and net.lower() not in (f[1].lower(), f[2].lower()):
+            continue
+        try:
+            total += float(f[3])
+        except (IndexError, ValueError):
+            raise BenchError(f"{subckt}: a capacitor this reader cannot read: {line.strip()}") from None
+        found += 1
+    if not found:
+        raise BenchError(f"{subckt}: no wiring capacitor" + (f" on {net}" if net else ""))
+    return 1e15 * total
+
+
+def ml_metal_ff(netlist_text, wire_text):
+    """The metal part of C_ML: the extracted segment's wiring on its match line, four segments an
+    entry, and the tile's match-line wires between them and to ml_sa (entry 2's)."""
+    seg_ff = wiring_ff(netlist_text, "tcam_segment", "ML")
+    return seg_ff, 4 * seg_ff + wiring_ff(wire_text, "ml_wire_e2")
+
+
 def tile_deck(work, header, netlist):
     """The search bench's deck, on the tile netlist without its leaves' .include lines, so that
     the extracted tcam_segment of $SIGNOFF_NETLIST (and the leaves listed with it) is what runs."""
@@ -205,7 +236,9 @@ def main():
     (work / "delay_line_ic.spice").write_text(
         entry_state({"xe2s3": "xl3", "xe2s2": "xl2", "xe2s1": "xl1", "xe2s0": "xl0"}, ".ic")
         + entry_state({"xe2s1": "xc"}, ".ic"))
-    (work / "delay_ml_wire.spice").write_text(ml_wire_e2())
+    wire = ml_wire_e2()
+    (work / "delay_ml_wire.spice").write_text(wire)
+    ml_seg_wire_ff, c_ml_metal_ff = ml_metal_ff(pathlib.Path(netlist).read_text(), wire)
     run_ngspice(block_deck("delay_line.sp", work, header, netlist), work, 5)
     c_ml_ff, c_copy_ff, dv_sl_v = fit_line(work / "delay_line.dat", vdd, trip_v, LINE_T_ON_NS)
 
@@ -228,7 +261,8 @@ def main():
     figures = {"delay_model_ns": delay_model_ns, "delay_tr_ns": delay_tr_ns,
                "delay_error_pct": model.delay_error_pct(delay_model_ns, delay_tr_ns),
                "ipd_ua": ipd_ua, "vgnd_mv": vgnd_mv, "iref_ua": iref_ua, "trip_v": trip_v,
-               "c_ml_ff": c_ml_ff, "t_sense_ns": t_sense_ns, "t_ml_ns": t_ml_ns, "t_edge_ns": t_edge_ns,
+               "c_ml_ff": c_ml_ff, "c_ml_metal_ff": c_ml_metal_ff, "ml_seg_wire_ff": ml_seg_wire_ff,
+               "t_sense_ns": t_sense_ns, "t_ml_ns": t_ml_ns, "t_edge_ns": t_edge_ns,
                "t_ramp_ns": t_ramp_ns, "iramp_ua": iramp_ua, "dv_sl_mv": 1e3 * dv_sl_v,
                "c_copy_ff": c_copy_ff, "t_ml_copy_ns": t_ml_copy_ns}
     for name, value in figures.items():

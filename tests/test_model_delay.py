@@ -268,3 +268,46 @@ def test_the_line_wires_are_entry_2s():
     text = bench.ml_wire_e2()
     assert text.startswith(".subckt ml_wire_e2 ML2S3 ML2S2 ML2S1 ML2S0 ML2 VSS")
     assert "RML2SA ML2S0 ML2" in text
+
+
+# --- the metal part of C_ML (budget: at most 30 fF of the match line at tt) -----------------
+
+SEG_NET = """* extracted
+.subckt tcam_segment BL0 ML VDD VSS
+X0 ML m0 mid0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Cw0 BL0 ML 1.5e-15
+Cw1 ml VSS 2.5e-15
+Cw2 BL0 VSS 9e-15
+.ends tcam_segment
+.subckt ml_sa ML PRE_N STB MATCH VDD VSS
+C1 ML VSS 5e-15
+.ends ml_sa
+"""
+WIRE = """.subckt ml_wire_e2 ML2S3 ML2S2 ML2S1 ML2S0 ML2 VSS
+RML2_3 ML2S3 ML2S2 1.8
+CML2_3a ML2S3 VSS 2e-16
+CML2_3b ML2S2 VSS 2e-16
+RML2SA ML2S0 ML2 6.3
+CML2SAa ML2S0 VSS 7e-16
+.ends ml_wire_e2
+"""
+
+
+def test_wiring_known_answer():
+    # ML's two capacitors (either terminal, any case), not BL0's to VSS, nor ml_sa's
+    assert bench.wiring_ff(SEG_NET, "tcam_segment", "ML") == pytest.approx(4.0)
+    assert bench.wiring_ff(SEG_NET, "tcam_segment", "BL0") == pytest.approx(10.5)
+    assert bench.wiring_ff(WIRE, "ml_wire_e2") == pytest.approx(1.1)
+    # four segments and the wires: 4 x 4.0 + 1.1
+    assert bench.ml_metal_ff(SEG_NET, WIRE) == (pytest.approx(4.0), pytest.approx(17.1))
+
+
+def test_wiring_fails_on_a_missing_or_garbled_netlist():
+    with pytest.raises(bench.BenchError):
+        bench.wiring_ff(SEG_NET, "tcam_cell", "ML")
+    with pytest.raises(bench.BenchError):
+        bench.wiring_ff(SEG_NET, "tcam_segment", "SL0")
+    with pytest.raises(bench.BenchError):
+        bench.wiring_ff(SEG_NET.replace("2.5e-15", "2.5e-15x"), "tcam_segment", "ML")
+    with pytest.raises(bench.BenchError):
+        bench.wiring_ff(SEG_NET.replace("Cw1 ml VSS 2.5e-15", "Cw1 ml VSS"), "tcam_segment", "ML")
