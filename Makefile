@@ -48,14 +48,17 @@ program:
 tile:
 	$(PYTHON) tools/gen_tile.py
 
-# The table's .ic files are generated (and committed); this target rewrites them.
+# The table's .ic files and forcing sources for the benches that hold the table (search, leakage,
+# the model), generated into build/ic/ on every call (under a second) and never committed.
 IC_CASE := tests/cases/lpm4.case
+IC_DIR := build/ic
 ic:
-	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state final --mode on -o benches/ic/lpm4_final_on_xt.spice
-	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state final --mode off -o benches/ic/lpm4_final_off_xt.spice
-	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state initial --mode on -o benches/ic/lpm4_initial_on_xt.spice
-	$(PYTHON) tools/ic_push.py benches/ic/lpm4_final_on_xt.spice -o benches/ic/lpm4_final_push_xt.spice
-	$(PYTHON) tools/ic_push.py benches/ic/lpm4_final_off_xt.spice --tag xr --check-only -o benches/ic/lpm4_leak_check_xr.spice
+	@mkdir -p $(IC_DIR)
+	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state final --mode on -o $(IC_DIR)/lpm4_final_on_xt.spice
+	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state final --mode off -o $(IC_DIR)/lpm4_final_off_xt.spice
+	$(PYTHON) tools/tcam_table.py ic --case $(IC_CASE) --inst xt --state initial --mode on -o $(IC_DIR)/lpm4_initial_on_xt.spice
+	$(PYTHON) tools/ic_push.py $(IC_DIR)/lpm4_final_on_xt.spice -o $(IC_DIR)/lpm4_final_push_xt.spice
+	$(PYTHON) tools/ic_push.py $(IC_DIR)/lpm4_final_off_xt.spice --tag xr --check-only -o $(IC_DIR)/lpm4_leak_check_xr.spice
 
 # The drawn segment: layout/tcam_segment.py (klayout.db) writes its GDS, which is never committed.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -69,7 +72,7 @@ build/gds/tcam_segment.gds: layout/tcam_segment.py
 # (from the stimulus, in the run's log), then the figures. It builds all that the bench reads: the
 # stimulus, the case's program and start state, and the drawn segment's GDS, which signoff extracts
 # for the tile (design review R16).
-sim: vvp program gds
+sim: vvp program ic gds
 	@mkdir -p $(PATTERN_DIR)
 	signoff sim signoff/onalt.toml pattern --corner tt > $(PATTERN_DIR)/sim_tt.log 2>&1 || { cat $(PATTERN_DIR)/sim_tt.log; exit 1; }
 	@grep -E '^(pattern:|search |write )' $(PATTERN_LOG) || { echo "make sim: no search lines in $(PATTERN_LOG)"; exit 1; }
@@ -79,15 +82,15 @@ sim: vvp program gds
 # corners do not hold (benches/crossings/onalt_crossings.toml, the project's limits); prints every
 # run's figures and each row, met or missed.
 CROSSINGS := benches/crossings/onalt_crossings.toml
-crossings: gds
+crossings: ic gds
 	signoff sim -j 3 $(CROSSINGS) stack sense search
 
-pytest:
+pytest: ic
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run side by side, the long one (onalt.toml) first; the segment's output is held
 # in build/signoff/tcam_segment.out and printed after onalt.toml's. The target fails if either does.
-signoff: vvp program gds
+signoff: vvp program ic gds
 	@mkdir -p build/signoff
 	rc=0; \
 	signoff run -j $(SIGNOFF_SEGMENT_JOBS) signoff/tcam_segment.toml > build/signoff/tcam_segment.out 2>&1 & seg=$$!; \

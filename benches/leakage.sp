@@ -8,9 +8,9 @@ ONALT leakage bench: one whole tile with the test table, mode control on and the
 * (PRE_N = 0, SEN = WE = BYP = STB = 0, word lines 0, S = W = 0; MODE_EN from VME), every MATCH
 * drives a buf_1 input.
 * THE TABLE (two /16, one /20, one /24) is the final state of tests/cases/lpm4.case, as in its .ic
-* files benches/ic/lpm4_final_on_xt.spice (mode on) and lpm4_final_off_xt.spice (held off).
+* files build/ic/lpm4_final_on_xt.spice (mode on) and lpm4_final_off_xt.spice (held off).
 * ngspice applies .ic in every iteration of the operating point at a cost of (.ic nodes) x (circuit
-* nodes), so the bench holds the table by forcing sources (benches/ic/lpm4_final_push_xt.spice,
+* nodes), so the bench holds the table by forcing sources (build/ic/lpm4_final_push_xt.spice,
 * generated from the mode-on .ic file by tools/ic_push.py): each holds one stored node at its level
 * through 1 mS at the operating point and falls to exactly zero current at 1 ns. So each transient
 * starts without uic from an operating point that holds the stored nodes and settles everything
@@ -18,7 +18,7 @@ ONALT leakage bench: one whole tile with the test table, mode control on and the
 * from 1 ns on. The same sources serve both states: they hold every mask node and every data node
 * but the DB of a gated cell, which is left free; with the data rail on (held off) that cell's latch
 * sets DB high from D = 0 at the operating point, which is the held-off state of the .ic file. The
-* held-off state's check (benches/ic/lpm4_leak_check_xr.spice, from lpm4_final_off_xt.spice: every
+* held-off state's check (build/ic/lpm4_leak_check_xr.spice, from lpm4_final_off_xt.spice: every
 * stored node, those DBs too) counts its nodes on the wrong side in chk_xr; chk_xt counts the
 * mode-on state's. Each ml_sa latch and each companion is held the same way (MATCH = 0).
 * COMPANIONS, each on sources of its own, give the split by component: one tcam_cell care and one X
@@ -41,8 +41,8 @@ ONALT leakage bench: one whole tile with the test table, mode control on and the
 * runs), ratio_lowgmin and gmin_move_pct (R1). A measure that fails prints a line and none of its
 * pass's figures, and pass 2 none when pass 1 failed.
 .include cells/tcam_tile.spice
-.include benches/ic/lpm4_final_push_xt.spice
-.include benches/ic/lpm4_leak_check_xr.spice
+.include build/ic/lpm4_final_push_xt.spice
+.include build/ic/lpm4_leak_check_xr.spice
 * gmin 1e-16: at 1e-15 S the floor (gmin x V on each reverse-biased junction, ~10 pA a tile at
 * ss_cold) moved the ratio by 3.3 % against a run at 1e-16 (design notes)
 .option gmin=1e-16 abstol=1e-15 klu

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import onalt_model as model  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
-TABLE_IC = ROOT / "benches" / "ic" / "lpm4_final_on_xt.spice"
+TABLE_IC = ROOT / "build" / "ic" / "lpm4_final_on_xt.spice"  # make ic
 TILE = ROOT / "cells" / "tcam_tile.spice"
 SEARCH = ROOT / "benches" / "search.sp"
 STORED = ("m", "mb", "d", "db")
@@ -60,7 +60,7 @@ def run_ngspice(deck, work, minutes):
 
 def entry_state(seg_names, keyword):
     """The table's stored nodes (M, MB, D, DB of each cell) of the tile segments named, from the
-    search bench's table (benches/ic/lpm4_final_on_xt.spice), as keyword lines (.ic or .nodeset)
+    search bench's table (build/ic/lpm4_final_on_xt.spice, written by make ic), as keyword lines (.ic or .nodeset)
     on the deck's instances: seg_names maps a tile segment (xe2s1) to the deck's instance (xs)."""
     found = re.findall(r"v\(xt\.(xe\ds\d)\.([a-z]+)(\d)\)=(\S+)", TABLE_IC.read_text())
     items = [f"v({seg_names[seg]}.{node}{bit})={val}" for seg, node, bit, val in found
@@ -123,7 +123,7 @@ def tile_deck(work, header, netlist):
         raise BenchError(f"{TILE.name}: no leaf .include lines, or no tcam_tile")
     (work / "tile_noleaves.spice").write_text("\n".join(kept) + "\n")
     swaps = {".include cells/tcam_tile.spice": f".include {work / 'tile_noleaves.spice'}",
-             ".include benches/ic/lpm4_final_push_xt.spice": f".include {ROOT / 'benches/ic/lpm4_final_push_xt.spice'}",
+             ".include build/ic/lpm4_final_push_xt.spice": f".include {ROOT / 'build/ic/lpm4_final_push_xt.spice'}",
              ".include search_figures.inc": f".include {ROOT / 'benches/search_figures.inc'}"}
     lines = SEARCH.read_text().splitlines()
     for old in swaps:

@@ -30,7 +30,7 @@ wrdata search_waves.txt v(xt.slb12_2) v(xt.ml2) v(match2) v(xt.stb_g)
 .include search_figures.inc
 .endc
 .include cells/tcam_tile.spice
-.include benches/ic/lpm4_final_push_xt.spice
+.include build/ic/lpm4_final_push_xt.spice
 VDD vdd 0 {vdd}
 VB vb 0 {vdd}
 * SEQUENCE: one search, 100 ps edges

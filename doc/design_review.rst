@@ -4,7 +4,8 @@ Design review of ONALT
 The plan was reviewed once before design work, and a second set of cases came from a later reading
 of the plan (C1, C2); neither was simulated by the reviewers. A third round reviewed the landed
 tile with runs (R15 to R17, R22), read the drawn cell (R18) and read the plan of the model, the
-sequencer's flow and CI (R19 to R21, R23). This table keeps each finding that
+sequencer's flow and CI (R19 to R21, R23). A fourth round read the plan beyond the
+specification (R24 to R28). This table keeps each finding that
 held for the plan, with the test or run that covers it. Where that part is not built yet, the
 table names the stage, and signoff/pending carries the item.
 
@@ -141,3 +142,28 @@ table names the stage, and signoff/pending carries the item.
      - serious
      - Time-outs stay as they were (pattern 60, leakage 45 min); one model-bench run was timed at each corner before the fault was added (model 137 to 194 s, 2.7 GB; model_leakage 30 to 81 s, 1.6 GB).
      - CI wall time and the longest run in the README: CI runs of 99d72c6 (1,799 s) and 9699afe (2,550 s), within 45 min, no run above half its time-out
+   * - R24
+     - The encoder was to answer the lowest-numbered valid matching entry; the test table holds its /24 at entry 3 and a /16 at entry 1, and 192.168.1.9 matches both (MATCH 1010), so it would answer 1, the shorter prefix.
+     - serious
+     - The highest-numbered valid matching entry wins; longer prefixes go at higher entries (the datasheet states it).
+     - open: the encoder is part of the two-step search, not built yet (signoff/pending, lookup_encoder)
+   * - R25
+     - In a burst the key had no step of its own: loaded on the R edge, the next key's search lines rise while SEN still falls at the far drivers and the latch still closes (a false miss); loaded on the E edge, the near drivers search with the old key.
+     - serious
+     - The key register loads on the falling clock edge in the middle of R; the sequencer bench checks that S moves only while SEN is low; the logic's planted fault becomes S loaded on the E edge.
+     - open: part of the two-step search, not built yet (signoff/pending, two_step_search)
+   * - R26
+     - The delay budget of 1.4 ns at ss_cold could not follow from C_ML <= 80 fF: the model gave edge 0.21 + line 0.67 + sense 0.75 = 1.62 ns (transistors 1.716); at 80 fF, 1.45 ns.
+     - serious
+     - Delay budget 1.5 ns at ss_cold, C_ML <= 80 fF with at most 30 fF of metal; the model prints its three terms at every corner, so that the sense term, now the largest, is seen.
+     - model bench at the five corners: t_edge_ns, t_ml_ns, t_sense_ns, c_ml_ff and c_ml_metal_ff (the extracted segment's wiring on ML read from the netlist it simulates; tests/test_model_delay.py); the stretch rows budget_c_ml, budget_c_ml_metal and budget_search_delay of signoff/onalt.toml print each budget beside its figure
+   * - R27
+     - "Every tile bench simulates the extracted tile" would break the benches: a flat, capacitance-only extraction loses the hierarchical names that benches/ic/ forces (xt.xe0s0.m0 and so on) and the strap resistors that the energy split reads.
+     - serious
+     - Tile benches keep the hierarchy with the drawn segment's extraction in place; the stored nodes (M, MB, D, DB of each bit) and VGND and VDDD are labelled in the drawn segment under the schematic's names.
+     - tests/test_forced_nodes.py: every node that a file of benches/ic/ forces, sets or reads inside a segment is a net of the extracted tcam_segment (``signoff extract``), with a planted missing node caught; the assembled tile's own configuration and the printed strap lengths come with the drawn periphery (signoff/pending, drawn_periphery)
+   * - R28
+     - Minor. The energy budget's named savings left about 6.7 pJ, since search-line wire (about 1.2 of 3.15 pJ) was dismissed; in bursts BYP's edges fall outside the per-search windows but count; the encoder must not register MATCH where the latch reopens.
+     - minor
+     - The budget's basis counts search-line wire and a lower row; BYP's edges counted in a burst's energy; MATCH registered at the middle of R.
+     - the budget's basis: pattern bench's energy split on the compact segment (stretch row budget_search_energy); BYP in bursts and the MATCH register: open with the two-step search (signoff/pending, two_step_search, lookup_encoder)

@@ -1,5 +1,5 @@
 """The nodes that the tile benches force, set or read inside a segment (the .ic, forcing and check
-files of benches/ic/, as xt.xeEsK.NODE) against the drawn segment's extraction (design review R27):
+files that make ic writes into build/ic/, as xt.xeEsK.NODE) against the drawn segment's extraction (design review R27):
 every such node must be a net of the extracted tcam_segment, or a bench would force a node that
 does not exist (ngspice drops an .ic on an unknown node without a word). The extraction is the one
 signoff simulates: `make gds`, then `signoff extract signoff/tcam_segment.toml tcam_segment`, which
@@ -14,7 +14,7 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-IC_DIR = ROOT / "benches" / "ic"
+IC_DIR = ROOT / "build" / "ic"  # make ic
 EXTRACTED = ROOT / "build" / "extracted" / "tcam_segment.spice"
 # a tile instance (xt, or xr in the held-off state's check), a segment instance, a node inside it
 NODE = re.compile(r"\bx[a-z]+\.(xe\ds\d)\.([a-z_][a-z_0-9]*)\b", re.I)

@@ -84,20 +84,10 @@ def test_command_fails_on_bad_file(tmp_path):
     assert not (tmp_path / "o").exists()
 
 
-@pytest.mark.parametrize("ic, push, opts", [("lpm4_final_on_xt.spice", "lpm4_final_push_xt.spice", []),
-                                            ("lpm4_final_off_xt.spice", "lpm4_leak_check_xr.spice", ["--tag", "xr", "--check-only"])])
-def test_committed_push_files_are_current(tmp_path, ic, push, opts):
-    out = tmp_path / push
-    subprocess.run([sys.executable, str(ROOT / "tools" / "ic_push.py"), f"benches/ic/{ic}", *opts, "-o", str(out)],
-                   check=True, cwd=ROOT)
-    assert out.read_text() == (ROOT / "benches" / "ic" / push).read_text(), \
-        f"benches/ic/{push} differs from tools/ic_push.py's output: regenerate and commit"
-
-
 def test_every_stored_node_of_the_table_is_held():
     for ic, push, cells in [("lpm4_final_on_xt.spice", "lpm4_final_push_xt.spice", 128 * 2 + 80 * 2 + 48),
                             ("lpm4_final_off_xt.spice", "lpm4_leak_check_xr.spice", 128 * 4)]:
-        text = (ROOT / "benches" / "ic" / push).read_text()
+        text = (ROOT / "build" / "ic" / push).read_text()
         assert len(re.findall(r"^BPUSH_", text, re.M)) == (0 if "check" in push else cells), push
         assert len(re.findall(r"^BCHK_", text, re.M)) == cells, push
 
@@ -116,6 +106,6 @@ def test_tag_and_check_only():
 
 
 def test_a_bad_tag_fails(tmp_path):
-    r = subprocess.run([sys.executable, str(ROOT / "tools" / "ic_push.py"), "benches/ic/lpm4_final_on_xt.spice", "--tag", "X R",
+    r = subprocess.run([sys.executable, str(ROOT / "tools" / "ic_push.py"), "build/ic/lpm4_final_on_xt.spice", "--tag", "X R",
                         "-o", str(tmp_path / "o")], capture_output=True, text=True, cwd=ROOT)
     assert r.returncode != 0 and "not a net name" in r.stderr and not (tmp_path / "o").exists()

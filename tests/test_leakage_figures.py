@@ -264,7 +264,7 @@ def test_a_deliberate_bug_in_a_copy_is_caught(tmp_path, bug):
         assert clean and not matches(got, clean)
 
 
-# THE BENCH'S LISTS: whole, and the table's (benches/ic/lpm4_final_push_xt.spice)
+# THE BENCH'S LISTS: whole, and the table's (build/ic/lpm4_final_push_xt.spice)
 def bench_list(name):
     text = BENCH.read_text().replace("\n+", " ")
     m = re.search(rf"^set {name} = (.*)$", text, re.M)
@@ -277,7 +277,7 @@ def bench_list(name):
 
 def test_the_benchs_lists_are_whole_and_the_tables():
     held = {}
-    for line in (ROOT / "benches" / "ic" / "lpm4_final_push_xt.spice").read_text().splitlines():
+    for line in (ROOT / "build" / "ic" / "lpm4_final_push_xt.spice").read_text().splitlines():
         m = re.match(r"BPUSH_XT_\d+ 0 (xt\.xe\ds\d)\.m(\d) I=\S+\*\((\S+?)-v", line)
         if m:
             held.setdefault(m[1], []).append(m[3] != "0")
@@ -319,15 +319,15 @@ def test_one_forcing_serves_both_states_and_each_has_its_check():
     comes from the source that runs 3 and 4 alter."""
     text = BENCH.read_text()
     assert re.search(r"^VME me_in 0 \{vdd\}$", text, re.M) and re.search(r"^XBMT me_in ", text, re.M)
-    assert ".include benches/ic/lpm4_final_push_xt.spice" in text and ".include benches/ic/lpm4_leak_check_xr.spice" in text
+    assert ".include build/ic/lpm4_final_push_xt.spice" in text and ".include build/ic/lpm4_leak_check_xr.spice" in text
     pair = re.compile(r"v\(xt\.(xe\ds\d\.(?:m|mb|d|db)\d)\)=(\S+)")
-    on = dict(pair.findall((ROOT / "benches" / "ic" / "lpm4_final_on_xt.spice").read_text()))
-    off = dict(pair.findall((ROOT / "benches" / "ic" / "lpm4_final_off_xt.spice").read_text()))
+    on = dict(pair.findall((ROOT / "build" / "ic" / "lpm4_final_on_xt.spice").read_text()))
+    off = dict(pair.findall((ROOT / "build" / "ic" / "lpm4_final_off_xt.spice").read_text()))
     assert len(off) == 512
     differ = {n for n in off if on.get(n) != off[n]}
     assert differ and all(n.split(".")[1].startswith("db") and off[n] == "{vdd}" for n in differ)
     assert all(off[n.replace(".db", ".d")] == "0" for n in differ)
-    held = dict(re.findall(r"^BPUSH_XT_\d+ 0 xt\.(\S+) I=\S+?\*\((\S+?)-v", (ROOT / "benches" / "ic" / "lpm4_final_push_xt.spice").read_text(), re.M))
+    held = dict(re.findall(r"^BPUSH_XT_\d+ 0 xt\.(\S+) I=\S+?\*\((\S+?)-v", (ROOT / "build" / "ic" / "lpm4_final_push_xt.spice").read_text(), re.M))
     assert {n: off[n] for n in off if n not in differ} == held
-    chk = (ROOT / "benches" / "ic" / "lpm4_leak_check_xr.spice").read_text()
+    chk = (ROOT / "build" / "ic" / "lpm4_leak_check_xr.spice").read_text()
     assert not re.search(r"^BPUSH", chk, re.M) and len(re.findall(r"^BCHK_XR_\d+ 0 chk_xr ", chk, re.M)) == 512

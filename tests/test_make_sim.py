@@ -47,3 +47,23 @@ def test_dry_run_of_a_missing_target_fails(tmp_path):
     done = subprocess.run(["make", "-n", "nokit_target"], cwd=clean_copy(tmp_path),
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+IC_FILES = ["lpm4_final_on_xt", "lpm4_final_off_xt", "lpm4_initial_on_xt", "lpm4_final_push_xt",
+            "lpm4_leak_check_xr"]
+
+
+def test_make_ic_writes_the_tables_files_into_build(tmp_path):
+    steps = dry_run(clean_copy(tmp_path), "ic")
+    for name in IC_FILES:
+        assert f"-o build/ic/{name}.spice" in steps, name
+    assert "tcam_table.py ic" in steps and "ic_push.py" in steps
+
+
+@pytest.mark.parametrize("target, reader", [("signoff", "signoff run"), ("pytest", "pytest"),
+                                            ("crossings", "signoff sim")])
+def test_the_targets_that_read_the_table_write_it_first(tmp_path, target, reader):
+    steps = dry_run(clean_copy(tmp_path), target).splitlines()
+    write = [i for i, s in enumerate(steps) if "-o build/ic/lpm4_final_push_xt.spice" in s]
+    read = [i for i, s in enumerate(steps) if reader in s]
+    assert write and read and write[0] < read[0], "\n".join(steps)

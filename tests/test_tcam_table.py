@@ -80,14 +80,3 @@ def test_ic_levels_follow_the_modes():
 
 def test_command_fails_on_a_missing_case(tmp_path):
     assert tt.main(["mem", "--case", str(tmp_path / "none.case")]) == 1
-
-
-@pytest.mark.parametrize("name", ["lpm4_final_on_xt", "lpm4_final_off_xt", "lpm4_initial_on_xt"])
-def test_committed_ic_files_are_current(name, tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    _, state, mode, inst = name.split("_")
-    out = tmp_path / "x.spice"
-    assert tt.main(["ic", "--case", "tests/cases/lpm4.case", "--inst", inst, "--state", state,
-                    "--mode", mode, "-o", str(out)]) == 0
-    assert out.read_text() == (ROOT / "benches" / "ic" / f"{name}.spice").read_text(), \
-        f"benches/ic/{name}.spice differs from tools/tcam_table.py's output: regenerate and commit"
