@@ -1,7 +1,7 @@
 """The generated tile (cells/tcam_tile.spice) against the drawn segment's size: the committed file is
 what tools/gen_tile.py writes now, and its wires follow from the layout script's figures
-(layout/tcam_segment.py, size_um()), with known answers for the drawn 150.64 x 12.80 um segment at a
-17.82 um cell pitch. Deliberate test bugs (a patch to a copy of the generator) show that a segment
+(layout/tcam_segment.py, size_um()), with known answers for the drawn 24.96 x 9.60 um segment at a
+2.67 um cell pitch. Deliberate test bugs (a patch to a copy of the generator) show that a segment
 width off by a factor of 2, or the plan of a 40 x 8 um segment, fails the known answers."""
 import importlib.util
 import pathlib
@@ -38,8 +38,8 @@ def lengths(text):
     """The wire lengths the known answers check, um, read from a tile netlist."""
     r = resistors(text)
     return {
-        "SEN": max(line_um(r, ["RWSEN_G2", "RWSEN_G3"]), line_um(r, ["RWSEN_G1", "RWSEN_G0"])),
-        "BYP": line_um(r, ["RWBYP_T1", "RWBYP_T0"] + [f"RWBYP_E{e}S0" for e in range(4)]),
+        "SEN": line_um(r, ["RWSEN_G3", "RWSEN_G2", "RWSEN_G1", "RWSEN_G0"]),
+        "BYP": line_um(r, [f"RWBYP_T{k}" for k in (3, 2, 1, 0)] + [f"RWBYP_E{e}S0" for e in range(4)]),
         "PRE_N": line_um(r, ["RWPRE_N_G"]),
         "SL": line_um(r, [f"RSL12_{e}" for e in range(4)]),
         "DWL": line_um(r, [f"RDWL2S{k}" for k in (3, 2, 1, 0)]),
@@ -47,18 +47,19 @@ def lengths(text):
     }
 
 
-# KNOWN ANSWERS for the drawn segment, W = 150.64, H = 12.80, pitch P = 17.82 um, and the plan's
-# gaps (rows 0.5, segments 2, driver row 10, word-line column 8, sense column 10 um):
-#   SEN, from the control block (above segment 2's mode switch) to bit 7 of segment 0:
-#     1.5 W + 1.5 x 2 + 3.5 P = 291.33
-#   BYP, along the driver row to segment 0's mode switch (2 W + 1.5 x 2 = 304.28), then down to
-#     entry 3 (10/2 + 0.5 + H/2 + 3 (H + 0.5) = 51.8): 356.08
-#   PRE_N, down the sense column to entry 3: 0.5 + 3 (H + 0.5) + H/2 = 46.8 below the driver row,
-#     from its centre line: 51.8
-#   SL, driver to entry 0 (5 + 0.5) and three 0.5 um joints: 7.0
-#   DWL, driver to segment 3 (4 + 2) and three 2 um joints: 12.0
-#   ML, three 2 um joints and segment 0 to its ml_sa (2 + 5): 13.0
-KNOWN = {"SEN": 291.33, "BYP": 356.08, "PRE_N": 51.8, "SL": 7.0, "DWL": 12.0, "ML": 13.0}
+# KNOWN ANSWERS for the drawn segment, W = 24.96, H = 9.60, pitch P = 2.67 um, mode switch 3.00 um
+# wide at 10.98 um (between cells 3 and 4), end margin 0.30 um, and the plan: rows and segments
+# abut, 2 um to the side columns, driver row 16, word-line column 8, sense column 14 um. A joint of
+# no length is a 0.1 ohm resistor, which reads as 0.1 / 0.9 = 0.111 um here.
+#   SEN, from the control block (above the word-line column, x = 4) to bit 7 of segment 0:
+#     8 + 2 + 3 W + 0.30 + 7.5 P + 3.00 - 4 = 104.205
+#   BYP, along the driver row to segment 0's mode switch (10 + 3 W + 10.98 + 1.5 - 4 = 93.36), then
+#     down to entry 0's top edge (16 / 2 = 8) and three joints: 101.693
+#   PRE_N, down the sense column to entry 3: 16 + 3 H + H/2 - 8 = 41.6
+#   SL, driver to entry 0 (16 / 2) and three joints: 8.333
+#   DWL, driver to segment 3 (4 + 2) and three joints: 6.333
+#   ML, three joints and segment 0 to its ml_sa (2 + 7): 9.333
+KNOWN = {"SEN": 104.205, "BYP": 101.693, "PRE_N": 41.6, "SL": 8.333, "DWL": 6.333, "ML": 9.333}
 
 
 def test_committed_tile_is_what_the_generator_writes(tmp_path):
@@ -69,10 +70,11 @@ def test_committed_tile_is_what_the_generator_writes(tmp_path):
 
 def test_the_generator_reads_the_drawn_size():
     drawn = load(ROOT / "layout" / "tcam_segment.py", "tcam_segment_layout").size_um()
-    assert drawn == pytest.approx({"pitch": 17.82, "mode": 8.08, "width": 150.64, "height": 12.80})
+    assert {k: drawn[k] for k in ("pitch", "mode", "width", "height", "mode_x", "margin")} == pytest.approx(
+        {"pitch": 2.67, "mode": 3.00, "width": 24.96, "height": 9.60, "mode_x": 10.98, "margin": 0.30})
     gen = load(GEN, "gen_tile_size")
     assert (gen.PITCH, gen.MODE_W, gen.SEG_W, gen.SEG_H) == (drawn["pitch"], drawn["mode"], drawn["width"], drawn["height"])
-    assert "150.64 x 12.80 um, cell pitch 17.82 um" in TILE.read_text()
+    assert "24.96 x 9.60 um, cell pitch 2.67 um" in TILE.read_text()
 
 
 def test_wire_lengths_of_the_committed_tile():
@@ -84,24 +86,30 @@ def test_wire_lengths_of_the_committed_tile():
 def test_wire_lengths_follow_the_layout_figures():
     """The same lengths as formulas of the layout script's own figures."""
     d = load(ROOT / "layout" / "tcam_segment.py", "tcam_segment_layout2").size_um()
-    w, h, p = d["width"], d["height"], d["pitch"]
+    w, h, p, m, mx, e = d["width"], d["height"], d["pitch"], d["mode"], d["mode_x"], d["margin"]
     got = lengths(TILE.read_text())
-    assert got["SEN"] == pytest.approx(1.5 * w + 3 + 3.5 * p, abs=0.02)
-    assert got["BYP"] == pytest.approx(2 * w + 3 + 5.5 + h / 2 + 3 * (h + 0.5), abs=0.02)
-    assert got["PRE_N"] == pytest.approx(5.5 + 3 * (h + 0.5) + h / 2, abs=0.02)
+    joint = 0.1 / OHM_PER_UM
+    assert got["SEN"] == pytest.approx(6 + 3 * w + e + 7.5 * p + m, abs=0.02)
+    assert got["BYP"] == pytest.approx(6 + 3 * w + mx + m / 2 + 8 + 3 * joint, abs=0.02)
+    assert got["PRE_N"] == pytest.approx(8 + 3 * h + h / 2, abs=0.02)
 
 
 def test_no_wire_where_the_extraction_carries_the_line():
     """Search and bit lines get only the joints between rows, word and match lines only those
-    between segments: the extracted segment carries each line across itself."""
+    between segments, and the mode lines only the drop from the driver row to entry 0: the
+    extracted segment carries each line across itself, and rows and segments abut (a 0.1 ohm
+    joint)."""
     r = resistors(TILE.read_text())
     for b in range(32):
         for net in ("SL", "SLB", "BL", "BLB"):
-            assert [r[f"R{net}{b}_{e}"] for e in (1, 2, 3)] == pytest.approx([0.5 * OHM_PER_UM] * 3)
+            assert [r[f"R{net}{b}_{e}"] for e in (1, 2, 3)] == pytest.approx([0.1] * 3)
     for e in range(4):
         for wl in ("DWL", "MWL"):
-            assert [r[f"R{wl}{e}S{k}"] for k in (2, 1, 0)] == pytest.approx([2 * OHM_PER_UM] * 3)
-        assert [r[f"RML{e}_{k}"] for k in (3, 2, 1)] == pytest.approx([2 * OHM_PER_UM] * 3)
+            assert [r[f"R{wl}{e}S{k}"] for k in (2, 1, 0)] == pytest.approx([0.1] * 3)
+        assert [r[f"RML{e}_{k}"] for k in (3, 2, 1)] == pytest.approx([0.1] * 3)
+        for name in ("BYP", "MODE_EN", "MODE_EN_N"):
+            assert [r[f"RW{name}_E{e}S{k}"] for k in range(4)] == pytest.approx(
+                [8 * OHM_PER_UM if e == 0 else 0.1] * 4)
 
 
 def test_every_block_type_is_fed_through_its_strap():

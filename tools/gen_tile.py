@@ -11,7 +11,8 @@ OUT = ROOT / "cells" / "tcam_tile.spice"
 
 
 def drawn_segment():
-    """Cell pitch, mode-switch width, width and height of the drawn segment, um."""
+    """Cell pitch, mode-switch width, width and height (the row pitch) of the drawn segment, the
+    mode switch's left edge and the end margin before cell 0, um."""
     spec = importlib.util.spec_from_file_location("tcam_segment_layout", ROOT / "layout" / "tcam_segment.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
@@ -21,6 +22,7 @@ def drawn_segment():
 ENTRIES, SEGS, BITS = 4, 4, 32
 _SEG = drawn_segment()
 PITCH, MODE_W, SEG_W, SEG_H = _SEG["pitch"], _SEG["mode"], _SEG["width"], _SEG["height"]
+MODE_X, MARGIN = _SEG["mode_x"], _SEG["margin"]
 
 # METAL: sheet resistance from the kit's Magic technology rules (extract section: met1 and met2
 # 125, met4 47 milliohm per square). Signal wires at 0.14 um of met1 or met2: 0.9 ohm/um; 0.2 fF/um
@@ -31,29 +33,31 @@ R_STRAP_PER_UM = 0.047 / 4.0
 # FLOOR PLAN (um): x to the right along the word lines, y down along the bit lines, from the tile's
 # top-left corner. Driver row on top; below it entries 0 to 3, each a row of segments 3, 2, 1, 0
 # (left to right) between the word-line drivers (left) and the sense amplifiers (right).
-ROW_GAP = 0.5    # between rows: a segment's outline holds 0.12 um beyond its outermost met2 track,
-                 # so met2 of neighbouring rows sits 0.74 um apart [0.14]
-SEG_GAP = 2.0    # between segments of a row, and from the array to the side columns: the
-                 # word-line and match-line joints and a mode-switch drop fit in it
+ROW_GAP = 0.0    # between rows: none, the rows are mirrored and share their edge rail and well
+SEG_GAP = 0.0    # between segments of a row: none, they abut and their row lines meet at the edge
+SIDE_GAP = 2.0   # from the array to the side columns: the word-line and match-line joints
 WLD_W = 8.0      # word-line driver column, left of segment 3: an entry's two wl_driver in its row
-SA_W = 10.0      # sense column, right of segment 0: one ml_sa a row
-DRV_H = 10.0     # driver row above entry 0: one sl_driver and one wr_driver side by side a bit
-                 # column, at the drawn cell pitch
+SA_W = 14.0      # sense column, right of segment 0: one ml_sa a row (its 8 and 6 um sense devices
+                 # and 3 um precharge in the 9.6 um row: an estimate until ml_sa is drawn)
+DRV_H = 16.0     # driver row above entry 0: one sl_driver and one wr_driver a bit column at the
+                 # 2.67 um cell pitch, their 24 devices in n and p strips across the column (an
+                 # estimate until the column slice is drawn)
 
 
 def seg_x(k):
     """Left edge of segment k."""
-    return WLD_W + SEG_GAP + (SEGS - 1 - k) * (SEG_W + SEG_GAP)
+    return WLD_W + SIDE_GAP + (SEGS - 1 - k) * (SEG_W + SEG_GAP)
 
 
 def col_x(k, i):
-    """Centre of bit column i of segment k (bit 8k + i), the column of its driver pair."""
-    return seg_x(k) + (i + 0.5) * PITCH
+    """Centre of bit column i of segment k (bit 8k + i), the column of its driver pair: cells 0 to
+    3, the mode switch, cells 4 to 7, after the segment's end margin."""
+    return seg_x(k) + MARGIN + (i + 0.5) * PITCH + (MODE_W if i >= 4 else 0.0)
 
 
 def mode_x(k):
-    """Centre of segment k's mode switch, at its right end."""
-    return seg_x(k) + 8 * PITCH + MODE_W / 2
+    """Centre of segment k's mode switch, in the middle of the segment."""
+    return seg_x(k) + MODE_X + MODE_W / 2
 
 
 def row_y(e):
@@ -62,44 +66,44 @@ def row_y(e):
 
 
 ARRAY_W = seg_x(0) + SEG_W - seg_x(SEGS - 1)
-SA_X = seg_x(0) + SEG_W + SEG_GAP + SA_W / 2            # centre of the sense column
-TILE_W = seg_x(0) + SEG_W + SEG_GAP + SA_W
+SA_X = seg_x(0) + SEG_W + SIDE_GAP + SA_W / 2           # centre of the sense column
+TILE_W = seg_x(0) + SEG_W + SIDE_GAP + SA_W
 TILE_H = row_y(ENTRIES - 1) + SEG_H
 # The control block: SEN, WE, BYP and MODE_EN buffers and the MODE_EN_N inverter, in the driver
-# row's slot above segment 2's mode switch and the gap after it (no bit column there), the middle
-# of the array: about 10 x 10 um for their 32 um of gate width. PRE_N's and STB's buffers sit in
-# the driver row above the sense column.
-CB_X = seg_x(2) + 8 * PITCH + (MODE_W + SEG_GAP) / 2
+# row's corner slot above the word-line driver column (no bit column there; 8 x 16 um for their
+# 35 um of gate width): the lines run right from it along the driver row. PRE_N's and STB's
+# buffers sit in the driver row above the sense column.
+CB_X = WLD_W / 2
 DRV_Y = DRV_H / 2                                       # the driver row's centre line
 
 # WIRES the extraction does not carry, each a length from the plan
 SL_FIRST = DRV_Y + ROW_GAP          # a driver pair to entry 0's top edge
 SL_JOINT = ROW_GAP                  # row to row: the drawn segment carries the line across itself
-WL_FIRST = WLD_W / 2 + SEG_GAP      # a wl_driver to segment 3's left edge
+WL_FIRST = WLD_W / 2 + SIDE_GAP     # a wl_driver to segment 3's left edge
 WL_JOINT = SEG_GAP                  # segment to segment
 ML_JOINT = SEG_GAP
-ML_TO_SA = SEG_GAP + SA_W / 2       # segment 0's right edge to its ml_sa
-DROP_FIRST = DRV_Y + ROW_GAP + SEG_H / 2   # driver row to entry 0's mode switch
-DROP_ROW = SEG_H + ROW_GAP                 # mode switch to mode switch down a column
+ML_TO_SA = SIDE_GAP + SA_W / 2      # segment 0's right edge to its ml_sa
+DROP_FIRST = DRV_Y + ROW_GAP        # driver row to entry 0's top edge: the drawn segment carries
+DROP_ROW = ROW_GAP                  # BYP, MODE_EN and MODE_EN_N across its mode switch, edge to edge
 
 # Routes: a list of taps, each (node, um from the previous node of its branch, that node). A line
 # starts at its buffer's output, START[name]; its gates hang on the taps.
 def _driver_row(name):
-    """SEN, WE: along the driver row both ways from the control block; the drivers of segment k
-    hang on <NAME>_G<k>, at that segment's bit column farthest from the block."""
+    """SEN, WE: along the driver row to the right from the control block; the drivers of segment k
+    hang on <NAME>_G<k>, at that segment's bit column farthest from the block (bit 7, its right
+    end)."""
     g = f"{name}_G"
-    left2 = CB_X - col_x(2, 0)
-    right1 = col_x(1, 7) - CB_X
-    return [(f"{g}2", left2, g), (f"{g}3", col_x(2, 0) - col_x(3, 0), f"{g}2"),
-            (f"{g}1", right1, g), (f"{g}0", col_x(0, 7) - col_x(1, 7), f"{g}1")]
+    return [(f"{g}3", col_x(3, 7) - CB_X, g), (f"{g}2", col_x(2, 7) - col_x(3, 7), f"{g}3"),
+            (f"{g}1", col_x(1, 7) - col_x(2, 7), f"{g}2"), (f"{g}0", col_x(0, 7) - col_x(1, 7), f"{g}1")]
 
 
 def _mode_tree(name):
-    """BYP, MODE_EN, MODE_EN_N: along the driver row both ways to the four mode-switch columns,
-    then down each column through entries 0 to 3; segment (e, k) hangs on <NAME>_E<e>S<k>."""
+    """BYP, MODE_EN, MODE_EN_N: along the driver row to the right past the four mode-switch
+    columns, then down each column through entries 0 to 3; segment (e, k) hangs on
+    <NAME>_E<e>S<k>."""
     g = START[name]
-    taps = [(f"{name}_T2", CB_X - mode_x(2), g), (f"{name}_T3", mode_x(2) - mode_x(3), f"{name}_T2"),
-            (f"{name}_T1", mode_x(1) - CB_X, g), (f"{name}_T0", mode_x(0) - mode_x(1), f"{name}_T1")]
+    taps = [(f"{name}_T3", mode_x(3) - CB_X, g), (f"{name}_T2", mode_x(2) - mode_x(3), f"{name}_T3"),
+            (f"{name}_T1", mode_x(1) - mode_x(2), f"{name}_T2"), (f"{name}_T0", mode_x(0) - mode_x(1), f"{name}_T1")]
     for k in (3, 2, 1, 0):
         prev = f"{name}_T{k}"
         for e in range(ENTRIES):
@@ -140,11 +144,11 @@ def metal(name):
 # longer lines (doc/design_notes.md, "The tile's wires from the drawn floor plan").
 CTRL = {
     "PRE_N": ("wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0", farthest("PRE_N"), "4 ml_sa precharge gates and latch, down the sense column"),
-    "BYP": ("wn1=0.42 wp1=0.84 wn2=0.42 wp2=2.0", farthest("BYP"), "16 segment bypass gates at 1 um, at the right end of each segment; the weak pull-down slows BYP's fall, off the delay path, which leaves less of the bypass's channel charge on a boundary VGND"),
-    "SEN": ("wn1=0.84 wp1=1.68 wn2=3.0 wp2=6.0", farthest("SEN"), "32 sl_driver inputs along the driver row, both ways from the control block"),
+    "BYP": ("wn1=0.42 wp1=0.84 wn2=0.42 wp2=2.0", farthest("BYP"), "16 segment bypass gates at 1 um, in the middle of each segment; the weak pull-down slows BYP's fall, off the delay path, which leaves less of the bypass's channel charge on a boundary VGND"),
+    "SEN": ("wn1=0.84 wp1=1.68 wn2=3.0 wp2=6.0", farthest("SEN"), "32 sl_driver inputs along the driver row"),
     "STB": ("wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0", farthest("STB"), "4 ml_sa latch enables, down the sense column"),
-    "WE": ("wn1=0.84 wp1=1.68 wn2=3.0 wp2=6.0", farthest("WE"), "32 wr_driver inputs along the driver row, both ways from the control block"),
-    "MODE_EN": ("wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0", farthest("MODE_EN"), "16 force-pfet gates at the right end of each segment, and the MODE_EN_N inverter beside the buffer"),
+    "WE": ("wn1=0.84 wp1=1.68 wn2=3.0 wp2=6.0", farthest("WE"), "32 wr_driver inputs along the driver row"),
+    "MODE_EN": ("wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0", farthest("MODE_EN"), "16 force-pfet gates in the middle of each segment, and the MODE_EN_N inverter beside the buffer"),
 }
 
 # SUPPLY STRAPS: each block type's VDD comes from the tile's VDD through its own met4 strap, so that
@@ -186,8 +190,8 @@ def main(out=OUT):
     L.append("* GENERATED by tools/gen_tile.py from the leaf cells and the floor plan (doc/blocks.md, tcam_tile):")
     L.append("* run it after a change there or in layout/tcam_segment.py, never edit by hand.")
     L.append(f"* Drawn segment (layout/tcam_segment.py): {SEG_W:.2f} x {SEG_H:.2f} um, cell pitch {PITCH:.2f} um,"
-             f" mode switch {MODE_W:.2f} um at its right end.")
-    L.append(f"* Tile outline {TILE_W:.2f} x {TILE_H:.2f} um; rows {ROW_GAP} um apart, segments {SEG_GAP} um apart.")
+             f" mode switch {MODE_W:.2f} um wide at {MODE_X:.2f} um, between cells 3 and 4.")
+    L.append(f"* Tile outline {TILE_W:.2f} x {TILE_H:.2f} um; rows and segments abut, {SIDE_GAP} um to the side columns.")
     L.append(".include tcam_segment.spice")
     L.append(".include sl_driver.spice")
     L.append(".include wr_driver.spice")
