@@ -2,279 +2,343 @@ import argparse
 import os
 import klayout.db as db
 
-# LAYERS: (GDS layer, datatype) of the kit's KLayout layer map; labels on each metal's label purpose
+# The 8-bit segment (cells/tcam_segment.spice), drawn with klayout.db: one bit cell (tcam_bit,
+# cells/tcam_cell.spice) placed as mirrored instances, four on each side of the mode switch
+# (seg_mode, cells/seg_mode.spice). All figures in nm; the kit's minimum in brackets.
+
+# LAYERS: (GDS layer, datatype) of the kit's KLayout layer map; labels on each layer's label purpose
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "hvtp": (78, 44), "li1": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "met3": (70, 20),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
-# RULES AND CHOICES (nm; the kit's minimum in brackets)
-SD = 290       # diffusion beyond the gate: licon 170 at 60 from the edge and 60 from the gate [40, 55]
-ENDCAP = 130   # poly beyond the diffusion [130]
-PAD_TOP = 250  # gate pad 250 below the diffusion: its licon 330 away from the diffusion [190]
-PAD_W, PAD_H = 270, 330  # poly pad around the gate licon: 50 beside it, 80 above and below [50, 80]
-PAD_STEP = 580  # the second gate of a chain has its pad this much lower: the pads' poly 250 apart [210]
-CUT = 170      # licon and mcon
-CUT_PITCH = 360  # licon and mcon columns: mcon spacing 190 [190]
-STUB = 260     # met1 stub width: via 150 + 2 x 55 [55]
-TRACK = 300    # met2 track height: via2 200 + 2 x 50 [40]
-ROW = 460      # met2 track pitch: 160 apart [140]
-M3W = 360      # met3 line width: via2 200 + 2 x 80 [65]
-M4W = 400      # met4 match line: via3 200 + 2 x 100 [65]
-GAP = 270      # diffusion to diffusion of the same type [270]
-SLOT = 540     # a gap that holds a met1 riser, 140 from the stubs beside it [140]; also the n to p
-               # well gap (340 + 180) [520]
-TAP_GAP = 400  # tap to a diffusion of the other implant: the two implants apart [270]
-EDGE = 150     # diffusion to the cell's edge: 300 to the next cell [270]
-TAPW, TAPH = 290, 410  # tap: licon with 60 of tap beside it and 120 above and below [120 one way]
-IMP = 125      # nsdm / psdm around their diffusion [125]
-WELL = 180     # nwell around pdiff and ntap [180]; hvtp around its devices
+# FLOOR PLAN of the bit cell, bottom to top (y, nm). Diffusion strips run along the row (x) with
+# the poly gates across them; each 6T has its supply contact on the cell's axis and its two halves
+# mirrored about it, so that the cross-coupled gate of a half runs straight on from the data
+# latch into the search stack (DB and D) or from the mask latch into N8 (M). The p strips lie on
+# the row's two edges, in wells that the mirrored rows above and below share.
+#   mask p  (hvt, W 1.0)  200-1200   MPU1/MPU2, VDD on the axis; VDD rail on the bottom edge
+#   band E                1200-2250  mask cross-couple (li1), the M0/MB7 track (met1, segment only)
+#   mask n  (W 1.0)       2250-3250  MAX1 MPD1 | VSS | MPD2 MAX2
+#   band D                3250-3900  MWL gate contacts; MWL and VSS rails
+#   N8      (W 1.0)       3900-4900  MID | gate M | ML; the ML line (met3) above it
+#   band C                4900-5450  SL and SLB gate contacts, to their met2 lines
+#   search  (W 1.0)       5450-6450  VGND | SL | X | DB | MID | D | XB | SLB | VGND; VGND rail
+#   band B                6450-7230  DWL gate contacts; VSS and DWL rails
+#   data n  (0.65, 0.42)  7230-7880  DAX1 DPD1 | VSS | DPD2 DAX2 (access devices 0.42 high)
+#   band A                7880-8930  data cross-couple (li1)
+#   data p  (W 0.42)      8930-9350  DPU1/DPU2, VDDD on the axis; VDDD rail over it
+# Bit and search lines run along the column on met2; word lines, rails and ML along the row.
+P = 2670       # cell pitch: the mask n strip, 2 x (135 + 290 + 200 + 290 + 200 + 220) [270 gap]
+C = P // 2     # the cell's axis
+H = 9600       # row height
+E = 300        # segment end margin: the VGND diffusion shared on a cell edge reaches 145 past it
+W_MODE = 3000  # mode switch
 
-# FLOORPLAN: met2 tracks run along x; below the devices the gate nets, above them the source and
-# drain nets, nearest first. ML, VGND, VSS, VDD, VDDD, DWL and MWL cross the whole segment; the
-# others are local to one cell (or to the mode switch). D, DB, M and MB are on both sides, joined
-# by a met1 riser in a well gap. M0 carries cell 0's M to the all-care bypass at the far end.
-# The match line runs on met4 above its row, reached from each N8 by a via stack on a short met2
-# piece: on met2 beside the other tracks it carried 30 to 44 fF of wiring a segment.
-TOP = ["ML", "MID", "X", "XB", "VGND", "VSS", "VDD", "VDDD", "D", "DB", "M", "MB", "BL", "BLB"]
-BOT = ["DWL", "MWL", "SL", "SLB", "D", "DB", "M", "MB", "M0"]
-GLOBAL = {"VGND", "VSS", "VDD", "VDDD", "DWL", "MWL"}
-Y_TOP = {n: 1550 + ROW * i for i, n in enumerate(TOP) if n}
-Y_BOT = {n: -1050 - ROW * i for i, n in enumerate(BOT)}
-Y_MIN = Y_BOT[BOT[-1]] - TRACK // 2 - 120
-Y_MAX = Y_TOP[TOP[-1]] + TRACK // 2 + 120
-
-# One cell, left to right: (item, arguments), sizes as cells/tcam_cell.spice and
-# cells/seg_mode.spice give them. A device is (names, type, W, terminals): one
-# diffusion island, source or drain | (gate, L) | source or drain ..., so a chain of series devices
-# shares its inner diffusion. Matched halves are drawn alike, with their like terminals on the same
-# side (the two halves of each 6T are not mirrored).
-CELL = [
-    ("gap", EDGE), ("ptap", "VSS"), ("gap", TAP_GAP),
-    ("dev", "DAX1", "n", 420, ["BL", ("DWL", 150), "D"]), ("gap", GAP),
-    ("dev", "DPD1", "n", 650, ["VSS", ("DB", 150), "D"]), ("gap", GAP),
-    ("dev", "DPD2", "n", 650, ["VSS", ("D", 150), "DB"]), ("gap", GAP),
-    ("dev", "DAX2", "n", 420, ["BLB", ("DWL", 150), "DB"]), ("riser", "D"),
-    ("ntap", "VDD"), ("riser", "DB"),
-    ("dev", "DPU1", "p", 420, ["VDDD", ("DB", 150), "D"]), ("gap", GAP),
-    ("dev", "DPU2", "p", 420, ["VDDD", ("D", 150), "DB"]), ("riser", "MB"),
-    ("dev", "MPU1", "hvt", 1000, ["VDD", ("MB", 350), "M"]), ("gap", GAP),
-    ("dev", "MPU2", "hvt", 1000, ["VDD", ("M", 350), "MB"]), ("riser", "M"),
-    ("dev", "MAX1 MPD1", "n", 1000, ["BL", ("MWL", 200), "M", ("MB", 200), "VSS"]), ("gap", GAP),
-    ("dev", "MAX2 MPD2", "n", 1000, ["BLB", ("MWL", 200), "MB", ("M", 200), "VSS"]), ("gap", GAP),
-    ("dev", "N8", "n", 1000, ["ML", ("M", 150), "MID"]), ("gap", GAP),
-    ("dev", "NDA NSA", "n", 1000, ["MID", ("DB", 150), "X", ("SL", 200), "VGND"]), ("gap", GAP),
-    ("dev", "NDB NSB", "n", 1000, ["MID", ("D", 150), "XB", ("SLB", 200), "VGND"]),
-    ("gap", EDGE),
+# Left half of the cell, x from the axis; mirrored to the right half. (layer, x1, x2, y1, y2)
+HALF = [
+    # diffusion: data p, data n (pull-down 0.65 high to the jog, access 0.42), search (VGND
+    # shared with the neighbour on the cell edge), mask n, mask p
+    ("diff", -660, 0, 8975, 9395), ("diff", -630, 0, 7230, 7880), ("diff", -1150, -630, 7230, 7650),
+    ("diff", -C - 145, 0, 5450, 6450), ("diff", -1200, 0, 2250, 3250), ("diff", -860, 0, 180, 1180),
+    # poly: DB gate straight from data p through data n into the search stack; DWL, SL and MWL
+    # gates with their pads; MB gate 0.35 in the p strip, 0.2 in the n strip
+    ("poly", -370, -220, 5320, 9525),
+    ("poly", -860, -710, 6790, 7780), ("poly", -920, -650, 6790, 7120),
+    ("poly", -860, -660, 5010, 6580), ("poly", -895, -625, 5010, 5340),
+    ("poly", -910, -710, 2120, 3690), ("poly", -945, -675, 3360, 3690),
+    ("poly", -570, -220, 50, 1340), ("poly", -420, -220, 1340, 3380),
+    # contacts (licon) and local interconnect (li1)
+    ("licon", -600, -430, 9100, 9270), ("licon", -85, 85, 9100, 9270),      # data p: D, VDDD
+    ("licon", -1090, -920, 7355, 7525), ("licon", -600, -430, 7380, 7550),  # data n: BL, D
+    ("licon", -85, 85, 7290, 7460), ("licon", -870, -700, 6870, 7040),      # VSS, DWL pad
+    ("licon", -C - 85, -C + 85, 5560, 5730), ("licon", -C - 85, -C + 85, 6060, 6230),  # VGND
+    ("licon", -85, 85, 5865, 6035), ("licon", -845, -675, 5090, 5260),      # MID, SL pad
+    ("licon", -1140, -970, 2665, 2835), ("licon", -650, -480, 2665, 2835),  # mask n: BL, M
+    ("licon", -85, 85, 2950, 3120), ("licon", -895, -725, 3440, 3610),      # VSS, MWL pad
+    ("licon", -800, -630, 595, 765), ("licon", -85, 85, 595, 765),          # mask p: M, VDD
+    ("li1", -600, -430, 7300, 9350),                                        # D: n drain to p drain
+    ("li1", -165, 165, 9100, 9270),
+    ("li1", -1170, -840, 7355, 7525), ("li1", -165, 165, 7290, 7460), ("li1", -85, 85, 6500, 7460),
+    ("li1", -870, -700, 6790, 7120),
+    ("li1", -C - 85, -C + 85, 5480, 6310), ("li1", -845, -675, 5010, 5340),
+    ("li1", -1140, -970, 2585, 2915), ("li1", -165, 165, 2950, 3120), ("li1", -85, 85, 2950, 3980),
+    ("li1", -895, -725, 3360, 3690), ("li1", -165, 165, 595, 765),
+    # mcon and met1: the rails across the cell, and pads where a line goes up to met2
+    ("mcon", -1090, -920, 7355, 7525), ("mcon", -85, 85, 6500, 6670), ("mcon", -870, -700, 6870, 7040),
+    ("mcon", -C - 85, -C + 85, 5560, 5730), ("mcon", -C - 85, -C + 85, 6060, 6230),
+    ("mcon", -845, -675, 5090, 5260), ("mcon", -1140, -970, 2665, 2835),
+    ("mcon", -895, -725, 3440, 3610), ("mcon", -85, 85, 3810, 3980), ("mcon", -85, 85, 595, 765),
+    ("mcon", -85, 85, 9100, 9270),
+    ("met1", -C, 0, 0, 825),          # VDD, shared with the mirrored row below
+    ("met1", -C, 0, 3410, 3640),      # MWL
+    ("met1", -C, 0, 3780, 4010),      # VSS (mask latch)
+    ("met1", -C, 0, 5500, 6290),      # VGND
+    ("met1", -C, 0, 6470, 6700),      # VSS (data latch)
+    ("met1", -C, 0, 6840, 7070),      # DWL
+    ("met1", -C, 0, 9040, 9330),      # VDDD
+    ("met1", -1260, -890, 7280, 7600), ("met1", -1260, -940, 2590, 2910), ("met1", -920, -600, 5030, 5320),
+    ("via", -1205, -1055, 7365, 7515), ("via", -1205, -1055, 2675, 2825), ("via", -835, -685, 5100, 5250),
+    # met2: BL (and BLB on the right) and SL (SLB) along the column
+    ("met2", -1200, -1060, 0, H), ("met2", -1260, -1000, 7280, 7600), ("met2", -1260, -1000, 2590, 2910),
+    ("met2", -830, -690, 0, H), ("met2", -890, -630, 5015, 5335),
+    ("met3", -C, 0, 4235, 4565),      # ML
+    # wells and implants across the cell: p strips in n wells on the row's edges, hvt over the mask
+    ("nwell", -C, 0, 8755, 9600), ("psdm", -C, 0, 8850, 9600),
+    ("nwell", -C, 0, 0, 1360), ("psdm", -C, 0, 0, 1305), ("hvtp", -C, 0, 0, 1360),
+    ("nsdm", -C, 0, 1305, 8850),
 ]
-# The mode switch after cell 7. Its gate nets take bottom rows that are free there:
-# ((row, track net), L).
+# Parts that are not mirrored: N8 and the ML contact (right of the axis, on M's gate line), and
+# the two cross-couples, whose gate contacts sit at different heights.
+ONE_SIDE = [
+    ("diff", -70, 660, 3900, 4900),                                       # N8: MID | M | ML
+    ("poly", 220, 370, 3380, 5030),                                       # M's gate on into N8
+    ("licon", -10, 160, 4315, 4485), ("licon", 430, 600, 4315, 4485),
+    ("li1", -85, 85, 4315, 6035), ("li1", -165, 165, 5865, 6035), ("li1", -90, 240, 4315, 4485),  # MID
+    ("li1", 430, 600, 4235, 4565), ("mcon", 430, 600, 4315, 4485),      # ML up to met3
+    ("met1", 70, 630, 4240, 4560), ("via", 125, 275, 4325, 4475),
+    ("met2", 60, 340, 4215, 4585), ("via2", 100, 300, 4300, 4500),
+    # data cross-couple: D to the D gate at 8155, DB to the DB gate at 8655
+    ("poly", 10, 340, 8020, 8290), ("licon", 90, 260, 8070, 8240),
+    ("li1", -600, 260, 8070, 8240), ("li1", 90, 260, 7990, 8320),
+    ("poly", -340, -10, 8520, 8790), ("licon", -260, -90, 8570, 8740),
+    ("li1", -260, 600, 8570, 8740), ("li1", -260, -90, 8490, 8820),
+    # mask cross-couple: MB to the MB gate at 1975, M to the M gate at 1475
+    ("poly", -360, -90, 1810, 2140), ("licon", -310, -140, 1890, 2060),
+    ("li1", 480, 650, 1890, 2915), ("li1", -310, 800, 1890, 2060), ("li1", -310, -140, 1810, 2140),
+    ("li1", 630, 800, 515, 2060),
+    ("poly", 240, 510, 1335, 1665), ("licon", 290, 460, 1415, 1585),
+    ("li1", -650, -480, 1415, 2915), ("li1", -800, 460, 1415, 1585), ("li1", 290, 460, 1335, 1665),
+    ("li1", -800, -630, 515, 1585),
+]
+# Nodes that the benches force or read, labelled on li1 at the p drains (cell coordinates)
+NODES = {"D": (C - 515, 9185), "DB": (C + 515, 9185), "M": (C - 715, 680), "MB": (C + 715, 680)}
+# Where a line leaves the cell: met2 x of BL, BLB, SL, SLB; M and MB pick-ups for the M0/MB7 track
+LINES = {"BL": C - 1130, "BLB": C + 1130, "SL": C - 760, "SLB": C + 760}
+MX_Y = (1600, 1830)
+PICKUP = {"M": (C - 650, C - 480), "MB": (C + 630, C + 800)}
+
+# The mode switch, x from its left edge. Bottom well: FRC and HDR (hvt p, 1.0/0.35) share VDDD.
+# Substrate: BLS and BME, each two 2.0 fingers, in one strip between the VSS rail (below) and the
+# VGND rail (above); BPS and DIO above the data VSS rail. A substrate tap and a tap in each well
+# serve the four cells on each side (15 um latch-up rule). BYP, MODE_EN, MODE_EN_N run along the
+# column on met2; VDDD goes up on met2 to its rail, VDD to the top well's tap.
+S1 = 475  # left end of the BLS/BME strip: VSS | M0 | VGND | M0 | VSS | MEN_N | VGND | MEN_N | VSS
+S1_X = [S1 + i * 440 for i in range(5)]  # contact columns, 290 wide; gates 150 between them
 MODE = [
-    ("gap", EDGE), ("ptap", "VSS"), ("gap", TAP_GAP),
-    ("dev", "BLS", "n", 4000, ["VSS", (("M0", "M0"), 150), "VGND"]), ("gap", GAP),
-    ("dev", "BPS", "n", 1000, ["VSS", (("SL", "BYP"), 150), "VGND"]), ("gap", GAP),
-    ("dev", "BME", "n", 4000, ["VSS", (("SLB", "MODE_EN_N"), 150), "VGND"]), ("gap", GAP),
-    ("dev", "DIO", "n", 420, ["VSS", (("D", "VGNDG"), 150), "VGND"]), ("riser", ("D", "VGNDG", "VGND")),
-    ("ntap", "VDD"), ("gap", TAP_GAP),
-    ("dev", "HDR", "hvt", 1000, ["VDD", (("MB", "MB7"), 350), "VDDD"]), ("gap", GAP),
-    ("dev", "FRC", "hvt", 1000, ["VDD", (("DB", "MODE_EN"), 350), "VDDD"]), ("gap", EDGE),
+    # FRC and HDR: VDD 450 | FRC 740-1090 | VDDD 1090-1480 | HDR 1480-1830 | VDD -2120
+    ("diff", 450, 2120, 180, 1180),
+    ("poly", 740, 1090, 50, 1340), ("poly", 780, 1050, 1335, 1665), ("licon", 830, 1000, 1415, 1585),
+    ("poly", 1480, 1830, 50, 1340), ("poly", 1520, 1790, 1335, 1665), ("licon", 1570, 1740, 1415, 1585),
+    ("licon", 510, 680, 595, 765), ("licon", 1200, 1370, 595, 765), ("licon", 1890, 2060, 595, 765),
+    ("li1", 510, 680, 515, 845), ("li1", 1890, 2060, 515, 845), ("mcon", 510, 680, 595, 765),
+    ("mcon", 1890, 2060, 595, 765),
+    ("li1", 830, 1000, 1335, 2810), ("mcon", 830, 1000, 2560, 2730),           # MODE_EN
+    ("met1", 755, 1075, 2500, 2790), ("via", 840, 990, 2570, 2720), ("met2", 785, 1045, 2485, 2805),
+    ("li1", 1570, 1740, 1335, 1830), ("mcon", 1570, 1740, 1630, 1800),         # MB7
+    ("li1", 1200, 1370, 515, 2350), ("mcon", 1200, 1370, 2100, 2270),          # VDDD
+    ("met1", 1125, 1445, 2040, 2330), ("via", 1210, 1360, 2110, 2260),
+    ("met2", 1155, 1415, 2025, 2345), ("met2", 1215, 1355, 2025, 9345), ("met2", 1155, 1415, 9025, 9345),
+    ("via", 1210, 1360, 9110, 9260),
+    # bottom well tap (VDD)
+    ("tap", 2390, 2690, 300, 1100), ("licon", 2455, 2625, 595, 765), ("li1", 2455, 2625, 515, 845),
+    ("mcon", 2455, 2625, 595, 765),
+    # BLS and BME
+    ("diff", S1, S1 + 2050, 3900, 5900),
+    ("poly", S1 + 290, S1 + 440, 3620, 6030), ("poly", S1 + 730, S1 + 880, 3620, 6030),
+    ("poly", S1 + 1170, S1 + 1320, 3620, 6030), ("poly", S1 + 1610, S1 + 1760, 3620, 6030),
+    ("poly", 150, S1 + 880, 3620, 3770), ("poly", 150, 420, 3420, 3750),      # M0 bar and pad
+    ("licon", 200, 370, 3500, 3670),
+    ("li1", 200, 370, 1630, 3750), ("mcon", 200, 370, 1630, 1800),            # M0 from its track
+    ("poly", S1 + 1170, S1 + 1760, 3620, 3770), ("poly", 1775, 2105, 3450, 3720),  # MODE_EN_N
+    ("licon", 1855, 2025, 3500, 3670),
+    ("li1", 1855, 2025, 2900, 3670), ("li1", 1775, 2105, 3500, 3670), ("mcon", 1855, 2025, 2960, 3130),
+    ("met1", 1780, 2100, 2900, 3190), ("via", 1865, 2015, 2970, 3120), ("met2", 1810, 2070, 2885, 3205),
+    # BPS and DIO: VSS 1500 | BYP 1790-1940 | VGND 1940-2340 | DIO 2340-2490 | VSS -2780
+    ("diff", 1500, 2230, 7250, 8250), ("diff", 2230, 2780, 7250, 7670),
+    ("poly", 1790, 1940, 7120, 8690), ("poly", 1730, 2000, 8360, 8690), ("licon", 1780, 1950, 8440, 8610),
+    ("li1", 1780, 1950, 8360, 8690), ("mcon", 1780, 1950, 8440, 8610),          # BYP
+    ("met1", 1720, 2450, 8380, 8670), ("via", 2215, 2365, 8450, 8600), ("met2", 2160, 2420, 8365, 8685),
+    ("poly", 2340, 2490, 6810, 7800), ("poly", 2280, 2550, 6810, 7140), ("licon", 2330, 2500, 6890, 7060),
+    ("licon", 1560, 1730, 7400, 7570), ("licon", 1560, 1730, 7800, 7970),
+    ("licon", 2000, 2170, 7400, 7570), ("licon", 2000, 2170, 7800, 7970), ("licon", 2550, 2720, 7420, 7590),
+    ("li1", 1560, 1730, 6500, 8050), ("mcon", 1560, 1730, 6500, 6670),        # VSS
+    ("li1", 2000, 2170, 5960, 8050), ("mcon", 2000, 2170, 5960, 6130),        # VGND, DIO's gate
+    ("li1", 2000, 2500, 6810, 7140),
+    ("li1", 2550, 2840, 7340, 7670), ("li1", 2670, 2840, 6500, 7670), ("mcon", 2670, 2840, 6500, 6670),
+    # substrate tap (VSS)
+    ("tap", 600, 1000, 7300, 8200), ("licon", 715, 885, 7420, 7590), ("licon", 715, 885, 7910, 8080),
+    ("li1", 715, 885, 6500, 8160), ("li1", S1 + 60, 885, 6500, 6670),
+    # top well tap (VDD), down to the VDD line
+    ("tap", 2600, 2900, 8975, 9420), ("licon", 2665, 2835, 9120, 9290), ("li1", 2665, 2835, 8440, 9370),
+    ("mcon", 2665, 2835, 8440, 8610), ("met1", 2590, 2940, 8365, 8685), ("via", 2675, 2825, 8450, 8600),
+    ("met2", 2620, 2880, 8365, 8685), ("met2", 2680, 2820, 315, 8685), ("met2", 2620, 2880, 315, 635),
+    ("via", 2675, 2825, 400, 550),
+    # port lines along the column
+    ("met2", 845, 985, 0, H), ("met2", 1870, 2010, 0, H), ("met2", 2220, 2360, 0, H),
+    # rails through the switch; the track's two halves end at M0's and MB7's pick-ups
+    ("met1", 0, W_MODE, 0, 825), ("met1", 0, W_MODE, 3410, 3640), ("met1", 0, W_MODE, 3780, 4010),
+    ("met1", 0, W_MODE, 5500, 6290), ("met1", 0, W_MODE, 6470, 6700), ("met1", 0, W_MODE, 6840, 7070),
+    ("met1", 0, W_MODE, 9040, 9330), ("met1", 0, 450, *MX_Y), ("met1", 1480, W_MODE, *MX_Y),
+    ("met3", 0, W_MODE, 4235, 4565),
+    # wells and implants: the taps take the other implant
+    ("nwell", 0, W_MODE, 8755, 9600), ("nwell", 0, W_MODE, 0, 1360), ("hvtp", 0, W_MODE, 0, 1360),
+    ("psdm", 0, 2475, 8850, 9600), ("nsdm", 2475, W_MODE, 8850, 9600),
+    ("psdm", 0, 2265, 0, 1305), ("nsdm", 2265, 2815, 175, 1305), ("psdm", 2815, W_MODE, 0, 1305),
+    ("nsdm", 0, W_MODE, 1305, 8850),
 ]
-# Bit and search lines: met3 over the cell, above the gate of the device named, joined to their
-# track by via2.
-M3 = {"BL": ("top", "BL", "DPD1"), "BLB": ("top", "BLB", "DPD2"),
-      "SL": ("bot", "SL", "NDA"), "SLB": ("bot", "SLB", "NDB")}
+for x in S1_X:  # BLS/BME contact columns: VSS (columns 0, 2, 4) down to its rail, VGND up to its
+    lx = x + 60
+    for y in (4000, 4380, 4760, 5140, 5520):
+        MODE.append(("licon", lx, lx + 170, y, y + 170))
+    vss = (x - S1) // 440 % 2 == 0
+    MODE.append(("li1", lx, lx + 170, 3810 if vss else 3920, 5770))
+    MODE.append(("mcon", lx, lx + 170, 3810, 3980) if vss else ("mcon", lx, lx + 170, 5600, 5770))
+MODE += [("li1", S1 + 60, S1 + 230, 5770, 6670), ("mcon", S1 + 60, S1 + 230, 6500, 6670)]  # VSS to VSS
+MODE_PSDM_HOLE = (475, 1125, 7175, 8325)  # the substrate tap's psdm, cut from the nsdm band
+MODE_LABELS = [("met2", "MODE_EN", 915), ("met2", "MODE_EN_N", 1940), ("met2", "BYP", 2290)]
 
 
-class Seg:
-    def __init__(self):
-        self.r = {k: db.Region() for k in LAYERS}
-        self.implant = {"n": db.Region(), "p": db.Region(), "hvt": db.Region(), "well": db.Region()}
-        self.tracks = {}  # (side, row, net) -> x of its vias
-        self.gates = {}  # (scope, device) -> x of its gate
-        self.labels = []
-
-    def rect(self, layer, x1, y1, x2, y2):
-        self.r[layer].insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def track(self, side, row, net, x):
-        """Extends the met2 track of net in a row over x; returns the row's y."""
-        self.tracks.setdefault((side, row, net), []).append(x)
-        return (Y_TOP if side == "top" else Y_BOT)[row]
-
-    def via(self, side, row, net, x):
-        """A via1 at x on the met2 track of net in a row."""
-        y = self.track(side, row, net, x)
-        self.rect("via", x - 75, y - 75, x + 75, y + 75)
-        return y
-
-    def stub(self, x, y_from, side, row, net):
-        """A met1 stub from a contact at y_from straight to its track, with the via1 there."""
-        y = self.via(side, row, net, x)
-        end = y + 160 if side == "top" else y - 160
-        self.rect("met1", x - STUB // 2, y_from, x + STUB // 2, end)
-
-    def column(self, x, y1, y2):
-        """licon, li1, mcon and met1 column on a diffusion or tap from y1 to y2; returns its
-        lowest cut."""
-        n = (y2 - y1 - CUT) // CUT_PITCH + 1
-        y = y1 + (y2 - y1 - (n - 1) * CUT_PITCH - CUT) // 2
-        for i in range(n):
-            yc = y + i * CUT_PITCH
-            self.rect("licon", x - 85, yc, x + 85, yc + CUT)
-            self.rect("mcon", x - 85, yc, x + 85, yc + CUT)
-        top = y + (n - 1) * CUT_PITCH + CUT
-        self.rect("li1", x - 85, y - 80, x + 85, top + 80)
-        self.rect("met1", x - STUB // 2, y - 60, x + STUB // 2, top + 60)
-        return y
-
-    def device(self, x, kind, w, names, terms, scope):
-        """One diffusion island from y = 0 to w: terminal | gate | terminal ... left to right."""
-        x2 = x + SD * (len(terms) + 1) // 2 + sum(l for _, l in terms[1::2])
-        self.rect("diff", x, 0, x2, w)
-        self.implant["p" if kind == "hvt" else kind].insert(db.Box(x, 0, x2, w))
-        if kind != "n":
-            self.implant["well"].insert(db.Box(x, 0, x2, w))
-        if kind == "hvt":
-            self.implant["hvt"].insert(db.Box(x, 0, x2, w))
-        npc = db.Box()
-        for i, n in enumerate(terms):
-            if i % 2 == 0:  # source or drain: contact column, met1 stub up to its track
-                y = self.column(x + 145, 60, w - 60)
-                self.stub(x + 145, y - 60, "top", *net(n, scope))
-                if n == "ML":
-                    self.up_to_met4(x + 145, scope)
-                x += SD
-            else:
-                gate, l = n
-                npc += self.gate(x + l // 2, l, w, PAD_TOP + PAD_STEP * (i // 2 % 2), gate, scope)
-                self.gates[(scope, names.split()[i // 2])] = x + l // 2
-                x += l
-        self.r["npc"].insert(npc)  # one npc box over the island's gate pads
-        return x2
-
-    def gate(self, gx, l, w, drop, gate, scope):
-        """A vertical poly gate; its contact on a poly pad drop below the diffusion; the met1 stub
-        goes down to the gate's track. Returns the npc box the contact needs."""
-        self.rect("poly", gx - l // 2, -drop, gx + l - l // 2, w + ENDCAP)
-        self.rect("poly", gx - PAD_W // 2, -drop - PAD_H, gx + PAD_W // 2, -drop)
-        yc = -drop - 80 - CUT
-        self.rect("licon", gx - 85, yc, gx + 85, yc + CUT)
-        self.rect("mcon", gx - 85, yc, gx + 85, yc + CUT)
-        self.rect("li1", gx - 85, -drop - PAD_H, gx + 85, -drop)
-        self.stub(gx, yc + CUT + 60, "bot", *net(gate, scope))
-        return db.Box(gx - 185, yc - 100, gx + 185, yc + CUT + 100)
-
-    def up_to_met4(self, x, scope):
-        """From the ML contact's met2 piece to the met4 match line: via2 and via3 stacked on a
-        met3 pad, 400 beside the via1."""
-        y = self.track("top", "ML", f"ML{scope}", x + 400)
-        self.rect("via2", x + 300, y - 100, x + 500, y + 100)
-        self.rect("met3", x + 120, y - 280, x + 680, y + 280)  # 0.31 um2 [0.24]
-        self.rect("via3", x + 300, y - 100, x + 500, y + 100)
-
-    def tap(self, x, kind, n, scope):
-        """A substrate (p) or well (n) tap square, its contact and stub."""
-        self.rect("tap", x, 0, x + TAPW, TAPH)
-        self.implant["p" if kind == "ptap" else "n"].insert(db.Box(x, 0, x + TAPW, TAPH))
-        if kind == "ntap":
-            self.implant["well"].insert(db.Box(x, 0, x + TAPW, TAPH))
-        y = self.column(x + TAPW // 2, 0, TAPH)
-        self.stub(x + TAPW // 2, y - 60, "top", *net(n, scope))
-        return x + TAPW
-
-    def riser(self, x, bot, top, scope, extra=None):
-        """met1 from a net's bottom track to its top track (and on to one more bottom row)."""
-        yb = self.via("bot", *net(bot, scope), x)
-        yt = self.via("top", *net(top, scope), x)
-        if extra:
-            yb = self.via("bot", extra, extra, x)
-        self.rect("met1", x - STUB // 2, yb - 160, x + STUB // 2, yt + 160)
-
-    def row(self, x, items, scope):
-        for it in items:
-            if it[0] == "gap":
-                x += it[1]
-            elif it[0] in ("ptap", "ntap"):
-                x = self.tap(x, it[0], it[1], scope)
-            elif it[0] == "riser":
-                bot, top = (it[1], it[1]) if isinstance(it[1], str) else (it[1][:2], it[1][2])
-                m0 = "M0" if (scope, it[1]) == (0, "M") else None  # cell 0's M on to the M0 row
-                self.riser(x + SLOT // 2, bot, top, scope, m0)
-                x += SLOT
-            else:
-                x = self.device(x, it[2], it[3], it[1], it[4], scope)
-        return x
+def shapes(items, mirror=False, dx=0):
+    """{layer: Region} of (layer, x1, x2, y1, y2) items, shifted by dx (and mirrored about 0)."""
+    out = {k: db.Region() for k in LAYERS}
+    for layer, x1, x2, y1, y2 in items:
+        out[layer].insert(db.Box(x1 + dx, y1, x2 + dx, y2))
+        if mirror:
+            out[layer].insert(db.Box(-x2 + dx, y1, -x1 + dx, y2))
+    return out
 
 
-def net(n, scope):
-    """(row, track net) of a terminal: global nets keep their name, a cell's own get its index."""
-    if isinstance(n, tuple):
-        return n
-    return (n, n) if n in GLOBAL else (n, f"{n}{scope}")
+def npc(r):
+    """The poly contacts' npc: each group of licons on poly (closer than 270) in one box 100 round them."""
+    boxes = [b.bbox().enlarged(100, 100) for b in (r["licon"] & r["poly"]).each()]
+    merged = True
+    while merged:
+        merged = False
+        for i in range(len(boxes)):
+            for j in range(i + 1, len(boxes)):
+                a, b = boxes[i], boxes[j]
+                dx = max(0, a.left - b.right, b.left - a.right)
+                dy = max(0, a.bottom - b.top, b.bottom - a.top)
+                if dx * dx + dy * dy < 270 * 270:
+                    boxes[i] = a + b
+                    del boxes[j]
+                    merged = True
+                    break
+            if merged:
+                break
+    return db.Region(boxes).merged()
+
+
+def fill(layout, cell, regions):
+    for name, r in regions.items():
+        cell.shapes(layout.layer(*LAYERS[name])).insert(r.merged())
+
+
+def bit_cell(layout):
+    """The bit cell, one klayout.db cell, x from 0 to P: the mirrored half and the one-sided parts."""
+    r = shapes(HALF, mirror=True, dx=C)
+    for k, v in shapes(ONE_SIDE, dx=C).items():
+        r[k] += v
+    r["npc"] = npc(r)
+    cell = layout.create_cell("tcam_bit")
+    fill(layout, cell, r)
+    return cell
+
+
+def mode_switch(layout):
+    r = shapes(MODE)
+    x1, x2, y1, y2 = MODE_PSDM_HOLE
+    hole = db.Region(db.Box(x1, y1, x2, y2))
+    r["nsdm"] -= hole
+    r["psdm"] += hole
+    r["npc"] = npc(r)
+    cell = layout.create_cell("seg_mode")
+    fill(layout, cell, r)
+    return cell
+
+
+def cell_x(k):
+    """Left edge of cell k: cells 0 to 3, the mode switch, cells 4 to 7."""
+    return E + k * P + (W_MODE if k >= 4 else 0)
 
 
 def extent():
     """Cell pitch and width of the mode switch, nm."""
-    return Seg().row(0, CELL, 0), Seg().row(0, MODE, "mode")
+    return P, W_MODE
 
 
 def size_um():
-    """The drawn segment's figures, um, from the rows and tracks that build() draws: cell pitch,
-    mode-switch width, the segment's width (8 cells, then the mode switch at the right end) and
-    height (the outermost met2 tracks and their margin). tools/gen_tile.py sets the tile's wires
-    from these."""
-    pitch, mode = extent()
-    return {"pitch": pitch / 1000, "mode": mode / 1000, "width": (8 * pitch + mode) / 1000,
-            "height": (Y_MAX - Y_MIN) / 1000}
+    """The drawn segment's figures, um: cell pitch, mode-switch width, the segment's width (end
+    margin, cells 0 to 3, the mode switch, cells 4 to 7, end margin) and height (the row pitch: the
+    VDD rail on the bottom edge and the top well are shared with the mirrored rows); mode_x, the
+    mode switch's left edge from the segment's left edge; the bit cell's outline; the end margin.
+    tools/gen_tile.py sets the tile's wires from these."""
+    w = 2 * E + 8 * P + W_MODE
+    return {"pitch": P / 1000, "mode": W_MODE / 1000, "width": w / 1000, "height": H / 1000,
+            "mode_x": (E + 4 * P) / 1000, "cell_w": P / 1000, "cell_h": H / 1000, "margin": E / 1000}
 
 
 def build(out):
-    seg = Seg()
-    pitch = seg.row(0, CELL, 0)
-    for k in range(1, 8):
-        seg.row(k * pitch, CELL, k)
-    width = seg.row(8 * pitch, MODE, "mode")
-    for k in range(8):
-        for port, (side, row, dev) in M3.items():
-            xm = seg.gates[(k, dev)]
-            seg.rect("met3", xm - M3W // 2, Y_MIN, xm + M3W // 2, Y_MAX)
-            y = seg.track(side, row, net(port, k)[1], xm)
-            seg.rect("via2", xm - 100, y - 100, xm + 100, y + 100)
-            seg.labels.append(("met3", f"{port}{k}", xm, Y_MAX - 200))
-    seg.rect("met4", 0, Y_TOP["ML"] - M4W // 2, width, Y_TOP["ML"] + M4W // 2)
-    seg.labels.append(("met4", "ML", 300, Y_TOP["ML"]))
-    # TRACKS: global ones across the whole segment, the others over their vias
-    for (side, row, n), xs in seg.tracks.items():
-        y = (Y_TOP if side == "top" else Y_BOT)[row]
-        x1, x2 = (0, width) if n in GLOBAL else (min(xs) - 200, max(xs) + 200)
-        seg.rect("met2", x1, y - TRACK // 2, x2, y + TRACK // 2)
-        if n in GLOBAL or n in ("BYP", "MODE_EN", "MODE_EN_N"):
-            seg.labels.append(("met2", n, x1 + 300 if n in GLOBAL else (x1 + x2) // 2, y))
-    # IMPLANTS AND WELLS, merged where closer than their spacing
-    def grown(r, d, space):
-        """Each group of shapes closer than space, grown by d, as one rectangle."""
-        groups = r.sized(d).sized(space // 2).sized(-(space // 2)).merged()
-        return db.Region([p.bbox() for p in groups.each()]).merged()
-    seg.r["nsdm"] = grown(seg.implant["n"], IMP, 380)
-    seg.r["psdm"] = grown(seg.implant["p"], IMP, 380)
-    seg.r["nwell"] = grown(seg.implant["well"], WELL, 1270)
-    seg.r["hvtp"] = grown(seg.implant["hvt"], WELL, 380)
-    seg.r["npc"] = seg.r["npc"].sized(135).sized(-135)
-
     layout = db.Layout()
     layout.dbu = 0.001
+    bit = bit_cell(layout)
+    mode = mode_switch(layout)
     top = layout.create_cell("tcam_segment")
-    for name, (ln, dt) in LAYERS.items():
-        top.shapes(layout.layer(ln, dt)).insert(seg.r[name].merged())
-    for layer, text, x, y in seg.labels:
+    width = 2 * E + 8 * P + W_MODE
+    mirror = db.Trans(db.Trans.M90, P, 0)  # x -> P - x
+    labels = []
+    for k in range(8):
+        x0 = cell_x(k)
+        flip = k % 2 == 1
+        t = db.Trans(x0, 0) * (mirror if flip else db.Trans())
+        top.insert(db.CellInstArray(bit.cell_index(), t))
+
+        def at(x):
+            return x0 + (P - x if flip else x)
+        for name, x in LINES.items():
+            labels.append(("met2", f"{name}{k}", at(x), H - 300))
+        for name, (x, y) in NODES.items():
+            labels.append(("li1", f"{name}{k}", at(x), y))
+    mode_x = E + 4 * P
+    top.insert(db.CellInstArray(mode.cell_index(), db.Trans(mode_x, 0)))
+    for layer, name, x in MODE_LABELS:
+        labels.append((layer, name, mode_x + x, H - 300))
+
+    r = {k: db.Region() for k in LAYERS}
+    # the M0 / MB7 track: cell 0's M and cell 7's MB to the mode switch, with their pick-ups
+    for k, node, xa, xb in ((0, "M", None, mode_x), (7, "MB", mode_x + W_MODE, None)):
+        x0 = cell_x(k)
+        flip = k % 2 == 1
+        p1, p2 = PICKUP[node]
+        m1, m2 = (x0 + P - p2, x0 + P - p1) if flip else (x0 + p1, x0 + p2)
+        r["mcon"].insert(db.Box(m1, MX_Y[0] + 30, m2, MX_Y[1] - 30))
+        r["met1"].insert(db.Box(xa if xa is not None else m1 - 70, MX_Y[0],
+                                xb if xb is not None else m2 + 70, MX_Y[1]))
+    # end margins: the rails that cross to the next segment, the VGND rail over the shared
+    # contact, wells and implants
+    for x1, x2, xc in ((0, E, E), (width - E, width, width - E)):
+        for y1, y2 in ((0, 825), (3410, 3640), (3780, 4010), (6470, 6700), (6840, 7070)):
+            r["met1"].insert(db.Box(x1, y1, x2, y2))
+        r["met1"].insert(db.Box(xc - 145, 5500, xc + 145, 6290))
+        r["met3"].insert(db.Box(x1, 4235, x2, 4565))
+        for layer, y1, y2 in (("nwell", 8755, H), ("psdm", 8850, H), ("nwell", 0, 1360),
+                              ("psdm", 0, 1305), ("hvtp", 0, 1360), ("nsdm", 1305, 8850)):
+            r[layer].insert(db.Box(x1, y1, x2, y2))
+    fill(layout, top, r)
+    labels += [("met1", "VDD", 150, 400), ("met1", "VSS", 150, 3895), ("met1", "VSS", 150, 6585),
+               ("met1", "MWL", 150, 3525), ("met1", "DWL", 150, 6955), ("met3", "ML", 150, 4400),
+               ("met1", "VGND", E + 300, 5895), ("met1", "VDDD", E + 300, 9185)]
+    for layer, text, x, y in labels:
         top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(db.Point(x, y))))
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
-    print(f"tcam_segment: cell pitch {pitch / 1000:.2f} um, {width / 1000:.2f} x "
-          f"{(Y_MAX - Y_MIN) / 1000:.2f} um")
+    print(f"bit cell: {P / 1000:.2f} x {H / 1000:.2f} um ({P * H / 1e6:.1f} um2)")
+    area = width * H / 1e6
+    print(f"tcam_segment: {width / 1000:.2f} x {H / 1000:.2f} um ({area:.1f} um2, {area / 8:.1f} um2 a bit)")
 
 
 if __name__ == "__main__":
