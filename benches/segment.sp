@@ -12,8 +12,9 @@ ONALT segment bench: one tcam_segment written and searched in its three modes th
 *  write 2 at 90 ns: mask 11110000, data 00111100 (boundary: cells 7..4 care)
 *  search 3 at 130 ns: key 00110011, hit (the four X cells all differ)
 *  search 4 at 154 ns: key 00100011, miss in cell 4 alone, the last care cell
-*  write 3 at 178 ns: mask 00000000, data 00111100 (all-X: the header opens)
-*  search 5 at 218 ns: key 00111100 (the old data), hit;  search 6 at 242 ns: key 10111100, hit
+*  write 3 at 178 ns: mask 00000000, data 11000011 (all-X: the header opens; every cell flips, drawing
+*  its charge from the data rail that the open header no longer holds)
+*  search 5 at 218 ns: key 00111100 (write 2's data), hit;  search 6 at 242 ns: key 10111100, hit
 * MATCH is the latch output of ml_sa, sampled 100 ps before STB falls at its pin; the latch starts at
 * MATCH = 0, so the first hit has to raise it, and the outcomes alternate up to search 5.
 * The figures come from benches/segment_figures.inc; a measure that fails prints a line and none of
@@ -51,14 +52,14 @@ set seg_s4 = "154n"
 VDD vdd 0 {vdd}
 VB vb 0 {vdd}
 * SEQUENCE: write word W, key S, and the sequencer's lines, 100 ps edges
-VW0 w0_in 0 PWL(0 0 2n 0 2.1n {vdd} 90n {vdd} 90.1n 0)
-VW1 w1_in 0 PWL(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0)
-VW2 w2_in 0 PWL(0 0 2n 0 2.1n {vdd} 90n {vdd} 90.1n 0 114n 0 114.1n {vdd} 178n {vdd} 178.1n 0 202n 0 202.1n {vdd})
-VW3 w3_in 0 PWL(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0 114n 0 114.1n {vdd} 178n {vdd} 178.1n 0 202n 0 202.1n {vdd})
-VW4 w4_in 0 PWL(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0 90n 0 90.1n {vdd} 178n {vdd} 178.1n 0 202n 0 202.1n {vdd})
-VW5 w5_in 0 PWL(0 0 2n 0 2.1n {vdd} 178n {vdd} 178.1n 0 202n 0 202.1n {vdd})
-VW6 w6_in 0 PWL(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0 90n 0 90.1n {vdd} 114n {vdd} 114.1n 0)
-VW7 w7_in 0 PWL(0 0 2n 0 2.1n {vdd} 114n {vdd} 114.1n 0)
+VW0 w0_in 0 PWL(0 0 2n 0 2.1n {vdd} 90n {vdd} 90.1n 0 202n 0 202.1n {vdd})
+VW1 w1_in 0 PWL(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0 202n 0 202.1n {vdd})
+VW2 w2_in 0 PWL(0 0 2n 0 2.1n {vdd} 90n {vdd} 90.1n 0 114n 0 114.1n {vdd} 178n {vdd} 178.1n 0)
+VW3 w3_in 0 PWL(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0 114n 0 114.1n {vdd} 178n {vdd} 178.1n 0)
+VW4 w4_in 0 PWL(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0 90n 0 90.1n {vdd} 178n {vdd} 178.1n 0)
+VW5 w5_in 0 PWL(0 0 2n 0 2.1n {vdd} 178n {vdd} 178.1n 0)
+VW6 w6_in 0 PWL(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0 90n 0 90.1n {vdd} 114n {vdd} 114.1n 0 202n 0 202.1n {vdd})
+VW7 w7_in 0 PWL(0 0 2n 0 2.1n {vdd} 114n {vdd} 114.1n 0 202n 0 202.1n {vdd})
 VS0 s0_in 0 PWL(0 0 42n 0 42.1n {vdd} 66n {vdd} 66.1n 0 130n 0 130.1n {vdd} 218n {vdd} 218.1n 0)
 VS1 s1_in 0 PWL(0 0 130n 0 130.1n {vdd} 218n {vdd} 218.1n 0)
 VS2 s2_in 0 PWL(0 0 42n 0 42.1n {vdd} 130n {vdd} 130.1n 0 218n 0 218.1n {vdd})
