@@ -59,15 +59,16 @@ Each block type takes its VDD from the tile's VDD through its own supply strap (
 so that the pattern bench reads where the search energy goes.
 
 - sl_driver (S SEN SL SLB VDD VSS): SL = S & SEN, SLB = !S & SEN; both rest low (SEN = 0). Load per
-  output: the four drawn segments' search line (extracted: a met3 line over the cell, the met2 track
-  and two search-device gates' worth each), 5.5 um of estimated met2 from the driver row to entry 0
-  and three 0.5 um joints between rows.
+  output: the four drawn segments' search line (extracted: a met2 line along the column over each
+  cell, and four search-device gates) and 8 um of estimated met2 from the driver row to entry 0;
+  the rows abut.
 - wr_driver (W WE BL BLB VDD VSS): BL = W & WE, BLB = !W & WE; both rest low (WE = 0), so a gated
   cell's access devices see no voltage. The low side does the write through the cell's nfet
   access device, so the output nfets are the strong devices. Load: the four drawn segments' bit
-  line and the same 7 um of estimated wire as a search line.
+  line and the same 8 um of estimated wire as a search line.
 - wl_driver (IN WL VDD VSS): non-inverting word-line buffer for 32 access gates: the four drawn
-  segments' word-line track (extracted), 6 um of estimated wire to segment 3 and three 2 um joints.
+  segments' word line (extracted, met1 along the row), 6 um of estimated wire to segment 3; the
+  segments abut.
   The word line rests low.
 - ctrl_buf (IN OUT VDD VSS, sizes wn1 wp1 wn2 wp2 in um by parameters, never m=): two-stage
   non-inverting buffer for the global lines PRE_N, BYP, SEN, STB, WE and MODE_EN; the sizes of
@@ -93,24 +94,23 @@ the instance XE<e>S<k>; k = 3 holds bits 31..24.
 ### Floor plan
 
 The segment's size comes from the script that draws it (layout/tcam_segment.py, size_um()):
-150.64 x 12.80 um, eight cells at a 17.82 um pitch (cell 0, the segment's LSB, on the left) and the
-8.08 um mode switch at the right end. gen_tile.py reads these figures and nothing else of the
-segment. x runs right along the word lines, y down along the bit lines, from the tile's top-left
-corner (um):
+24.96 x 9.60 um, a 0.30 um end margin, cells 0 to 3 at a 2.67 um pitch (cell 0, the segment's LSB,
+on the left), the 3.00 um mode switch (from x 10.98), cells 4 to 7 and the other end margin.
+gen_tile.py reads these figures and nothing else of the segment. x runs right along the word lines,
+y down along the bit lines, from the tile's top-left corner (um):
 
 | block | where | size |
 |---|---|---|
-| driver row | y 0 to 10, above entry 0: one sl_driver and one wr_driver side by side in each bit column, at the cell pitch above the column they drive | 10 high |
-| control block | in the driver row's slot above segment 2's mode switch and the gap after it (x 305.20 to 315.28), the middle of the array: the SEN, WE, BYP and MODE_EN buffers and the MODE_EN_N inverter | about 10 x 10 |
-| PRE_N and STB buffers | in the driver row above the sense column (x 625.56) | |
+| driver row | y 0 to 16, above entry 0: one sl_driver and one wr_driver in each bit column, at the cell pitch above the column they drive (an estimate until the column slice is drawn) | 16 high |
+| control block | in the driver row's corner above the word-line drivers (x 0 to 8): the SEN, WE, BYP and MODE_EN buffers and the MODE_EN_N inverter | 8 x 16 |
+| PRE_N and STB buffers | in the driver row above the sense column (x 118.84) | |
 | word-line drivers | column x 0 to 8, left of segment 3: an entry's DWL and MWL drivers in its row | 8 wide |
-| array | rows of entries 0 to 3 from y 10.5, 0.5 um apart (13.3 um row pitch); segments 3, 2, 1, 0 left to right from x 10, 2 um apart (152.64 um pitch) | 608.56 x 52.70 |
-| sense amplifiers | column x 620.56 to 630.56, right of segment 0: one ml_sa in each entry's row | 10 wide |
-| tile outline | | 630.56 x 63.20 |
+| array | rows of entries 0 to 3 from y 16, abutting and mirrored so that neighbouring rows share their edge rail and well (9.60 um row pitch); segments 3, 2, 1, 0 left to right from x 10, abutting (24.96 um pitch) | 99.84 x 38.40 |
+| sense amplifiers | column x 111.84 to 125.84, right of segment 0 and 2 um from it: one ml_sa in each entry's row (an estimate until ml_sa is drawn) | 14 wide |
+| tile outline | | 125.84 x 54.40 |
 
-Rows sit 0.5 um apart: a segment's outline holds 0.12 um beyond its outermost met2 track, so the
-tracks of neighbouring rows are 0.74 um apart. Segments sit 2 um apart, room for the word-line and
-match-line joints and a mode-switch drop.
+The word-line and sense columns sit 2 um from the array, room for the word-line and match-line
+joints.
 
 ### Wires
 
@@ -118,22 +118,22 @@ Each wire the extraction does not carry is a pi section of estimated metal (0.14
 0.125 ohm/sq by the kit's Magic technology rules, extract section: 0.9 ohm/um, and 0.2 fF/um with
 fringe), its length from the plan; gen_tile.py writes
 each beside its reason. Inside a segment the extraction carries every line, so nothing there is
-estimated.
+estimated; where rows or segments abut, a joint is a 0.1 ohm resistor with no capacitance.
 
 | line | route | estimated um |
 |---|---|---|
-| SL, SLB, BL, BLB (each of 32 columns) | driver to entry 0's top edge, then the joints between rows | 5.5 + 3 x 0.5 = 7.0 |
-| DWL, MWL (each entry) | driver to segment 3, then the joints between segments | 6 + 3 x 2 = 12 |
-| ML (each entry) | the joints between segments, then segment 0 to its ml_sa | 3 x 2 + 7 = 13 |
-| SEN, WE | along the driver row both ways from the control block; segment k's eight drivers hang at its column farthest from the block | 291.33 to the farthest gate, 582.66 of metal |
-| BYP, MODE_EN, MODE_EN_N | along the driver row both ways to the four mode-switch columns, then down each column through entries 0 to 3 | 356.08 to the farthest gate, 665.12 of metal |
-| PRE_N, STB | down the sense column from the driver row; the four ml_sa at its far end (lumped there) | 51.8 |
+| SL, SLB, BL, BLB (each of 32 columns) | driver to entry 0's top edge; the rows abut | 8 |
+| DWL, MWL (each entry) | driver to segment 3; the segments abut | 6 |
+| ML (each entry) | segment 0 to its ml_sa; the segments abut | 9 |
+| SEN, WE | along the driver row to the right from the control block; segment k's eight drivers hang at its bit 7 column, the farthest from the block | 104.2 to the farthest gate, 104.2 of metal |
+| BYP, MODE_EN, MODE_EN_N | along the driver row past the four mode-switch columns, then down to entry 0; the drawn segments carry each line across their mode switch, edge to edge | 101.4 to the farthest gate, 125.4 of metal |
+| PRE_N, STB | down the sense column from the driver row; the four ml_sa at its far end (lumped there) | 41.6 |
 
 Supply: each block type's VDD comes from the tile's VDD through its own met4 strap (0.047 ohm/sq,
 4 um wide), taken as its resistance over half its span: search-line drivers and write drivers (with
-the word-line drivers) along the driver row, 3.58 ohm each; sense amplifiers down the sense column
-and the array down its rows, 0.31 ohm each; the control block's buffers and the MODE_EN_N inverter,
-on to PRE_N's and STB's buffers, 1.85 ohm. The segments' own VDD rails are in the extraction.
+the word-line drivers) along the driver row, 0.59 ohm each; sense amplifiers down the sense column
+and the array down its rows, 0.23 ohm each; the control block's buffers and the MODE_EN_N inverter,
+on to PRE_N's and STB's buffers, 0.67 ohm. The segments' own VDD rails are in the extraction.
 
 ## tcam_seq (rtl/tcam_seq.sv)
 
