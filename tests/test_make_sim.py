@@ -60,10 +60,11 @@ def test_make_ic_writes_the_tables_files_into_build(tmp_path):
     assert "tcam_table.py ic" in steps and "ic_push.py" in steps
 
 
-@pytest.mark.parametrize("target, reader", [("signoff", "signoff run"), ("pytest", "pytest"),
+@pytest.mark.parametrize("target, reader", [("signoff", "signoff run"), ("pytest", "-m pytest"),
                                             ("crossings", "signoff sim")])
 def test_the_targets_that_read_the_table_write_it_first(tmp_path, target, reader):
-    steps = dry_run(clean_copy(tmp_path), target).splitlines()
+    # make's own "Entering directory" lines (under a make of make test) name the tree's path
+    steps = [s for s in dry_run(clean_copy(tmp_path), target).splitlines() if not s.startswith("make[")]
     write = [i for i, s in enumerate(steps) if "-o build/ic/lpm4_final_push_xt.spice" in s]
     read = [i for i, s in enumerate(steps) if reader in s]
     assert write and read and write[0] < read[0], "\n".join(steps)
