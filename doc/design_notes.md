@@ -48,12 +48,23 @@ corner, the slowest at ss_cold.
 
 #### Bit cell: layout
 
-One row of devices a cell, each diffusion island S | gate | D with vertical poly, series devices
-sharing their inner diffusion; every net on a track of its own, gate nets below the row and source
-and drain nets above (design review R18). Figures of the segment of f5ca86a: cell 17.82 x 12.80 um,
-228 um2 a bit (layout/tcam_segment.py as it prints its size).
+Drawn as bit cells are (layout/tcam_segment.py, one klayout.db cell placed as mirrored instances):
+2.67 x 9.60 um, 25.6 um2 (budget 40, aim 30), every device at the size of cells/tcam_cell.spice.
+Six diffusion strips run along the row with the poly gates across them; bottom to top: mask p (hvt,
+W 1.0), mask n, N8, the search stack, data n, data p. Each 6T has its supply contact (VDD, VSS,
+VDDD) on the cell's axis and its two halves mirrored about it, with the cross-coupled gates inside;
+so the D and DB gates run straight on from the data latch into the search stack (NDA, NDB) and the
+M gate from the mask latch into N8, with no poly jog. The search strip is VGND | SL | X | DB | MID |
+D | XB | SLB | VGND, its VGND contacts on the cell's edges, shared with the mirrored neighbour; MID
+reaches N8 (MID | M | ML) on li1. The mask n strip (BL | MWL | M | MB | VSS | M | MB | MWL | BLB
+and a 0.27 um gap) sets the pitch. Bit and search lines are met2 along the column; word lines and
+rails met1 along the row; the match line has met3 to itself over the N8 strip, reached only by each
+N8's via stack. Both n wells lie on the row's edges and the VDD rail on the bottom edge, shared with
+the mirrored rows. The cell has no tap: the mode switch's substrate tap and two well taps are
+within 12 um of every device (Magic's latch-up rules clean). The stored nodes M, MB, D and DB are
+labelled on li1 under the schematic's names, so that the extraction carries them
+(tests/test_forced_nodes.py).
 
-<!-- figures of the compact segment go here -->
 
 ### Mode switch (cells/seg_mode.spice)
 
@@ -85,24 +96,27 @@ are named at the segment so that one name reaches a stored node in the schematic
 extraction. Its schematic carries no wire estimate: every tile bench runs the extracted segment.
 
 Figures: segment_function (the segment bench, written and searched in its three modes through the
-tile's periphery, with three more segments on its match line and word lines): 0 errors at tt,
-ss_cold and ff_hot (extracted segment, CI run of 99d72c6).
+tile's periphery, with three more segments on its match line and word lines): CI-RUN-SEGFN.
 
 #### Segment: layout
 
-Drawn by a short klayout.db script from layers, no PCell (`make gds`; picture by
-tools/segment_png.py through `make plot-layout`, which builds the GDS first). The mode switch sits
-at the MSB end; the match line is a 0.4 um met4 line over the row, bit and search lines vertical
-met3 over their cell. Planted layout fault: NDB's gate on the DB track in every cell
-(tests/cases/faults/layout_ndb_gate_on_db.patch), caught by LVS. Not checked: antennas (signoff does
-not run them) and latch-up tap distances (neither deck has them; a substrate and a well tap stand in
-every cell).
+A 0.30 um end margin, cells 0 to 3, the 3.00 um mode switch, cells 4 to 7 and the other margin
+(odd cells mirrored): 24.96 x 9.60 um, 239.6 um2, 30.0 um2 a bit (budget 45). The mode switch sits
+in the middle because it reads M0 and MB7: each runs over three cells, both on one met1 track; at
+one end one of them would cross seven cells, and the middle switch's taps serve all eight cells, so
+no strap column is needed. The margins hold half of the VGND contact shared at a cell edge and keep
+neighbouring segments' rails apart. In the switch, FRC and HDR share VDDD in the bottom well; BLS
+and BME are two 2.0/0.15 fingers each in one strip between the VSS and VGND rails; BPS and DIO sit
+above the data VSS rail; BYP, MODE_EN and MODE_EN_N run on met2 along the column, edge to edge.
+Planted layout fault: the li1 link from D's drains drawn at DB's height in every cell
+(tests/cases/faults/layout_d_link_at_db_height.patch): DRC clean, LVS fails. Not checked: antennas
+(signoff does not run them).
 
-Figures of the segment of f5ca86a: 150.64 x 12.80 um (mode switch 8.08 um), 1,928.6 um2, DRC 0
-errors in KLayout and Magic, LVS match (CI run of 99d72c6); 22.1 fF of wiring on the match line a
-segment (extraction of the segment of a1f6873, whose match line is the one drawn now).
+Wiring in the extraction (capacitance only, every capacitor that touches the net, fF a segment; the
+segment of f5ca86a in brackets): ML 5.73 (22.06), SL0 2.04 (2.80), SLB0 2.07 (2.74), BL0 1.89
+(7.08), BLB0 2.49 (6.86), DWL 8.54 (36.54), MWL 8.49 (39.81), VGND 10.27 (50.66), VDDD 6.28 (54.97);
+144 devices. DRC 0 errors in KLayout and Magic, LVS match, area and segment_function: CI-RUN-SEG.
 
-<!-- figures of the compact segment go here -->
 
 ### Periphery
 
@@ -150,19 +164,20 @@ tile to the generator's output. Every wire the extraction does not carry is a pi
 estimated met1 or met2 (0.9 ohm/um, 0.2 fF/um), its length from the floor plan, none inside a
 segment: search, bit and word lines and the match line get only the run from their driver and the
 joints between rows or segments. Global lines are routed with each group of gates on its own tap.
-Supply: five met4 straps (0.31 to 3.58 ohm), one a block type, no ideal source between blocks.
+Supply: five met4 straps (0.23 to 0.67 ohm), one a block type, no ideal source between blocks.
 
 #### Tile: floor plan
 
-A driver row above entry 0 (one sl_driver and wr_driver pair a bit column at the cell pitch), the
-control block in the driver row's slot above segment 2's mode switch, PRE_N's and STB's buffers
-above the sense column, word-line drivers left of segment 3, one ml_sa right of segment 0 in each
-row; rows 0.5 um apart, segments 2 um apart (doc/blocks.md, tcam_tile). Figures with the segment of
-f5ca86a: tile 630.6 x 63.2 um (39,851 um2, 311 um2 a bit); SEN and WE 291.33 um to the farthest gate
-(582.66 um of metal), BYP, MODE_EN and MODE_EN_N 356.08 um (665.12), PRE_N and STB 51.8 um; 7 um of
-estimated wire a search or bit line, 12 um a word line, 13 um a match line.
+A driver row 16 um high above entry 0 (one sl_driver and wr_driver pair a bit column at the 2.67 um
+pitch), the control block in the driver row's corner above the word-line drivers, PRE_N's and
+STB's buffers above the sense column, word-line drivers left of segment 3, one ml_sa 14 um wide
+right of segment 0 in each row; rows abut, mirrored to share their edge rail and well, and so do
+the segments (doc/blocks.md, tcam_tile). The driver row and the sense column are estimates until
+those blocks are drawn. Tile 125.84 x 54.40 um (6,846 um2, 53.5 um2 a bit; 630.6 x 63.2 um with the
+segment of f5ca86a); SEN and WE 104.2 um to the farthest gate (291.3 before), BYP, MODE_EN and
+MODE_EN_N 101.4 um (356.1, the drawn segments carry each across their mode switch), PRE_N and STB
+41.6 um; 8 um of estimated wire a search or bit line, 6 um a word line, 9 um a match line.
 
-<!-- figures of the compact segment go here -->
 
 ### Sequencer (rtl/tcam_seq.sv) and its flow
 
@@ -305,17 +320,41 @@ at once.
 
 ### Segment layout
 
-- **DRC of the first drawings**: nwell.1 (the well around a lone n-tap 0.77 um tall; fix: each
-  merged group of well, implant or hvtp drawn as its bounding rectangle), m1.4 (contact columns of
-  the 4 um devices taller than their stubs; fix: met1 over every contact column), difftap.3, npc.2
-  and m2.5 at the cell edges after the shared diffusion (fix: 0.15 um of margin at both ends of a
-  cell, one npc box over an island's pads).
-- **Match line 44 fF a segment** in the first drawing, 20 fF of it to the VGND track beside it. Fix:
-  an empty row beside ML, the shared diffusion, then ML on met4 with no met1 crossing under it:
-  22.1 fF (a1f6873).
+- **DRC of the compact cell's first drawings** (layout/tcam_segment.py as it stands; LVS matched at
+  the first run): npc.1 and npc.2 (separate npc boxes closer than 0.27 um, and diagonal gaps left
+  by sizing; fix: each group of boxes closer than 0.27 um joined into one rectangle); licon.2 and
+  licon.7 in the taps (fix: one contact a well tap, the substrate tap's contacts 0.12 um in from its
+  ends); li.3, ct.2 and mcon.2 in the mode switch (the substrate tap's mcon 0.01 um from the VSS
+  column's; fix: the tap joined to that column on li1); li.5 on DIO's contacts (fix: li1 0.08 um
+  past a contact on two opposite sides); m2.2 (BYP's line 0.11 um from a via pad; fix: moved 40
+  nm); via.5a (the ML via1's met1; fix: 0.085 um on two opposite sides); in Magic only, licon.9 and
+  psdm.5a (poly contacts within 0.235 um of p diffusion; fix: the p strips moved 45 and 20 nm) and
+  nwell.1, diff/tap.8 and hvi.5 (the top well 0.805 um high, the bottom p strip 0.155 um from the
+  edge; fix: the well to 8.755 um, the strip from 0.18 um).
+- **The segment bench's all-X check leaned on coupling.** Symptom: on the compact segment the
+  segment bench counted 1 error at tt and ss_cold ("all-X VDDD still held at VDD": the data rail
+  within 5 mV of VDD at search 6's strobe), 0 at ff_hot. Cause: the header did open (MB7 at VDD,
+  no path from VDDD to VDD in the extraction), but the floating rail, which leaks away over seconds,
+  had moved only by coupling; the old layout's VDDD track (55 fF of wiring beside the word-line
+  tracks) lost about 120 mV when the mask word line fell, the compact segment's 6 fF about 3 mV.
+  Write 3 wrote the same data as write 2, so no cell drew on the rail. Fix (benches/segment.sp):
+  write 3 writes 11000011, so that every cell of the all-X segment flips and draws its charge from
+  the rail that the open header no longer holds: VDDD 0.99, 0.78 and 1.22 V at search 6 (808, 837
+  and 764 mV below VDD) at tt, ss_cold and ff_hot, 0 errors (`signoff sim signoff/tcam_segment.toml
+  segment --corner C` on the tree of 13cc317, extracted segment). A header held on would leave the
+  rail within microvolts of VDD.
+- **The boundary ground dips further after a search.** The compact segment's VGND carries 10 fF of
+  wiring in place of 51, so the channel charge that BYP's fall leaves on it takes it to -81 mV at
+  idle at tt (-109 at ff_hot; -37 mV on the segment of f5ca86a), segment bench. It recovers through
+  the stacks' leakage before the next idle measure; the search, leakage and pattern rows hold on
+  the compact segment (CI-RUN-ROWS). No change.
+- **Match line of the first (one-row) drawing, 44 fF a segment**, 20 fF of it to the VGND track
+  beside it; the compact cell keeps ML on met3 alone over the N8 strip: 5.73 fF.
 - **Flat names of the extraction.** Inside the extracted segment a cell's net is xc4_d where the
   schematic has xc4.d, so the benches' .ic lines and probes stopped (".ic syntax error"). Fix: D and
-  DB are ports of tcam_cell, named D0..7 and DB0..7 at the segment (89b70a6).
+  DB are ports of tcam_cell, named D0..7 and DB0..7 at the segment (89b70a6); the compact segment
+  also labels M, MB, D, DB, VGND and VDDD on their metal, and tests/test_forced_nodes.py holds every
+  node that the table's files force against the extraction (design review R27).
 - **Stale segment picture**: drawn by hand at a1f6873, it still showed the 4 um bypass. Fix: the
   target `make plot-layout` draws it from a freshly built GDS; no test ties the picture to the
   layout.
@@ -445,3 +484,8 @@ at once.
   configuration's rows, so the model's figures and the splits were never found. Fix:
   tools/run_figures.py reads each bench's log beside it; a name printed twice, a non-finite value or
   a corner with no log fails.
+- **A dry-run test matched make's own lines.** The first whole CI run of the compact segment's tree
+  (its pytest, 29 s in) failed tests/test_make_sim.py: under `make test`, `make -n pytest` prints
+  "make[1]: Entering directory '/tmp/pytest-of-root/...'", whose path holds "pytest", so the test
+  found the reader before the writer of build/ic/. Fix: make's directory lines left out of the steps,
+  and the reader matched as "-m pytest" (19dea46).
