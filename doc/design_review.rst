@@ -75,7 +75,7 @@ table names the stage, and signoff/pending carries the item.
    * - R10
      - With N7 a low-Vt 2/0.15 device each care stack leaks ~0.3 nA at sf_hot in both tiles; the array ratio reads 0.909 there.
      - serious
-     - No XOR N7 met both the race and <= 25 pA at sf_hot (stack bench attempts in the design notes); the NOR-type comparison, whose compare gates swing rail to rail, leaves standard devices with 2.6 pA a care stack at sf_hot.
+     - No XOR N7 met both the race and <= 25 pA at sf_hot (design notes, "Design failures", "Bit cell and mode switch"); the NOR-type comparison, whose compare gates swing rail to rail, leaves standard devices with 2.6 pA a care stack at sf_hot.
      - stack bench (race at ss_cold and fs_cold, one stack's idle leakage at sf_hot and ff_hot); leakage bench's split at every corner
    * - R11
      - The mask cell's pull-ups sat on pfet_01v8_hvt 0.42/0.5, whose ss model leaks ~70 nA: ratio 1.00 at ss_cold.
@@ -96,7 +96,7 @@ table names the stage, and signoff/pending carries the item.
      - The whole-tile transient at a 10 ps tstep would take ~2 h a corner for the pattern.
      - serious
      - .option klu, tstep ~100 ps, reltol 1e-3 in the pattern; .save only what the measures need.
-     - pattern bench run time (12 to 16 min a corner, design notes); CI wall time in the README
+     - pattern bench run time and CI wall time in the README (Results, CI time)
    * - R15
      - The tile's wire estimates were those of a 40 x 8 um segment; the drawn one is 150.6 x 12.8 um. Global control lines were 3 to 4 times too short, and search, bit and word lines were counted twice (estimate plus the drawn segment's own metal).
      - serious
@@ -113,10 +113,10 @@ table names the stage, and signoff/pending carries the item.
      - The cold leakage runs' operating point made faster with every check kept, vectors saved only where a measure reads them, the two configurations run side by side with -j set from each run's measured memory; the leakage bench on one tile run in both states (2.9 GB a run), so that onalt.toml runs at -j 6 with its five pattern runs in one wave; time-outs unchanged.
      - CI wall time and the longest run in the README (design notes, "CI time"): CI run of 99d72c6 1,799 s with the model (CI run of 9699afe 2,550 s), within the 45-minute goal; longest run the pattern at ss_cold, 1,007 s of its 3,600 (9699afe: tt, 1,585 s); leakage runs 332 to 407 s of their 2,700 (9699afe: 456 to 547 s)
    * - R18
-     - The drawn cell is 17.82 x 12.8 um (228 um2 a bit), one row of devices with every net on its own track, where published 16T NOR TCAM cells in 130 nm take about 7 um2; its metal sets much of the match line's 175 fF and of the search energy.
+     - The drawn cell was 17.82 x 12.8 um (228 um2 a bit), one row of devices with every net on its own track, where published 16T NOR TCAM cells in 130 nm take about 7 um2; its metal sets much of the match line's 175 fF and of the search energy.
      - minor for the specification, first after it
-     - Not redrawn in this specification: a compact cell at the floor plan's pitch (about 5 x 8 um), drawn as a bit cell is drawn, comes once the specification stands. The datasheet states the drawn size and the um2 a bit.
-     - the size that layout/tcam_segment.py prints (``tcam_segment: cell pitch 17.82 um, 150.64 x 12.80 um``: 1,928 um2 for 8 bits with the mode switch, 241 um2 a bit); tests/test_gen_tile.py holds the tile to that size; every row of onalt.toml runs on the extracted segment
+     - Redrawn once the specification stood, as a bit cell is drawn (architecture, Beyond the specification, B1): 2.67 x 9.60 um (25.6 um2), the segment 24.96 x 9.60 um (30.0 um2 a bit), its match line 5.73 fF of wiring a segment in place of 22.1; every row rerun at the five corners on it.
+     - the sizes that layout/tcam_segment.py prints (``bit cell: 2.67 x 9.60 um (25.6 um2)``, ``tcam_segment: 24.96 x 9.60 um (239.6 um2, 30.0 um2 a bit)``); tests/test_gen_tile.py holds the tile to that size; every row of onalt.toml runs on the extracted segment; the model bench's c_ml_ff and c_ml_metal_ff (stretch rows budget_c_ml and budget_c_ml_metal)
    * - R19
      - The model's delay, if taken from the search-line driver's input, runs between other points than the search bench's (the missing cell's SLB at VDD/2 to MATCH at VDD/2); at ff_hot the transistors take 0.710 ns, so 0.1 ns from the driver alone uses up the 15 %.
      - serious
