@@ -40,9 +40,9 @@ the held-off data cells' current (80 of 87 pA, leakage bench of the cells of 69c
 VDDD would be an architecture change and is not made.
 
 Figures: mask hold margin (largest square of the smaller lobe, 50 fixed-seed mismatch samples,
-schematic cell, CI run of 99d72c6): worst 538 mV at sf_hot (sample 28); 655 tt, 580 ss_cold, 639
-fs_cold, 693 ff_hot, against the specification's 120 mV and a design budget of 300 mV. A mask write
-and a data write through wr_driver and wl_driver (15 fF bit lines, 50 fF word lines; scratch decks,
+schematic cell, CI run of 19dea46, as in that of 99d72c6): worst 538 mV at sf_hot (sample 28); 655
+tt, 580 ss_cold, 639 fs_cold, 693 ff_hot, against the specification's 120 mV and a design budget
+of 300 mV. A mask write and a data write through wr_driver and wl_driver (15 fF bit lines, 50 fF word lines; scratch decks,
 schematic, not committed) flip the cell 0.13 to 0.28 ns after the word line's 50 % point at every
 corner, the slowest at ss_cold.
 
@@ -81,13 +81,13 @@ miss current and switches only on a mask write. The sequencer waits 20 ns for a 
 against a 10 ns budget at ss_cold (doc/blocks.md); the segment bench counts an error if VDDD is
 under 0.9 VDD at the data word line's rise.
 
-Figures (leakage bench, extracted segment, CI run of 99d72c6): an all-X segment's data rail settles
-at 12.8 to 367 mV over the five corners, 82.5 mV at tt; the boundary segment's raised ground at
-1.91 mV (fs_cold) to 9.75 mV, 5.19 mV at tt (row leakage_boundary_ground, at least 0.5 mV). After a
-search the boundary VGND sits below VSS (benches/vgnd_recovery.sp, outside CI, extracted segment,
-deck of 71436b7 through a scratch configuration): undershoot -13.3 / -11.0 / -15.8 mV at tt /
-ss_cold / ff_hot, back within 1 mV of its settled level after 5.2 ms / 0.22 s / 0.13 ms; held at the
-undershoot, a boundary segment draws 0.03 to 0.08 % more than settled.
+Figures (leakage bench, extracted compact segment, CI run of 19dea46): an all-X segment's data rail
+settles at 8.8 (ff_hot) to 326 mV (ss_cold), 81.2 mV at tt; the boundary segment's raised ground at
+3.31 mV (fs_cold) to 10.77 mV (sf_hot), 6.82 mV at tt (row leakage_boundary_ground, at least
+0.5 mV). After a search the boundary VGND sits below VSS, further on the compact segment (-81 mV at
+idle after search 3 of the segment bench at tt; failure note "The boundary ground dips further
+after a search"); the recovery deck benches/vgnd_recovery.sp (outside CI) ran only on the one-row
+segment (undershoot -13.3 mV at tt, back within 1 mV after 5.2 ms) and was not rerun.
 
 ### Segment (cells/tcam_segment.spice)
 
@@ -96,7 +96,8 @@ are named at the segment so that one name reaches a stored node in the schematic
 extraction. Its schematic carries no wire estimate: every tile bench runs the extracted segment.
 
 Figures: segment_function (the segment bench, written and searched in its three modes through the
-tile's periphery, with three more segments on its match line and word lines): CI-RUN-SEGFN.
+tile's periphery, with three more segments on its match line and word lines): 0 errors at tt,
+ss_cold and ff_hot (extracted compact segment, CI run of 19dea46).
 
 #### Segment: layout
 
@@ -115,25 +116,27 @@ Planted layout fault: the li1 link from D's drains drawn at DB's height in every
 Wiring in the extraction (capacitance only, every capacitor that touches the net, fF a segment; the
 segment of f5ca86a in brackets): ML 5.73 (22.06), SL0 2.04 (2.80), SLB0 2.07 (2.74), BL0 1.89
 (7.08), BLB0 2.49 (6.86), DWL 8.54 (36.54), MWL 8.49 (39.81), VGND 10.27 (50.66), VDDD 6.28 (54.97);
-144 devices. DRC 0 errors in KLayout and Magic, LVS match, area and segment_function: CI-RUN-SEG.
+144 devices. DRC 0 errors in KLayout and Magic, LVS match, signoff's area 239.62 um2, and the
+planted fault caught (CI run of 19dea46).
 
 
 ### Periphery
 
 Each block type takes VDD through a strap of its own, so the pattern bench splits the search energy
 by block type. Idle budget of one tile's periphery (design review R12): 0.7 nA at sf_hot, 30 pA at
-ss_cold; it draws 388 pA at sf_hot with mode control on (leakage bench, CI run of 99d72c6). Search
-energy by block type at tt (pattern bench, extracted segment, CI run of 99d72c6, pJ a search):
-search-line drivers 3.146, sense amplifiers 2.960, control buffers 1.684, array 0.019, word-line and
-write drivers 0.001, of 7.81 in all (limit 8).
+ss_cold; it draws 388 pA at sf_hot with mode control on (leakage bench, CI run of 19dea46). Search
+energy by block type at tt (pattern bench, extracted compact segment, CI run of 19dea46, pJ a
+search): search-line drivers 2.840, sense amplifiers 2.169, control buffers 1.107, array 0.008,
+word-line and write drivers 0.0005, of 6.12 in all (limit 8, design budget 6.5; 7.81 on the one-row
+segment, CI run of 99d72c6).
 
 - sl_driver: SL = S & SEN, SLB = !S & SEN, both resting low. Its output pull-ups are hvt 2/0.35 and
   every device that is never off with voltage across is at minimum width, for the search energy (NA
   and NB are charged every search); that cost the search-line edge some speed (failure "Search
   energy over 8 pJ").
 - wr_driver: BL = W & WE, BLB = !W & WE, both resting low so a gated cell's access devices see no
-  voltage; the 2 um output nfets do the write through the cell's access nfet. Write energy 17.3 pJ a
-  write at tt (pattern bench, CI run of 99d72c6).
+  voltage; the 2 um output nfets do the write through the cell's access nfet. Write energy 9.7 pJ a
+  write at tt (pattern bench, CI run of 19dea46; 17.3 pJ on the one-row segment).
 - wl_driver: two stages, the word line resting low; hvt 6/0.25 pull-up for 32 access gates.
 - ctrl_buf: two stages for PRE_N, BYP, SEN, STB, WE and MODE_EN, each instance's sizes set beside
   its line in tools/gen_tile.py; BYP's weak pull-down slows its fall, off the delay path, for the
@@ -193,7 +196,7 @@ are set a step before each word-line pulse and held a step after (review case C2
 not close (failure "Sequencer at a 2 ns step").
 
 Flow: the kit's stock OpenROAD flow (sky130hd, CORNERS slow fast, 4 ns clock, 0.4 ns ports, 5 %
-derates), then sta on the routed block at each corner. CI run of 99d72c6: route violations 0, setup
+derates), then sta on the routed block at each corner. CI run of 19dea46: route violations 0, setup
 slack +0.615 ns (ss_n40C_1v60), hold slack +0.218 ns (ff_n40C_1v95). On the tree of 4681007 (RTL of
 0976b90, the same worst slacks): setup 1.188 ns and hold 0.283 ns at ss_100C_1v60, setup 3.019 ns at
 ff_n40C_1v95; the worst setup path is search step bit st[1] through an or4_4 and an or2_1 into
@@ -222,7 +225,7 @@ source left out (no figures), and deliberate test bugs applied to a copy of the 
   hold) and benches/crossings/onalt_search_mismatch.toml (50 fixed-seed samples, two corners).
 
 The tile benches' figures at the five corners are the README's (section "Results", CI run of
-99d72c6, extracted segment).
+19dea46, extracted compact segment).
 
 #### Crossings and search with mismatch
 
@@ -244,9 +247,9 @@ idle transient at gmin 1e-16 and again at 1e-17. seg_mode is read from its schem
 only there would never reach the tile's extracted segment (R21). The transistors' side, tr_ratio,
 sums the extracted segment's runs in each mode of the test table with the same periphery runs.
 
-Figures (CI run of 99d72c6): ratio 0.637 tt, 0.672 ss_cold, 0.627 ff_hot, 0.626 fs_cold, 0.719
-sf_hot (model), within 0.63 % of the whole-tile leakage bench at every corner; one all-care segment
-118.8 pA at tt (model) against 118.7 pA (extracted segment). Over 2,000 prefix lengths drawn with a
+Figures (CI run of 19dea46): ratio 0.637 tt, 0.672 ss_cold, 0.627 ff_hot, 0.626 fs_cold, 0.719
+sf_hot (model), within 0.88 % of the whole-tile leakage bench at every corner (0.7188 against 0.7125
+at sf_hot); one all-care segment 118.8 pA at tt (model) against 118.7 pA (extracted segment). Over 2,000 prefix lengths drawn with a
 fixed seed from the shares of "Prefix Lens Analysis", section "Prefix Length Distribution", the
 model alone estimates a saving of 24.7 % at tt (19.2 % sf_hot to 25.5 % fs_cold); no transistor run
 holds such a table. The bench runs its four decks one after another (about 1 min a corner).
@@ -265,30 +268,31 @@ VGND printed beside it); C_ML and the lift dV_sl from entry 2's line as in the t
 known current; t_sense and T_r from ml_sa on a copy loaded with that C_ML. A copy of the search deck
 gives the transistors' delay.
 
-| corner | model ns | tile ns | error % | C_ML fF | I_pd uA (VGND mV) | I_REF uA | trip V | t_edge ns | t_sense ns |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.980 | 1.036 | 5.46 | 128.8 | 146.8 (131.8) | 2.86 | 1.402 | 0.120 | 0.503 |
-| ff_hot | 0.672 | 0.706 | 4.85 | 131.0 | 200.5 (165.7) | 2.59 | 1.700 | 0.085 | 0.402 |
-| ss_cold | 1.617 | 1.716 | 5.76 | 129.4 | 96.0 (101.2) | 2.22 | 1.138 | 0.205 | 0.746 |
-| sf_hot | 1.286 | 1.366 | 5.88 | 125.5 | 112.2 (118.8) | 1.95 | 1.190 | 0.156 | 0.639 |
-| fs_cold | 1.166 | 1.240 | 5.96 | 131.9 | 100.8 (99.6) | 1.79 | 1.338 | 0.175 | 0.616 |
+| corner | model ns | tile ns | error % | C_ML fF | I_pd uA (VGND mV) | I_REF uA | trip V | t_edge ns | t_ml ns | t_sense ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.703 | 0.753 | 6.69 | 62.5 | 146.7 (131.8) | 2.86 | 1.402 | 0.095 | 0.173 | 0.434 |
+| ff_hot | 0.510 | 0.539 | 5.33 | 63.5 | 200.4 (165.7) | 2.59 | 1.700 | 0.067 | 0.090 | 0.353 |
+| ss_cold | 1.121 | 1.213 | 7.59 | 63.5 | 95.8 (101.2) | 2.22 | 1.138 | 0.164 | 0.327 | 0.630 |
+| sf_hot | 0.902 | 0.980 | 7.95 | 59.5 | 112.0 (118.7) | 1.95 | 1.190 | 0.125 | 0.233 | 0.544 |
+| fs_cold | 0.855 | 0.921 | 7.18 | 65.3 | 100.7 (99.6) | 1.79 | 1.338 | 0.140 | 0.186 | 0.529 |
 
-Tree of 1865586, model against extracted segment; the CI run of 99d72c6 gives the same delays and
-errors (limit 15 %). The model is 5 to 6 % fast at every corner: its copy's SLB rises in 0.33 ns (10
-to 90 %) against the tile's 0.37 ns, since the copy takes SEN from a kit buffer and leaves out the
-tile's search-line wire; which of the two makes the difference was not run.
+CI run of 19dea46, model against the extracted compact segment (limit 15 %). C_ML holds 24.7 fF of
+metal (c_ml_metal_ff: four segments' 5.73 fF of wiring on ML and the tile's 1.8 fF of joints); on
+the one-row segment it was 125 to 132 fF and the delay at ss_cold 1.716 ns (CI run of 99d72c6). The
+sense term is now the largest at every corner (R26), and it is what a faster search would shrink
+next. The model is 5 to 8 % fast at every corner: its copy's SLB rises faster than the tile's, since
+the copy takes SEN from a kit buffer and leaves out the tile's search-line wire; which of the two
+makes the difference was not run.
 
 ### CI time
 
-CI run of 99d72c6 (`bash .ci/run`, fresh clone, empty HOME, nothing else running): 1,799 s, within
-the 45-minute goal; pytest 24 s, onalt.toml's rows 1,523 s, its three planted faults 246 s. The same
-circuits and benches took 2,550 s in the CI run of 9699afe and 1,812 s in that of 780e01b; nothing
-in the tree explains the spread, so the 45-minute goal, not the 30-minute aim, is what they show
-held. onalt.toml runs at -j 6 beside tcam_segment.toml at -j 2: the five pattern runs (941 to
-1,007 s, under half their time-out) go in one wave, and the leakage bench holds one tile (2.9 GB,
-332 to 407 s), so no mix of six runs passes about 19 GB (18,559 MiB at most). Each device instance
-holds its own copy of the kit's models (0.77 MB), so memory, not cores, bounds how many tile runs go
-at once.
+CI run of 19dea46 (`bash .ci/run`, fresh clone beside the shared folder, empty HOME, nothing else
+running): 1,573 s, within the 45-minute goal and the 30-minute aim; pytest 26 s, onalt.toml's rows
+1,345 s, its three planted faults 200 s. onalt.toml runs at -j 6 beside tcam_segment.toml at -j 2:
+the five pattern runs (861 to 914 s, under half their 60-minute time-out) go in one wave, and the
+leakage bench holds one tile (306 to 346 s a run, under half of 45 minutes). The one-row segment's
+tree took 1,799 s (CI run of 99d72c6) and 2,550 s (CI run of 9699afe) on the same benches; nothing
+in the tree explained that spread.
 
 ## Design failures
 
@@ -347,7 +351,7 @@ at once.
   wiring in place of 51, so the channel charge that BYP's fall leaves on it takes it to -81 mV at
   idle at tt (-109 at ff_hot; -37 mV on the segment of f5ca86a), segment bench. It recovers through
   the stacks' leakage before the next idle measure; the search, leakage and pattern rows hold on
-  the compact segment (CI-RUN-ROWS). No change.
+  the compact segment at the five corners (CI run of 19dea46). No change.
 - **Match line of the first (one-row) drawing, 44 fF a segment**, 20 fF of it to the VGND track
   beside it; the compact cell keeps ML on met3 alone over the N8 strip: 5.73 fF.
 - **Flat names of the extraction.** Inside the extracted segment a cell's net is xc4_d where the
@@ -424,7 +428,7 @@ at once.
   much at every time point (19:00 against 17:15 wall), so it keeps .ic.
 - **Leakage ratio set by gmin** (R1): at 1e-15 the ratio at ss_cold moved 3.3 % against 1e-16, the
   floor (gmin x V on every junction) being about 10 pA a tile against 67 pA. Fix: gmin 1e-16,
-  checked at 1e-17 (row leakage_gmin_move, 0.492 % at worst in the CI run of 99d72c6).
+  checked at 1e-17 (row leakage_gmin_move, 0.775 % at worst, ss_cold, in the CI run of 19dea46).
 - **Leakage bench at ss_cold on the extracted segment: no operating point at gmin 1e-17**, and runs
   of 23 min and more. Cause: the all-X rails settle with a time constant of seconds, and the
   stepping methods always failed at the cold corners, leaving the transient fallback a start that
