@@ -149,7 +149,11 @@ model_leakage, which write no run.sp, are not in that list).
 `make sim` (the pattern at tt, after building the stimulus and the GDS) takes about 15 min on this
 machine (pattern at tt, 914 s in the CI run of 19dea46).
 
-CROSSINGS-PARAGRAPH
+Outside CI, on the tree of a9e516b (the circuits and benches of 19dea46; design notes, "Crossings
+and search with mismatch"): `make crossings` met every row at the five crossings of supply and
+temperature (search delay 0.648 to 0.994 ns on the extracted compact segment, worst sf at 1.62 V
+and 0 C, 0 errors; sense trip at least 0.658 VDD against 0.65; race margin at least +77.4 uA).
+MISMATCH-SENTENCE
 
 ## Set-up
 

@@ -137,9 +137,10 @@ The five corners every row is judged at:
 Not run in CI: the crossings of supply and temperature that the corners do not hold (ff at 1.62 V
 and 70 C, sf at 1.62 V and 0 C, ss at 1.98 V and 70 C, tt at 1.62 V and 0 C and at 1.98 V and
 70 C) are a make target (`make crossings`: the stack, sense and search benches). Run on the tree of
-5863601 (extracted segment in the search), every row met: search delay 0.873 to 1.392 ns (worst
-sf at 1.62 V and 0 C), 0 errors, sense trip at least 0.658 VDD (sf at 1.62 V and 0 C, against
-0.65), race margin at least +77.4 uA (tt at 1.62 V and 0 C); design notes, "Crossings".
+a9e516b (the circuits and benches of the CI run of 19dea46; extracted compact segment in the
+search), every row met: search delay 0.648 to 0.994 ns (worst sf at 1.62 V and 0 C), 0 errors,
+sense trip at least 0.658 VDD (sf at 1.62 V and 0 C, against 0.65), race margin at least +77.4 uA
+(tt at 1.62 V and 0 C); design notes, "Crossings and search with mismatch".
 
 ## 4. Sequences and timing
 

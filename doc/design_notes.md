@@ -42,9 +42,9 @@ VDDD would be an architecture change and is not made.
 Figures: mask hold margin (largest square of the smaller lobe, 50 fixed-seed mismatch samples,
 schematic cell, CI run of 19dea46, as in that of 99d72c6): worst 538 mV at sf_hot (sample 28); 655
 tt, 580 ss_cold, 639 fs_cold, 693 ff_hot, against the specification's 120 mV and a design budget
-of 300 mV. A mask write and a data write through wr_driver and wl_driver (15 fF bit lines, 50 fF word lines; scratch decks,
-schematic, not committed) flip the cell 0.13 to 0.28 ns after the word line's 50 % point at every
-corner, the slowest at ss_cold.
+of 300 mV. A mask write and a data write through wr_driver and wl_driver (15 fF bit lines, 50 fF
+word lines; scratch decks, schematic, not committed) flip the cell 0.13 to 0.28 ns after the word
+line's 50 % point at every corner, the slowest at ss_cold.
 
 #### Bit cell: layout
 
@@ -140,24 +140,22 @@ segment, CI run of 99d72c6).
 - wl_driver: two stages, the word line resting low; hvt 6/0.25 pull-up for 32 access gates.
 - ctrl_buf: two stages for PRE_N, BYP, SEN, STB, WE and MODE_EN, each instance's sizes set beside
   its line in tools/gen_tile.py; BYP's weak pull-down slows its fall, off the delay path, for the
-  boundary VGND. On the floor plan's lines (one-off deck, not committed) BYP rises 10 to 90 % in
-  1.75 ns at ss_cold and SEN reaches its farthest driver 0.53 ns after its input; BYP rises a full
-  step before SEN, so the boundary VGND is grounded before the search lines move (search bench at
-  ss_cold, tree of 99460db: -0.43 mV 100 ps before the miss edge).
+  boundary VGND. On the one-row segment's 630 um floor plan (one-off deck, not committed) BYP rose
+  10 to 90 % in 1.75 ns at ss_cold and SEN reached its farthest driver 0.53 ns after its input; the
+  compact tile's lines are about a sixth as long (not rerun alone). BYP rises a full step before
+  SEN, so the boundary VGND is grounded before the search lines move (search bench at ss_cold, CI
+  run of 19dea46: -1.54 mV 100 ps before the miss edge).
 - ml_sa: precharge pfet 3/0.15; a reference pfet 0.42/1.5 switched by the latch's enable ENB = !(STB
   & PRE_N), so I_REF flows only while the latch is open; a skewed sense inverter (lvt XSP 8/0.35
   behind an hvt header, XSN 0.42/2.5); a latch that holds while STB or PRE_N is low (design review
   R5). Race budget (R2, R13): I_pd >= 50 uA and >= 4 x I_REF, the trip at 0.65 VDD or above, (I_pd -
   I_REF) >= C_ML dV / 2 ns, I_REF >= 20 x 32 stacks' idle leakage.
 
-ml_sa and stack figures (schematic). Stack bench (one cell's stack with its mode switch, 105 fF,
-ml_sa's reference), race margin on the tree of 10cebc8: +102.1 uA tt, +59.7 ss_cold, +145.6 ff_hot,
-+62.1 fs_cold, +75.1 sf_hot; at tt I_pd 142.2 uA, I_REF 7.06 uA. Sense bench at tt on the merge
-b22fb0b with the reference on ENB (24991c2): trip 0.775 VDD, I_REF 5.62 uA at the trip, trip to
-MATCH 0.433 ns, standby 1.74 pA. Trip at the five corners with XSP 8/0.35 and XSN 0.42/2.5 (a copy
-of the tree of 8abf62b): 0.694 VDD (ss_cold) to 0.856 (ff_hot). At the crossings (below) the trip is
-0.658 VDD at least and I_REF is at least 90,694 times 32 care stacks' idle leakage (tree of
-71967cc).
+ml_sa and stack figures (schematic; neither bench holds the segment): race margin in the stack
+bench (one cell's stack, 105 fF, ml_sa's reference) +59.7 uA at ss_cold to +145.6 at ff_hot (tree
+of 10cebc8); sense bench at tt, trip 0.775 VDD, I_REF 5.62 uA at the trip, trip to MATCH 0.433 ns,
+standby 1.74 pA (24991c2); trip 0.694 VDD (ss_cold) to 0.856 (ff_hot) over the corners, at least
+0.658 VDD at the crossings, where I_REF is at least 90,701 times 32 care stacks' idle leakage.
 
 ### Tile (cells/tcam_tile.spice) and its wires
 
@@ -229,10 +227,11 @@ The tile benches' figures at the five corners are the README's (section "Results
 
 #### Crossings and search with mismatch
 
-On the tree of 5863601, extracted segment in the search, outside CI: the crossings met every row
-(search 0.873 to 1.392 ns, trip at least 0.658 VDD, race margin +77.4 to +118.8 uA, I_pd / I_REF at
-least 17.2); the search with mismatch met both rows on all 100 samples (ss_cold mean 1.720 ns, sigma
-27.4 ps, worst 1.787 ns; fs_cold mean 1.245 ns, worst 1.288 ns; 0 errors in every sample).
+On the tree of a9e516b (the circuits and benches of the CI run of 19dea46), extracted compact
+segment in the search, outside CI: the crossings met every row (search 0.648 to 0.994 ns, worst sf
+at 1.62 V and 0 C; trip at least 0.658 VDD; race margin +77.4 to +118.8 uA; I_pd / I_REF at least
+17.2; the stack and sense figures are those of the one-row segment's tree of 5863601, since neither
+bench holds the segment). MISMATCH-NOTES
 
 ### Model: mode leakage (model/onalt_model.py, MODE LEAKAGE)
 
@@ -249,7 +248,8 @@ sums the extracted segment's runs in each mode of the test table with the same p
 
 Figures (CI run of 19dea46): ratio 0.637 tt, 0.672 ss_cold, 0.627 ff_hot, 0.626 fs_cold, 0.719
 sf_hot (model), within 0.88 % of the whole-tile leakage bench at every corner (0.7188 against 0.7125
-at sf_hot); one all-care segment 118.8 pA at tt (model) against 118.7 pA (extracted segment). Over 2,000 prefix lengths drawn with a
+at sf_hot); one all-care segment 118.8 pA at tt (model) against 118.7 pA (extracted segment).
+Over 2,000 prefix lengths drawn with a
 fixed seed from the shares of "Prefix Lens Analysis", section "Prefix Length Distribution", the
 model alone estimates a saving of 24.7 % at tt (19.2 % sf_hot to 25.5 % fs_cold); no transistor run
 holds such a table. The bench runs its four decks one after another (about 1 min a corner).
@@ -324,17 +324,12 @@ in the tree explained that spread.
 
 ### Segment layout
 
-- **DRC of the compact cell's first drawings** (layout/tcam_segment.py as it stands; LVS matched at
-  the first run): npc.1 and npc.2 (separate npc boxes closer than 0.27 um, and diagonal gaps left
-  by sizing; fix: each group of boxes closer than 0.27 um joined into one rectangle); licon.2 and
-  licon.7 in the taps (fix: one contact a well tap, the substrate tap's contacts 0.12 um in from its
-  ends); li.3, ct.2 and mcon.2 in the mode switch (the substrate tap's mcon 0.01 um from the VSS
-  column's; fix: the tap joined to that column on li1); li.5 on DIO's contacts (fix: li1 0.08 um
-  past a contact on two opposite sides); m2.2 (BYP's line 0.11 um from a via pad; fix: moved 40
-  nm); via.5a (the ML via1's met1; fix: 0.085 um on two opposite sides); in Magic only, licon.9 and
-  psdm.5a (poly contacts within 0.235 um of p diffusion; fix: the p strips moved 45 and 20 nm) and
-  nwell.1, diff/tap.8 and hvi.5 (the top well 0.805 um high, the bottom p strip 0.155 um from the
-  edge; fix: the well to 8.755 um, the strip from 0.18 um).
+- **DRC of the compact cell's first drawings** (LVS matched at the first run): npc boxes closer
+  than 0.27 um (joined into one rectangle), tap contacts too close or too near the tap's end, an
+  mcon 0.01 um from its neighbour in the mode switch (the tap joined to the VSS column on li1),
+  li1 short of a contact's ends (0.08 um on two sides), BYP's met2 0.11 um from a via pad (moved
+  40 nm), the ML via1's met1 enclosure (0.085 um), and in Magic only poly contacts within 0.235 um
+  of p diffusion and a 0.805 um well (the p strips moved, the well grown to 0.84 um).
 - **The segment bench's all-X check leaned on coupling.** Symptom: on the compact segment the
   segment bench counted 1 error at tt and ss_cold ("all-X VDDD still held at VDD": the data rail
   within 5 mV of VDD at search 6's strobe), 0 at ff_hot. Cause: the header did open (MB7 at VDD,
@@ -429,31 +424,25 @@ in the tree explained that spread.
 - **Leakage ratio set by gmin** (R1): at 1e-15 the ratio at ss_cold moved 3.3 % against 1e-16, the
   floor (gmin x V on every junction) being about 10 pA a tile against 67 pA. Fix: gmin 1e-16,
   checked at 1e-17 (row leakage_gmin_move, 0.775 % at worst, ss_cold, in the CI run of 19dea46).
-- **Leakage bench at ss_cold on the extracted segment: no operating point at gmin 1e-17**, and runs
-  of 23 min and more. Cause: the all-X rails settle with a time constant of seconds, and the
-  stepping methods always failed at the cold corners, leaving the transient fallback a start that
-  changed from tree to tree. Attempts: more gmin and source steps, iteration limits, resume at a
-  lower gmin (ngspice keeps the old gmin), the fallback in 1 ns steps (af7e8fa: converged, but 34 to
-  37 min a run), 1 s passes (move 1.07 %, over the row). Fix (d7f48bb): each pass finds its
-  operating point by the transient method alone and settles 5 s: 10.2 min at ss_cold, move 0.385 %.
+- **Leakage bench at ss_cold: no operating point at gmin 1e-17**, and runs of 23 min and more: the
+  all-X rails settle over seconds and the stepping methods failed at the cold corners, leaving
+  ngspice's transient fallback a start that changed from tree to tree (gmin and source steps,
+  iteration limits, a lower-gmin resume, 1 ns fallback steps and 1 s passes were tried). Fix
+  (d7f48bb): each pass finds its operating point by the transient method alone and settles 5 s
+  (signoff notes that fallback; the state and rail rows hold every stored node).
 - **A deck that stops measures nothing**: the planted precharge fault left MATCH2 high, the search
   bench's measure of its fall failed and no figure printed, which signoff counts as a failed run,
   not a catch. Fix: errors printed in either case, delay_ns only when measured.
-- **Measures in the benches' own figure scripts** (found by the known-answer decks: the inline
-  measures of 3e46c57, 10cebc8 and af7e8fa against the includes that replaced them): falls taken as
-  the first anywhere, not the first after the search-line edge or within their own search (a glitch
-  hid the search delay; the segment printed 78.9 ns from another search); MATCH sampled between
-  levels read by its side of VDD/2; measures printed under their figure's name, so a failed run
-  still showed them; rail distance signed, so a node below VSS was passed over; a missing node or
-  pass silently kept the last value or read pass 1 twice; a supply of the wrong sign printed a ratio
-  of -0.517; the gmin move divided by the ratio as echoed to six digits; an idle copy drawing
-  nothing passed. Each is now a failure or the right pick; at tt every bench's figures were
-  unchanged but the leakage bench's gmin move (0.00172 to 0.00165 %, extracted segment).
-- **ngspice's control language**: `vdd` is the node's vector, not the parameter; `let` takes no unit
-  suffix; `sum` is no function; a second `tran` or `reset` drops the last plot's vectors; `{$var}`
-  is not expanded in an `if`; `@r.xt.rsup_$q[i]` reads `$q[i]` as an element of q (fix: `{$q}`).
-  Each fix is in its deck or include; echo prints vgnd_* lines as name=value with no spaces, and
-  signoff and the tests read both forms.
+- **Measures in the benches' own figure scripts** (found by the known-answer decks): falls taken
+  as the first anywhere rather than the first after the search-line edge, samples between levels
+  read by their side of VDD/2, a failed measure printed under its figure's name, a signed rail
+  distance, a missing node keeping the last value, a supply of the wrong sign giving a negative
+  ratio, a gmin move divided by an echoed ratio. Each is now a failure or the right pick; at tt
+  every bench's figures were unchanged but the leakage bench's gmin move (0.00172 to 0.00165 %).
+- **ngspice's control language**: `vdd` is the node's vector, not the parameter; `let` takes no
+  unit suffix; `sum` is no function; a second `tran` or `reset` drops the last plot's vectors;
+  `{$var}` is not expanded in an `if`; `@r.xt.rsup_$q[i]` reads `$q[i]` as an element of q (fix:
+  `{$q}`). Each fix is in its deck or include.
 - **Soft levels of floating nodes**: the charge on a boundary VGND is a few fC, under ngspice's
   default chgtol, so the undershoot moved with the step (-32.0 to -23.6 mV at ss_cold). Fix: chgtol
   1e-17 in vgnd_recovery; the bench counts release from VSS, not a value.
