@@ -153,7 +153,9 @@ Outside CI, on the tree of a9e516b (the circuits and benches of 19dea46; design 
 and search with mismatch"): `make crossings` met every row at the five crossings of supply and
 temperature (search delay 0.648 to 0.994 ns on the extracted compact segment, worst sf at 1.62 V
 and 0 C, 0 errors; sense trip at least 0.658 VDD against 0.65; race margin at least +77.4 uA).
-MISMATCH-SENTENCE
+The search with fixed-seed mismatch (benches/crossings/onalt_search_mismatch.toml, `--samples 50`)
+ran 50 samples at ss_cold on the same tree: every sample met both rows (1.178 to 1.275 ns, 0
+errors); fs_cold's samples were not in that run.
 
 ## Set-up
 

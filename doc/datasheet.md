@@ -481,9 +481,10 @@ The drawn segment's picture is in section 6.
 
 - The model's saving over 2,000 generated prefixes is the model's alone: no transistor run holds
   such a table.
-- The crossings (`make crossings`) and the search with mismatch (50 samples at ss_cold and fs_cold:
-  worst 1.787 ns, 0 errors) ran outside CI on the tree of 5863601, not in the CI run; mismatch
-  was simulated for the search and the mask cell's hold margin only.
+- The crossings (`make crossings`) and the search with mismatch (50 samples at ss_cold: worst
+  1.275 ns, 0 errors; fs_cold's samples not run on the compact segment) ran outside CI on the tree
+  of a9e516b, not in the CI run; mismatch was simulated for the search and the mask cell's hold
+  margin only.
 - The what-if of the high-Vt data cell was run once, at tt only.
 - CI took 1,573 s (26.2 min, CI run of 19dea46), within the 45-minute goal and the
   specification's aim of 30 min (README, Results).

@@ -231,7 +231,9 @@ On the tree of a9e516b (the circuits and benches of the CI run of 19dea46), extr
 segment in the search, outside CI: the crossings met every row (search 0.648 to 0.994 ns, worst sf
 at 1.62 V and 0 C; trip at least 0.658 VDD; race margin +77.4 to +118.8 uA; I_pd / I_REF at least
 17.2; the stack and sense figures are those of the one-row segment's tree of 5863601, since neither
-bench holds the segment). MISMATCH-NOTES
+bench holds the segment). The search with fixed-seed mismatch, 50 samples at ss_cold on the same
+tree, met both rows on every sample (1.178 to 1.275 ns, 0 errors); fs_cold's samples were not in
+that run.
 
 ### Model: mode leakage (model/onalt_model.py, MODE LEAKAGE)
 
