@@ -141,7 +141,7 @@ def metal(name):
 
 # Global control lines and their fan-out buffers: name -> (ctrl_buf parameters, um to the farthest
 # gate, reason). Sizes as before the drawn plan: the edges stay well inside a 2 ns step on the
-# longer lines (doc/design_notes.md, "The tile's wires from the drawn floor plan").
+# longer lines (doc/design_notes.md, "Periphery", ctrl_buf).
 CTRL = {
     "PRE_N": ("wn1=0.42 wp1=0.84 wn2=1.0 wp2=2.0", farthest("PRE_N"), "4 ml_sa precharge gates and latch, down the sense column"),
     "BYP": ("wn1=0.42 wp1=0.84 wn2=0.42 wp2=2.0", farthest("BYP"), "16 segment bypass gates at 1 um, in the middle of each segment; the weak pull-down slows BYP's fall, off the delay path, which leaves less of the bypass's channel charge on a boundary VGND"),
