@@ -319,7 +319,7 @@ counterparts: "extracted segment, model bench").
 | item | size | source |
 |---|---|---|
 | bit cell, drawn | 2.67 x 9.60 um = 25.6 um2 (design budget 40, aim 30) | layout/tcam_segment.py as it prints it (`make gds`) |
-| tcam_segment (8 bits and the mode switch), drawn | 24.96 x 9.60 um = 239.6 um2, 30.0 um2 a bit (design budget 45) | the same; signoff's area of the cell 239.62 um2, DRC clean in KLayout and Magic, LVS matched (CI run of 19dea46) |
+| tcam_segment (8 bits and the mode switch), drawn | 24.96 x 9.60 um = 239.6 um2, 30.0 um2 a bit (design budget 45) | the same; signoff's area of the cell 239.62 um2, DRC clean in KLayout and Magic, LVS matched (CI run of 19dea46); implant enclosure (nsd.5a, psd.5a) 0 violations in the project's own check (tools/implant_enclosure.py, pytest) |
 | mode switch | 3.00 x 9.60 um = 28.8 um2 a segment, between cells 3 and 4 | the same |
 | tile floor plan | 125.84 x 54.40 um = 6,846 um2 (53.5 um2 a bit) | tools/gen_tile.py from the drawn segment's size (doc/blocks.md, floor plan); the periphery is placed on the plan, not drawn |
 

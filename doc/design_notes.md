@@ -110,8 +110,11 @@ neighbouring segments' rails apart. In the switch, FRC and HDR share VDDD in the
 and BME are two 2.0/0.15 fingers each in one strip between the VSS and VGND rails; BPS and DIO sit
 above the data VSS rail; BYP, MODE_EN and MODE_EN_N run on met2 along the column, edge to edge.
 Planted layout fault: the li1 link from D's drains drawn at DB's height in every cell
-(tests/cases/faults/layout_d_link_at_db_height.patch): DRC clean, LVS fails. Not checked: antennas
-(signoff does not run them).
+(tests/cases/faults/layout_d_link_at_db_height.patch): DRC clean, LVS fails. The implant enclosure
+of diffusion and tap (nsd.5a, psd.5a: 0.125 um, butting edges excepted), which neither the kit's
+KLayout deck nor Magic's reports here, is the project's own check: tools/implant_enclosure.py in
+pytest, 0 violations, with a planted tap 0.100 um inside its nsdm
+(tests/cases/layout/tap_nsdm_short.patch). Not checked: antennas (signoff does not run them).
 
 Wiring in the extraction (capacitance only, every capacitor that touches the net, fF a segment; the
 segment of f5ca86a in brackets): ML 5.73 (22.06), SL0 2.04 (2.80), SLB0 2.07 (2.74), BL0 1.89
@@ -332,6 +335,10 @@ in the tree explained that spread.
   li1 short of a contact's ends (0.08 um on two sides), BYP's met2 0.11 um from a via pad (moved
   40 nm), the ML via1's met1 enclosure (0.085 um), and in Magic only poly contacts within 0.235 um
   of p diffusion and a 0.805 um well (the p strips moved, the well grown to 0.84 um).
+- **The mode switch's top well tap lay 0.100 um inside its nsdm's edge** on the side facing cell 4
+  (nsd.5a asks 0.125 um), at (13.93, 9.20) um in the segment; the sign-off's DRC passed, as neither
+  of its decks checks implant enclosure. Fix: the tap and the nsdm's left edge moved 25 nm to the
+  left (0.125 um on both sides), and tools/implant_enclosure.py checks nsd.5a and psd.5a in pytest.
 - **The segment bench's all-X check leaned on coupling.** Symptom: on the compact segment the
   segment bench counted 1 error at tt and ss_cold ("all-X VDDD still held at VDD": the data rail
   within 5 mV of VDD at search 6's strobe), 0 at ff_hot. Cause: the header did open (MB7 at VDD,
