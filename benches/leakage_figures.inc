@@ -13,7 +13,10 @@
 * lk_segs_r (run 3), the data nodes d<i> db<i> of each segment in lk_on_t (run 1: the segments
 * whose data rail is on) and lk_on_r (run 3), for each cell i in lk_cells. lk_tstop is each run's
 * end time (s). The bench sets these lists whole; the known-answer deck sets short ones.
-* Figures are taken at each run's last point; drift_mv over run 1's last ten steps.
+* Currents are taken at each run's last full step, the point before its last: ngspice shortens the
+* last step to land on the end time, and at ss_cold every supply current at that last point read 3 to
+* 6 % below the points before it, which agree to 0.01 % (design notes). Voltages are taken at the
+* last point; drift_mv over run 1's last ten steps.
 * A measure that fails (a source or node missing, a run that stopped early or made no new plot, a
 * supply or a component of the split that draws no current, a state check that is no count) prints
 * a line and none of its pass's figures; pass 2 prints none when pass 1 failed.
@@ -49,7 +52,7 @@ if vd le 0
   set lk_ok = 0
 end
 let i_tile = 1e30
-let i_tile = -vdt#branch[n-1]*1e12
+let i_tile = -vdt#branch[n-2]*1e12
 if (i_tile > 1e29) or (i_tile le 0)
   echo "leakage: the tile's supply source is missing or delivers no current in run $lk_run"
   set lk_ok = 0
@@ -59,10 +62,10 @@ if $lk_run = 1
 * RUN 1 (XT): total, standby, the split by component, rail levels and drift, XT's stored nodes
   set lk_plot1 = "$curplot"
   set lk_ok1 = $lk_ok
-* SUPPLY CURRENTS of the companions at the last point, pA, into i_<source less its v>
+* SUPPLY CURRENTS of the companions at the last full step, pA, into i_<source less its v>
   foreach q cc_d cc_v cc_m cx_d cx_v cx_m mo1 mo0 sa_v sa_m sb_v sb_m p_sl p_wr p_wl p_sa p_cb p_mt p_mr
     let i_{$q} = 1e30
-    let i_{$q} = -v{$q}#branch[n-1]*1e12
+    let i_{$q} = -v{$q}#branch[n-2]*1e12
     if i_$q > 1e29
       echo "leakage: no current of source v{$q} in run 1"
       set lk_ok1 = 0

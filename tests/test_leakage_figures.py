@@ -88,13 +88,15 @@ def test_rail_dev_is_the_largest_distance_in_any_order(tmp_path, old, new, value
 
 # THE RATIO'S MOVE: the other way, and so small that pass 1's ratio must be carried at full precision
 # (its printed 0.516667 would give 1.61e-5 %)
-RUN2_XT = "alter @idt[pwl] = [ 0 700p 30m 1250p ]"
-RUN4_XR = "alter @idt[pwl] = [ 0 1000p 30m 2390p ]"
+RUN2_XT = "alter @idt[pwl] = [ 0 700p 29m 1250p 30m 1175p ]"
+RUN4_XR = "alter @idt[pwl] = [ 0 1000p 29m 2390p 30m 2246.6p ]"
 
 
 @pytest.mark.parametrize("run2,run4,value", [
-    ("alter @idt[pwl] = [ 0 700p 30m 1230p ]", "alter @idt[pwl] = [ 0 1000p 30m 2400p ]", (1 - 1230 / 1240) * 100),
-    ("alter @idt[pwl] = [ 0 700p 30m 1240.001p ]", "alter @idt[pwl] = [ 0 1000p 30m 2400p ]", 0.001 / 1240 * 100),
+    ("alter @idt[pwl] = [ 0 700p 29m 1230p 30m 1156.2p ]", "alter @idt[pwl] = [ 0 1000p 29m 2400p 30m 2256p ]",
+     (1 - 1230 / 1240) * 100),
+    ("alter @idt[pwl] = [ 0 700p 29m 1240.001p 30m 1165.6p ]", "alter @idt[pwl] = [ 0 1000p 29m 2400p 30m 2256p ]",
+     0.001 / 1240 * 100),
 ], ids=["ratio_lower", "move_below_printed_digits"])
 def test_gmin_move(tmp_path, run2, run4, value):
     got, _ = run(tmp_path, (RUN2_XT, run2), (RUN4_XR, run4))
@@ -122,7 +124,7 @@ def test_a_source_left_out_prints_no_figures(tmp_path, name):
 
 @pytest.mark.parametrize("old,new", [
     ("IDT vdd_t 0 PWL", "IDT 0 vdd_t PWL"),
-    ("alter @idt[pwl] = [ 0 900p 30m 2400p ]", "alter @idt[pwl] = [ 0 -900p 30m -2400p ]"),
+    ("alter @idt[pwl] = [ 0 900p 29m 2400p 30m 2256p ]", "alter @idt[pwl] = [ 0 -900p 29m -2400p 30m -2256p ]"),
     ("IMO1 mo1_vdd 0 PWL", "IMO1 0 mo1_vdd PWL"),
     ("IP_WL p_wl 0 PWL", "IP_WL 0 p_wl PWL"),
     ("IP_MR p_mr 0 PWL", "IP_MR 0 p_mr PWL"),
@@ -151,8 +153,8 @@ def test_a_state_check_that_is_no_count_in_run_4_prints_no_pass_2_figures(tmp_pa
 
 
 @pytest.mark.parametrize("old,new", [
-    (RUN2_XT, "alter @idt[pwl] = [ 0 -700p 30m -1250p ]"),
-    (RUN4_XR, "alter @idt[pwl] = [ 0 -1000p 30m -2390p ]"),
+    (RUN2_XT, "alter @idt[pwl] = [ 0 -700p 29m -1250p 30m -1175p ]"),
+    (RUN4_XR, "alter @idt[pwl] = [ 0 -1000p 29m -2390p 30m -2246.6p ]"),
 ], ids=["run_2", "run_4"])
 def test_a_supply_of_the_wrong_sign_in_pass_2_prints_no_pass_2_figures(tmp_path, old, new):
     got, log = run(tmp_path, (old, new))
@@ -189,15 +191,18 @@ MB_BETWEEN = ("VS8 xt.xe2s1.mb5 0 PWL(0 0 30m 0.0003)", "VS8 xt.xe2s1.mb5 0 PWL(
 FIRST_RAIL = ("VG0V xt.xe0s0.vddd 0 PWL(0 0.08 20m 0.08 30m 0.0801)", "VG0V xt.xe0s0.vddd 0 PWL(0 0.08 20m 0.08 30m 0.0805)")
 LAST_RAIL = ("VBG xt.xe2s1.vgnd 0 PWL(0 0.0005 10m 0.0037 30m 0.0037)",
              "VBG xt.xe2s1.vgnd 0 PWL(0 0.0005 10m 0.0037 20m 0.0037 30m 0.003)")
-SMALL_MOVE = [(RUN2_XT, "alter @idt[pwl] = [ 0 700p 30m 1240.001p ]"), (RUN4_XR, "alter @idt[pwl] = [ 0 1000p 30m 2400p ]")]
+SMALL_MOVE = [(RUN2_XT, "alter @idt[pwl] = [ 0 700p 29m 1240.001p 30m 1165.6p ]"),
+              (RUN4_XR, "alter @idt[pwl] = [ 0 1000p 29m 2400p 30m 2256p ]")]
 BUGS = {
     "ratio_upside_down": (("let ratio = xt_pa/xr_pa", "let ratio = xr_pa/xt_pa"), None),
     "standby_of_xr": (("let standby_nw = xt_pa*vd*1e-3", "let standby_nw = xr_pa*vd*1e-3"), None),
     "standby_in_uw": (("let standby_nw = xt_pa*vd*1e-3", "let standby_nw = xt_pa*vd*1e-6"), None),
-    "supply_at_the_first_point": (("-v{$q}#branch[n-1]*1e12", "-v{$q}#branch[0]*1e12"), None),
-    "supply_one_step_early": (("-v{$q}#branch[n-1]*1e12", "-v{$q}#branch[n-2]*1e12"), None),
-    "tile_at_the_first_point": (("let i_tile = -vdt#branch[n-1]*1e12", "let i_tile = -vdt#branch[0]*1e12"), None),
-    "tile_one_step_early": (("let i_tile = -vdt#branch[n-1]*1e12", "let i_tile = -vdt#branch[n-2]*1e12"), None),
+    "supply_at_the_first_point": (("-v{$q}#branch[n-2]*1e12", "-v{$q}#branch[0]*1e12"), None),
+    "supply_at_the_last_point": (("-v{$q}#branch[n-2]*1e12", "-v{$q}#branch[n-1]*1e12"), None),
+    "supply_two_steps_early": (("-v{$q}#branch[n-2]*1e12", "-v{$q}#branch[n-3]*1e12"), None),
+    "tile_at_the_first_point": (("let i_tile = -vdt#branch[n-2]*1e12", "let i_tile = -vdt#branch[0]*1e12"), None),
+    "tile_at_the_last_point": (("let i_tile = -vdt#branch[n-2]*1e12", "let i_tile = -vdt#branch[n-1]*1e12"), None),
+    "tile_two_steps_early": (("let i_tile = -vdt#branch[n-2]*1e12", "let i_tile = -vdt#branch[n-3]*1e12"), None),
     "xt_for_xr": (("let xr_pa = i_tile", "let xr_pa = xt_pa"), None),
     "xr_split_over_xt": (("let xr_sum_ratio = xr_parts_pa/xr_pa", "let xr_sum_ratio = xr_parts_pa/xt_pa"), None),
     "sl_count_of_wl": (("let p_sl_pa = 32*i_p_sl", "let p_sl_pa = 8*i_p_sl"), None),

@@ -433,6 +433,17 @@ in the tree explained that spread.
 - **Leakage ratio set by gmin** (R1): at 1e-15 the ratio at ss_cold moved 3.3 % against 1e-16, the
   floor (gmin x V on every junction) being about 10 pA a tile against 67 pA. Fix: gmin 1e-16,
   checked at 1e-17 (row leakage_gmin_move, 0.775 % at worst, ss_cold, in the CI run of 19dea46).
+- **Supply currents read on the shortened last step.** ngspice ends each 5 s run of the leakage
+  bench with a short step that lands on 5 s, and at that last point the tile's supply current read
+  3.1 to 5.5 % below the points before it, which agree within 0.02 % (ss_cold; 1.6 ms last step in
+  one run, 5.1 ms in the other three). The gmin move (R1) is the quotient of two such runs and read
+  1.06 % at ss_cold against its limit of 1 % after the mode switch's tap moved 25 nm (whole CI run
+  of d2159fc; 0.775 % before it). Fix (benches/leakage_figures.inc): currents are read at the last
+  full step, the point before the last: gmin move 0.554 %, ratio 0.686 (0.671 at the last point) at
+  ss_cold (`signoff sim signoff/onalt.toml leakage --corner ss_cold`, tree of d2159fc with the fix).
+  The companion blocks' currents moved by under 0.3 %. The model_leakage decks' last points agree
+  with the points before them within 4 fA at ss_cold (read by hand on the same tree), so they are
+  read as they were.
 - **Leakage bench at ss_cold: no operating point at gmin 1e-17**, and runs of 23 min and more: the
   all-X rails settle over seconds and the stepping methods failed at the cold corners, leaving
   ngspice's transient fallback a start that changed from tree to tree (gmin and source steps,
