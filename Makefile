@@ -9,9 +9,9 @@
 
 PYTHON ?= python3
 # Runs at once of each configuration (design notes, CI time). signoff starts the runs of onalt.toml in
-# the order of its rows, N at a time: the five pattern runs (2.9 GB each, 14 to 15 min at -j 6 in the
-# CI run of 19dea46) first, then the searches (2.7 GB), then the five leakage runs (one tile, 2.9 GB
-# each, 5 to 6 min), the snm samples, the model bench (a tile copy, 2.7 GB, 2 to 3 min)
+# the order of its rows, N at a time: the five pattern runs (2.9 GB each, 22 to 24 min at -j 6 in the
+# CI run of af8cb28, 14 to 15 min in that of 19dea46) first, then the searches (2.7 GB), then the five
+# leakage runs (one tile, 2.9 GB each, 8 min; 5 to 6 min), the snm samples, the model bench (a tile copy, 2.7 GB, 2 to 3 min)
 # and the model_leakage bench (1.6 GB). At -j 6 the five patterns go in one wave beside the searches
 # and the first leakage runs: at most six tile runs at once, about 17 to 19 GB, and the segment's runs
 # (0.7 GB each) beside them, on a machine of 24.7 GB with no swap. The planted faults' reruns then get 6 // 3 = 2 cores each.

@@ -21,7 +21,7 @@ table names the stage, and signoff/pending carries the item.
      - Default gmin (1e-12 S) puts ~1.8 pA on every junction; the leakage ratio then reads 0.9 to 1.0 whatever the circuit does.
      - serious
      - Leakage bench with gmin and abstol <= 1e-15, a rerun at 10x lower gmin that fails on a > 1 % ratio move, VDDD and VGND from .ic, last drift printed; every device has ad, as, pd, ps (tests/test_netlists.py checks the last).
-     - leakage bench (gmin 1e-16, rerun at 1e-17 in the same run): gmin_move_pct 0.54 % at ss_cold, <= 0.03 % elsewhere, held by the project's row leakage_gmin_move; junction areas: pytest
+     - leakage bench (gmin 1e-16, rerun at 1e-17 in the same run): gmin_move_pct 0.554 % at ss_cold, <= 0.03 % elsewhere (CI run of af8cb28; supply currents read at each run's last full step), held by the project's row leakage_gmin_move; junction areas: pytest
    * - R2
      - Single miss in the /20 entry's boundary segment at ss_cold misses 4 ns with the plan's floors (90 fF, 30 uA, 7.5 uA).
      - serious

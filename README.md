@@ -73,9 +73,9 @@ reference current flows only while its latch is open (STB and PRE_N high).
 
 ## Results
 
-Figures from the whole CI run of 19dea46 (`bash .ci/run` in a fresh clone beside the shared folder,
-empty HOME, CI=true, nothing else running; 10:18 to 10:44 on 2026-12-24, 1,573 s on this machine's
-8 cores): SIGNOFF PASS for both configurations, every planted fault caught, pytest 648 passed. The
+Figures from the whole CI run of af8cb28 (`bash .ci/run` in a fresh clone beside the shared folder,
+empty HOME, CI=true, nothing else running; 16:00 to 16:39 on 2026-12-25, 2,315 s on this machine's
+8 cores): SIGNOFF PASS for both configurations, every planted fault caught, pytest 661 passed. The
 tile's rows simulate the drawn segment's extraction (capacitance only) inside the schematic
 periphery and the wires of the tile's floor plan: "extracted segment" below. signoff's own table
 calls these figures "schematic", since signoff/onalt.toml is of kind models. Worst corner over the
@@ -84,23 +84,24 @@ the same run.
 
 | row | limit | figure (worst) | worst corner | other corners | source | run |
 |---|---|---|---|---|---|---|
-| function_typical (pattern errors, tt) | 0 | 0 (16 searches, 4 writes) | tt | - | extracted segment | CI run of 19dea46 |
-| function (pattern errors, every corner) | 0 | 0 | all | 0 at each of the five | extracted segment | CI run of 19dea46 |
-| search_delay | <= 4.0 ns (stretch 2.5) | 1.213 ns | ss_cold | tt 0.753, ff_hot 0.539, fs_cold 0.921, sf_hot 0.980 | extracted segment | CI run of 19dea46 |
-| search_errors (the project's row) | 0 | 0 | all | 0 at each of the five | extracted segment | CI run of 19dea46 |
-| leakage_ratio | <= 0.85 (stretch 0.75) | 0.713 | sf_hot | tt 0.637, ss_cold 0.671, ff_hot 0.627, fs_cold 0.626 | extracted segment | CI run of 19dea46 |
-| leakage_gmin_move (design review R1) | <= 1 % | 0.775 % | ss_cold | tt 0.028, ff_hot 0.0003, fs_cold 0.019, sf_hot 0.017 | extracted segment | CI run of 19dea46 |
-| standby_power | <= 200 nW at tt | 2.22 nW | tt | - | extracted segment | CI run of 19dea46 |
-| search_energy | <= 8 pJ at tt | 6.12 pJ a search (write 9.7 pJ apart) | tt | - | extracted segment | CI run of 19dea46 |
-| mask_hold_snm | >= 120 mV, worst of 50 samples | 538 mV (sample 28) | sf_hot | tt 655, ss_cold 580, fs_cold 639, ff_hot 693 | schematic cell, mismatch | CI run of 19dea46 |
-| model_delay_agreement | <= 15 % | 7.95 % | sf_hot | tt 6.69, ss_cold 7.59, ff_hot 5.33, fs_cold 7.18 | model against extracted segment | CI run of 19dea46 |
-| model_leakage_ratio (the project's row, R21) | <= 0.85 | 0.719 | sf_hot | tt 0.637, ss_cold 0.672, ff_hot 0.627, fs_cold 0.626 | model | CI run of 19dea46 |
-| segment_function (signoff/tcam_segment.toml) | 0 | 0 | all | 0 at tt, ss_cold, ff_hot | extracted segment | CI run of 19dea46 |
-| tcam_segment DRC, LVS | 0 errors, match | 0 (KLayout, Magic), match; 239.62 um2 | - | - | layout | CI run of 19dea46 |
-| sequencer_bench | 0 failures | 0 | - | - | Icarus, RTL | CI run of 19dea46 |
-| sequencer_route | 0 violations | 0 | - | - | stock OpenROAD flow, sky130hd | CI run of 19dea46 |
-| sequencer_setup_slack | >= 0 | +0.615 ns | ss_n40C_1v60 (also read at ss_100C_1v60) | - | routed block, sta, 5 % derate | CI run of 19dea46 |
-| sequencer_hold_slack | >= 0 | +0.218 ns | ff_n40C_1v95 | - | routed block, sta, 5 % derate | CI run of 19dea46 |
+| function_typical (pattern errors, tt) | 0 | 0 (16 searches, 4 writes) | tt | - | extracted segment | CI run of af8cb28 |
+| function (pattern errors, every corner) | 0 | 0 | all | 0 at each of the five | extracted segment | CI run of af8cb28 |
+| search_delay | <= 4.0 ns (stretch 2.5) | 1.213 ns | ss_cold | tt 0.753, ff_hot 0.539, fs_cold 0.921, sf_hot 0.980 | extracted segment | CI run of af8cb28 |
+| search_errors (the project's row) | 0 | 0 | all | 0 at each of the five | extracted segment | CI run of af8cb28 |
+| leakage_ratio | <= 0.85 (stretch 0.75) | 0.712 | sf_hot | tt 0.637, ss_cold 0.686, ff_hot 0.627, fs_cold 0.626 | extracted segment | CI run of af8cb28 |
+| leakage_gmin_move (design review R1) | <= 1 % | 0.554 % | ss_cold | tt 0.027, ff_hot 0.0007, fs_cold 0.0013, sf_hot 0.0026 | extracted segment | CI run of af8cb28 |
+| standby_power | <= 200 nW at tt | 2.22 nW | tt | - | extracted segment | CI run of af8cb28 |
+| search_energy | <= 8 pJ at tt | 6.12 pJ a search (write 9.7 pJ apart) | tt | - | extracted segment | CI run of af8cb28 |
+| mask_hold_snm | >= 120 mV, worst of 50 samples | 538 mV (sample 28) | sf_hot | tt 655, ss_cold 580, fs_cold 639, ff_hot 693 | schematic cell, mismatch | CI run of af8cb28 |
+| model_delay_agreement | <= 15 % | 7.95 % | sf_hot | tt 6.69, ss_cold 7.59, ff_hot 5.33, fs_cold 7.18 | model against extracted segment | CI run of af8cb28 |
+| model_leakage_ratio (the project's row, R21) | <= 0.85 | 0.719 | sf_hot | tt 0.637, ss_cold 0.672, ff_hot 0.627, fs_cold 0.626 | model | CI run of af8cb28 |
+| segment_function (signoff/tcam_segment.toml) | 0 | 0 | all | 0 at tt, ss_cold, ff_hot | extracted segment | CI run of af8cb28 |
+| tcam_segment DRC, LVS | 0 errors, match | 0 (KLayout, Magic), match; 239.62 um2 | - | - | layout | CI run of af8cb28 |
+| tcam_segment implant enclosure (nsd.5a, psd.5a; the project's own check) | 0 violations | 0 | - | - | layout | CI run of af8cb28 (pytest) |
+| sequencer_bench | 0 failures | 0 | - | - | Icarus, RTL | CI run of af8cb28 |
+| sequencer_route | 0 violations | 0 | - | - | stock OpenROAD flow, sky130hd | CI run of af8cb28 |
+| sequencer_setup_slack | >= 0 | +0.615 ns | ss_n40C_1v60 (also read at ss_100C_1v60) | - | routed block, sta, 5 % derate | CI run of af8cb28 |
+| sequencer_hold_slack | >= 0 | +0.218 ns | ff_n40C_1v95 | - | routed block, sta, 5 % derate | CI run of af8cb28 |
 
 The planted faults caught in that run: the circuit fault in ml_sa's precharge gate
 (search_errors), the circuit fault in sl_driver that the model's leakage ratio catches
@@ -138,18 +139,22 @@ The leakage split at sf_hot, the worst corner of the ratio (pA, mode control on 
 cells 2003 / 3207, mask cells 403 / 403, search stacks 244 / 274, periphery 388 / 393 (leakage bench,
 extracted segment, the same run).
 
-CI time: 1,573 s (26.2 min) for the whole of `bash .ci/run` (CI run of 19dea46), within the
-45-minute goal and the specification's aim of 30 min, with today's time-outs. pytest took 26 s,
-onalt.toml's rows 1,345 s and its three planted faults 200 s after them; tcam_segment.toml ran
-beside it. The longest run was the pattern at tt, 914 s (under half of its 60-minute time-out); the
-five pattern runs took 861 to 914 s, the five leakage runs 306 to 346 s (under half of their 45
-minutes), the searches 68 to 83 s. signoff starts the runs in the order of the rows, so the pattern
-runs come first: at -j 6 all five go in one wave beside the searches and the first leakage runs.
-`.ci/run` prints every run's wall time after the verdicts (the command benches model and
-model_leakage, which write no run.sp, are not in that list).
+CI time: 2,315 s (38.6 min) for the whole of `bash .ci/run` (CI run of af8cb28), within the
+45-minute goal but over the specification's aim of 30 min. pytest took 35 s, onalt.toml's rows
+2,012 s and its three planted faults 265 s after them; tcam_segment.toml ran beside it. The longest
+run was the pattern at ff_hot, 1,433 s (under half of its 60-minute time-out); the five pattern runs
+took 1,316 to 1,433 s, the five leakage runs 466 to 508 s (under half of their 45 minutes), the
+searches 87 to 105 s. The whole CI run of d2159fc on the same day, with the same circuits and the
+leakage bench reading its last point, took 1,755 s (patterns 1,001 to 1,039 s), and that of
+19dea46 1,573 s (patterns 861 to 914 s): this machine's speed varies from run to run, and the
+same pattern bench took 861 to 1,433 s over these three runs.
+signoff starts the runs in the order of the rows, so the pattern runs come first: at -j 6 all five
+go in one wave beside the searches and the first leakage runs. `.ci/run` prints every run's wall
+time after the verdicts (the command benches model and model_leakage, which write no run.sp, are
+not in that list).
 
-`make sim` (the pattern at tt, after building the stimulus and the GDS) takes about 15 min on this
-machine (pattern at tt, 914 s in the CI run of 19dea46).
+`make sim` (the pattern at tt, after building the stimulus and the GDS) takes 15 to 23 min on this
+machine (pattern at tt: 1,002 s in the CI run of d2159fc, 1,379 s in that of af8cb28).
 
 Outside CI, on the tree of a9e516b (the circuits and benches of 19dea46; design notes, "Crossings
 and search with mismatch"): `make crossings` met every row at the five crossings of supply and

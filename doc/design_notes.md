@@ -81,7 +81,7 @@ miss current and switches only on a mask write. The sequencer waits 20 ns for a 
 against a 10 ns budget at ss_cold (doc/blocks.md); the segment bench counts an error if VDDD is
 under 0.9 VDD at the data word line's rise.
 
-Figures (leakage bench, extracted compact segment, CI run of 19dea46): an all-X segment's data rail
+Figures (leakage bench, extracted compact segment, CI run of af8cb28): an all-X segment's data rail
 settles at 8.8 (ff_hot) to 326 mV (ss_cold), 81.2 mV at tt; the boundary segment's raised ground at
 3.31 mV (fs_cold) to 10.77 mV (sf_hot), 6.82 mV at tt (row leakage_boundary_ground, at least
 0.5 mV). After a search the boundary VGND sits below VSS, further on the compact segment (-81 mV at
@@ -119,16 +119,16 @@ pytest, 0 violations, with a planted tap 0.100 um inside its nsdm
 Wiring in the extraction (capacitance only, every capacitor that touches the net, fF a segment; the
 segment of f5ca86a in brackets): ML 5.73 (22.06), SL0 2.04 (2.80), SLB0 2.07 (2.74), BL0 1.89
 (7.08), BLB0 2.49 (6.86), DWL 8.54 (36.54), MWL 8.49 (39.81), VGND 10.27 (50.66), VDDD 6.28 (54.97);
-144 devices. DRC 0 errors in KLayout and Magic, LVS match, signoff's area 239.62 um2, and the
-planted fault caught (CI run of 19dea46).
+144 devices. DRC 0 errors in KLayout and Magic, LVS match, signoff's area 239.62 um2, the
+planted fault caught, and 0 implant enclosure violations (CI run of af8cb28).
 
 
 ### Periphery
 
 Each block type takes VDD through a strap of its own, so the pattern bench splits the search energy
 by block type. Idle budget of one tile's periphery (design review R12): 0.7 nA at sf_hot, 30 pA at
-ss_cold; it draws 388 pA at sf_hot with mode control on (leakage bench, CI run of 19dea46). Search
-energy by block type at tt (pattern bench, extracted compact segment, CI run of 19dea46, pJ a
+ss_cold; it draws 388 pA at sf_hot with mode control on (leakage bench, CI run of af8cb28). Search
+energy by block type at tt (pattern bench, extracted compact segment, CI run of af8cb28, pJ a
 search): search-line drivers 2.840, sense amplifiers 2.169, control buffers 1.107, array 0.008,
 word-line and write drivers 0.0005, of 6.12 in all (limit 8, design budget 6.5; 7.81 on the one-row
 segment, CI run of 99d72c6).
@@ -251,9 +251,9 @@ idle transient at gmin 1e-16 and again at 1e-17. seg_mode is read from its schem
 only there would never reach the tile's extracted segment (R21). The transistors' side, tr_ratio,
 sums the extracted segment's runs in each mode of the test table with the same periphery runs.
 
-Figures (CI run of 19dea46): ratio 0.637 tt, 0.672 ss_cold, 0.627 ff_hot, 0.626 fs_cold, 0.719
-sf_hot (model), within 0.88 % of the whole-tile leakage bench at every corner (0.7188 against 0.7125
-at sf_hot); one all-care segment 118.8 pA at tt (model) against 118.7 pA (extracted segment).
+Figures (CI run of af8cb28): ratio 0.637 tt, 0.672 ss_cold, 0.627 ff_hot, 0.626 fs_cold, 0.719
+sf_hot (model), within 2.0 % of the whole-tile leakage bench at every corner (0.672 against 0.686
+at ss_cold, 0.7188 against 0.7124 at sf_hot); one all-care segment 118.8 pA at tt (model) against 118.7 pA (extracted segment).
 Over 2,000 prefix lengths drawn with a
 fixed seed from the shares of "Prefix Lens Analysis", section "Prefix Length Distribution", the
 model alone estimates a saving of 24.7 % at tt (19.2 % sf_hot to 25.5 % fs_cold); no transistor run
@@ -291,13 +291,14 @@ makes the difference was not run.
 
 ### CI time
 
-CI run of 19dea46 (`bash .ci/run`, fresh clone beside the shared folder, empty HOME, nothing else
-running): 1,573 s, within the 45-minute goal and the 30-minute aim; pytest 26 s, onalt.toml's rows
-1,345 s, its three planted faults 200 s. onalt.toml runs at -j 6 beside tcam_segment.toml at -j 2:
-the five pattern runs (861 to 914 s, under half their 60-minute time-out) go in one wave, and the
-leakage bench holds one tile (306 to 346 s a run, under half of 45 minutes). The one-row segment's
-tree took 1,799 s (CI run of 99d72c6) and 2,550 s (CI run of 9699afe) on the same benches; nothing
-in the tree explained that spread.
+CI run of af8cb28 (`bash .ci/run`, fresh clone beside the shared folder, empty HOME, nothing else
+running): 2,315 s, within the 45-minute goal but over the 30-minute aim; pytest 35 s, onalt.toml's
+rows 2,012 s, its three planted faults 265 s. onalt.toml runs at -j 6 beside tcam_segment.toml at
+-j 2: the five pattern runs (1,316 to 1,433 s, under half their 60-minute time-out) go in one
+wave, and the leakage bench holds one tile (466 to 508 s a run, under half of 45 minutes). The same
+benches took 1,755 s in the run of d2159fc that day (patterns 1,001 to 1,039 s) and 1,573 s in that
+of 19dea46 (patterns 861 to 914 s); nothing in the tree explains that spread, which the one-row
+segment's tree showed too (1,799 s in the CI run of 99d72c6, 2,550 s in that of 9699afe).
 
 ## Design failures
 
@@ -432,7 +433,7 @@ in the tree explained that spread.
   much at every time point (19:00 against 17:15 wall), so it keeps .ic.
 - **Leakage ratio set by gmin** (R1): at 1e-15 the ratio at ss_cold moved 3.3 % against 1e-16, the
   floor (gmin x V on every junction) being about 10 pA a tile against 67 pA. Fix: gmin 1e-16,
-  checked at 1e-17 (row leakage_gmin_move, 0.775 % at worst, ss_cold, in the CI run of 19dea46).
+  checked at 1e-17 (row leakage_gmin_move, 0.554 % at worst, ss_cold, in the CI run of af8cb28).
 - **Supply currents read on the shortened last step.** ngspice ends each 5 s run of the leakage
   bench with a short step that lands on 5 s, and at that last point the tile's supply current read
   3.1 to 5.5 % below the points before it, which agree within 0.02 % (ss_cold; 1.6 ms last step in
@@ -440,7 +441,8 @@ in the tree explained that spread.
   1.06 % at ss_cold against its limit of 1 % after the mode switch's tap moved 25 nm (whole CI run
   of d2159fc; 0.775 % before it). Fix (benches/leakage_figures.inc): currents are read at the last
   full step, the point before the last: gmin move 0.554 %, ratio 0.686 (0.671 at the last point) at
-  ss_cold (`signoff sim signoff/onalt.toml leakage --corner ss_cold`, tree of d2159fc with the fix).
+  ss_cold (`signoff sim signoff/onalt.toml leakage --corner ss_cold` on the tree of d2159fc with the
+  fix, and the same in the whole CI run of af8cb28).
   The companion blocks' currents moved by under 0.3 %. The model_leakage decks' last points agree
   with the points before them within 4 fA at ss_cold (read by hand on the same tree), so they are
   read as they were.
