@@ -14,9 +14,9 @@
 * whose data rail is on) and lk_on_r (run 3), for each cell i in lk_cells. lk_tstop is each run's
 * end time (s). The bench sets these lists whole; the known-answer deck sets short ones.
 * Currents are taken at each run's last full step, the point before its last: ngspice shortens the
-* last step to land on the end time, and at ss_cold every supply current at that last point read 3 to
-* 6 % below the points before it, which agree to 0.01 % (design notes). Voltages are taken at the
-* last point; drift_mv over run 1's last ten steps.
+* last step to land on the end time, and at ss_cold the tile's supply current at that last point read
+* 3 to 6 % below the points before it, which agree within 0.02 % (design notes). Voltages are taken
+* at the last point; drift_mv over run 1's last ten steps.
 * A measure that fails (a source or node missing, a run that stopped early or made no new plot, a
 * supply or a component of the split that draws no current, a state check that is no count) prints
 * a line and none of its pass's figures; pass 2 prints none when pass 1 failed.
