@@ -253,11 +253,11 @@ sums the extracted segment's runs in each mode of the test table with the same p
 
 Figures (CI run of af8cb28): ratio 0.637 tt, 0.672 ss_cold, 0.627 ff_hot, 0.626 fs_cold, 0.719
 sf_hot (model), within 2.0 % of the whole-tile leakage bench at every corner (0.672 against 0.686
-at ss_cold, 0.7188 against 0.7124 at sf_hot); one all-care segment 118.8 pA at tt (model) against 118.7 pA (extracted segment).
-Over 2,000 prefix lengths drawn with a
-fixed seed from the shares of "Prefix Lens Analysis", section "Prefix Length Distribution", the
-model alone estimates a saving of 24.7 % at tt (19.2 % sf_hot to 25.5 % fs_cold); no transistor run
-holds such a table. The bench runs its four decks one after another (about 1 min a corner).
+at ss_cold, 0.7188 against 0.7124 at sf_hot); one all-care segment 118.8 pA at tt (model) against
+118.7 pA (extracted segment). Over 2,000 prefix lengths drawn with a fixed seed from the shares of
+"Prefix Lens Analysis", section "Prefix Length Distribution", the model alone estimates a saving of
+24.7 % at tt (19.2 % sf_hot to 25.5 % fs_cold); no transistor run holds such a table. The bench
+runs its four decks one after another (about 1 min a corner).
 
 ### Model: search delay (model/onalt_model.py, SEARCH DELAY)
 
@@ -442,10 +442,9 @@ segment's tree showed too (1,799 s in the CI run of 99d72c6, 2,550 s in that of 
   of d2159fc; 0.775 % before it). Fix (benches/leakage_figures.inc): currents are read at the last
   full step, the point before the last: gmin move 0.554 %, ratio 0.686 (0.671 at the last point) at
   ss_cold (`signoff sim signoff/onalt.toml leakage --corner ss_cold` on the tree of d2159fc with the
-  fix, and the same in the whole CI run of af8cb28).
-  The companion blocks' currents moved by under 0.3 %. The model_leakage decks' last points agree
-  with the points before them within 4 fA at ss_cold (read by hand on the same tree), so they are
-  read as they were.
+  fix, and the same in the whole CI run of af8cb28). The companion blocks' currents moved by under
+  0.3 %. The model_leakage decks' last points agree with the points before them within 4 fA at
+  ss_cold (read by hand on the same tree), so they are read as they were.
 - **Leakage bench at ss_cold: no operating point at gmin 1e-17**, and runs of 23 min and more: the
   all-X rails settle over seconds and the stepping methods failed at the cold corners, leaving
   ngspice's transient fallback a start that changed from tree to tree (gmin and source steps,
